@@ -1,0 +1,96 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   Veslo plan review findings and their cover
+.. ---------------------------------------------------------------------------
+
+===================
+Veslo design review
+===================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by passes that saw only the
+specification, the plan and the locked limits. Each pass worked concrete
+cases by hand with the kit's model cards, and reported only faults it could
+show. The table below keeps each finding with its fix and the test or run
+that covers it. The cover column names what exists now. Where a cover is
+still to be built or a row is still missed, signoff/pending says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Class-C amplitude at fixed Vctrl is an unstable equilibrium when
+       m = d ln I1 / d ln V0 exceeds 1, so the core can squeg at tt and
+       every other corner.
+     - Blocks amp_mid, t_start, loop_step and the model
+     - Rs shared by the pair sources (8 Rs for the replica), bypassed so it
+       acts on the envelope only. A zero from RZ in series with Cb.
+     - The hold bench prints m with Rs in place and shorted. The osc bench
+       prints amp_v as its least and greatest cycle amplitude. loop_step.
+   * - R2
+     - At ss_cold, 1.08 V, code 31 a 200 um pair cannot start from a
+       Vctrl capped at 0.90 V.
+     - Blocks t_start or band_high
+     - The Iref copy works in weak inversion so Vctrl reaches 1.0 V. The
+       pair is sized for start-up first and its capacitance is carried in
+       the tank budget.
+     - t_start at ss_cold over the grid. band_high and band_low at every
+       corner. make crossings at codes 0 and 31.
+   * - R3
+     - The loop pole left out Cc, so Cb came out too small and slow to
+       charge, with 14 % to 42 % overshoot.
+     - Blocks loop_step or t_start
+     - Start-up charge into Cb within about 20 ns of en. RZ in series with
+       Cb gives the loop its zero.
+     - t_start over the grid. loop_step at every corner.
+   * - R4
+     - The amplitude window did not close: alpha of 0.73 to 0.85 and a
+       series-loss inductor put the amplitude outside 0.6375 V to 0.8625 V.
+     - Blocks amp_mid
+     - Flat-Q inductor model. Replica drains held near vdd - 0.4 V. The
+       amplitude is centred through Rp and alpha first, and through a copy
+       ratio of at most 1.15 last.
+     - amp_mid over the grid. amp_mid_mismatch. The model's alpha.
+   * - R5
+     - A bank on/off ratio of 2.5 puts code 0 at 2.46 GHz to 2.48 GHz at
+       ss_cold.
+     - Blocks band_high or band_low
+     - On/off ratio of at least 3.1 at ss_cold with a bank Q of at least
+       15 at code 31. The bank spans about +-17 % of the tank.
+     - band_high and band_low at every corner. The bank design deck
+       bench/design/bank.sp, which prints ratio and Q per bit.
+   * - R6
+     - The tank peaks at 1.70 V to 1.84 V, above the model card's 1.6 V
+       for hv drain and source to bulk.
+     - Conflict inside the specification
+     - 3.0 V is used, from the kit's own I/O cells and the process's
+       junction breakdown.
+     - stress_hv at 3.0 V. The stretch row stress_hv_card at 1.6 V.
+   * - R7
+     - A kick at en decays before the pair has gain, so t_start measures
+       solver round-off.
+     - Erodes t_start
+     - The start-up charge brings the pair to full bias first and the
+       benches kick 25 ns after en.
+     - make crossings with the kick halved and doubled.
+   * - R8
+     - Start-up overshoot at 1.32 V drives a vdd-tracking lv follower gate
+       to about 1.7 V.
+     - Blocks stress_lv
+     - Buffer gate bias fixed at 0.95 V or less, coupling ratio 0.85 or
+       less, stress taken over the whole run from en.
+     - stress_lv at 1.32 V and both temperature ends.
+   * - R9
+     - A 250 ns osc run leaves 50 ns to settle, and the CI budget passes
+       30 minutes.
+     - Erodes the CI budget
+     - osc runs 400 ns at a 5 ps maximum step and saves only the MOS
+       terminal nodes. Every other bench is shorter.
+     - The CI run time, recorded in the README.

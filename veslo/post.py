@@ -1,0 +1,188 @@
+# ---------------------------------------------------------------------------
+# post.py   Sign-off figures of the oscillator benches
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from veslo import MeasurementError
+from veslo import waveform
+from veslo.netlist import mos_devices
+from veslo.rawfile import read_raw
+
+# ---------------------------------------------------------------------------
+# Windows and ratings
+# ---------------------------------------------------------------------------
+
+OSC_WINDOW  = 30e-9    # s, steady end of the start-up run
+BAND_WINDOW = 20e-9
+STEP_WINDOW = 30e-9
+PUSH_WINDOW = 20e-9
+
+RATING          = {"lv": 1.6, "hv": 3.0}    # V, every terminal pair
+JUNCTION_RATING = 1.6                       # V, hv drain and source to bulk, model card
+PAIRS           = ("gs", "gd", "gb", "ds", "db", "sb")
+JUNCTION_PAIRS  = ("db", "sb")
+
+
+# ---------------------------------------------------------------------------
+# Shared measurements
+# ---------------------------------------------------------------------------
+
+def tank_cycles(plot, instance):
+    difference = plot.voltage(f"{instance}.tank_p") - plot.voltage(f"{instance}.tank_n")
+    return waveform.cycles(plot.time, difference)
+
+
+def steady_cycles(plot, instance, length):
+    end = plot.time[-1]
+    return waveform.window(tank_cycles(plot, instance), end - length, end, f"{instance} tank")
+
+
+def stress_margins(plot, devices, t_en):
+    """Least margin of each device class to its rating, from t_en on."""
+    after = plot.time >= t_en
+    worst = {}
+    for device in devices:
+        voltages = {terminal: plot.voltage(node)[after] for terminal, node in device.nodes.items()}
+        for pair in PAIRS:
+            peak = np.max(np.abs(voltages[pair[0]] - voltages[pair[1]]))
+            checks = [(device.kind, RATING[device.kind])]
+            if device.kind == "hv" and pair in JUNCTION_PAIRS:
+                checks.append(("hv_junction", JUNCTION_RATING))
+            for group, rating in checks:
+                if group not in worst or rating - peak < worst[group][0]:
+                    worst[group] = (rating - peak, device.name, pair, peak)
+
+    figures = []
+    notes = []
+    for group in ("lv", "hv", "hv_junction"):
+        if group not in worst:
+            raise MeasurementError(f"the netlist has no device for the {group} margin")
+        margin, name, pair, peak = worst[group]
+        figures.append((f"{group}_margin_v", margin))
+        notes.append(f"worst {group}: {name} {pair} peak {peak:.3f} V")
+    return figures, notes
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def measure_osc(folder):
+    plot = read_raw(folder / "osc.raw")
+    devices = mos_devices(folder / "run.sp")
+    time = plot.time
+    end = time[-1]
+    t_en = waveform.rise_time(time, plot.voltage("en"), "v(en)")
+
+    tank = tank_cycles(plot, "xdut")
+    steady = waveform.window(tank, end - OSC_WINDOW, end, "xdut tank")
+    amplitudes = [cycle.amplitude for cycle in steady]
+
+    output = plot.voltage("out_p") - plot.voltage("out_n")
+    buffer = waveform.window(waveform.cycles(time, output), end - OSC_WINDOW, end, "buffer output")
+
+    supply = plot.voltage("vdd") * -plot.vector("i(vsup)")
+    power = waveform.time_mean(time, supply, steady[0].start, steady[-1].end)
+    if power <= 0:
+        raise MeasurementError(f"vsup delivers {power * 1e3:.3g} mW, so its current sign is wrong")
+
+    margins, notes = stress_margins(plot, devices, t_en)
+    figures = [
+        ("f_mid_ghz",  waveform.frequency(steady) / 1e9),
+        ("amp_v",      min(amplitudes)),
+        ("amp_v",      max(amplitudes)),
+        ("t_start_ns", waveform.settling_time(tank, t_en, end, OSC_WINDOW) * 1e9),
+        ("buf_mv",     min(cycle.amplitude for cycle in buffer) * 1e3),
+        ("power_mw",   power * 1e3),
+    ]
+    return figures + margins, notes
+
+
+def measure_band(folder):
+    plot = read_raw(folder / "band.raw")
+    figures = [
+        ("f_code0_ghz",  waveform.frequency(steady_cycles(plot, "xcode0", BAND_WINDOW)) / 1e9),
+        ("f_code31_ghz", waveform.frequency(steady_cycles(plot, "xcode31", BAND_WINDOW)) / 1e9),
+    ]
+    return figures, []
+
+
+def measure_step(folder):
+    plot = read_raw(folder / "step.raw")
+    time = plot.time
+    end = time[-1]
+    t_step = waveform.rise_time(time, plot.voltage("step"), "v(step)")
+    if t_step > end - STEP_WINDOW:
+        raise MeasurementError("the run ends less than one window after the Iref step")
+
+    tank = tank_cycles(plot, "xdut")
+    before = waveform.window(tank, t_step - STEP_WINDOW, t_step, "xdut tank before the step")
+    last = waveform.window(tank, end - STEP_WINDOW, end, "xdut tank at the end")
+    after = [cycle for cycle in tank if cycle.start >= t_step]
+    return [("overshoot_pct", waveform.overshoot_pct(before, last, after))], []
+
+
+def measure_push(folder):
+    plot = read_raw(folder / "push.raw")
+    time = plot.time
+    end = time[-1]
+    f_lo = waveform.frequency(steady_cycles(plot, "xlo", PUSH_WINDOW))
+    f_hi = waveform.frequency(steady_cycles(plot, "xhi", PUSH_WINDOW))
+    v_lo = waveform.time_mean(time, plot.voltage("vdd_lo"), end - PUSH_WINDOW, end)
+    v_hi = waveform.time_mean(time, plot.voltage("vdd_hi"), end - PUSH_WINDOW, end)
+    if v_hi <= v_lo:
+        raise MeasurementError(f"vdd_hi ({v_hi:.4f} V) is not above vdd_lo ({v_lo:.4f} V)")
+
+    figures = [
+        ("f_lo_ghz",          f_lo / 1e9),
+        ("f_hi_ghz",          f_hi / 1e9),
+        ("pushing_mhz_per_v", abs(f_hi - f_lo) / (v_hi - v_lo) / 1e6),
+    ]
+    return figures, []
+
+
+BENCHES = {
+    "osc":  measure_osc,
+    "band": measure_band,
+    "step": measure_step,
+    "push": measure_push,
+}
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m veslo.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+
+    try:
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise MeasurementError("SIGNOFF_DIR is not set")
+        figures, notes = BENCHES[bench](Path(os.environ["SIGNOFF_DIR"]))
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} came out as {value}")
+    except MeasurementError as error:
+        print(f"post {bench} failed: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(note, file=sys.stderr)
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

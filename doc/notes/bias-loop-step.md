@@ -1,0 +1,22 @@
+# Bias loop overshoot and squegging
+
+## 1 Failure
+
+Two loop settings failed in scratch runs of the whole core at tt. With Rb of 20 kohm and Cc of 4 pF the gate node time constant was about 90 ns, and the amplitude squegged between 0.24 V and 1.09 V without settling. With Rb of 10 kohm, Cb of 10 pF and RZ of 2 kohm the core settled, but the step bench gave 23 % overshoot after a 10 % Iref step, above the 20 % of loop_step.
+
+## 2 Cause
+
+At the steady point m is close to 1, so the amplitude barely restores itself at a fixed Vctrl and integrates any Vctrl error. With Cb that makes two near-integrators in the loop. Its damping comes from the direct path from Vctrl to the replica current through the gate node, and from RZ. A slow gate node removes the first, and a small RZ the second.
+
+## 3 Fix
+
+Rb is 5 kohm (gate node about 12 ns) and RZ is 8 kohm with Cb at 10 pF. The step bench then gives 10.8 % at tt. A Cb of 20 pF damped the loop further (1.8 %) but stretched t_start at tt to 183 ns, because the amplitude then creeps to its final value with the slow loop. The table below lists the scratch runs at tt behind the choice.
+
+| Rb | RZ | Cb | overshoot | t_start |
+|---|---|---|---|---|
+| 10 kohm | 2 kohm | 10 pF | 23.2 % | 81 ns |
+| 10 kohm | 4 kohm | 20 pF | 7.1 % | 178 ns |
+| 5 kohm | 4 kohm | 20 pF | 1.8 % | 183 ns |
+| 5 kohm | 4 kohm | 10 pF | 16.6 % | not run |
+| 5 kohm | 8 kohm | 10 pF | 10.8 % | 132 ns |
+| 5 kohm | 12 kohm | 10 pF | 7.3 % | 143 ns |
