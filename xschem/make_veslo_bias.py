@@ -17,7 +17,7 @@ sheet.mos("MEN", LV_N, -460, -520, "enb", "en", "vss", "vss", "1u", "0.13u")
 # reference diode and its gate switch
 sheet.text(-100, -760, "Iref diode", 0.4)
 sheet.mos("MR", LV_P, -60, -640, "iref", "nref", "vdd", "vdd", "320u", "0.5u", 32,
-          "weak inversion, Vdsat 0.08 V at 375 uA")
+          "wide and long, so the copy keeps Vctrl headroom at 1.08 V")
 sheet.mos("MTP", LV_P, 340, -640, "nref", "enb", "iref", "vdd", "2u", "0.13u",
           why="transmission gate, so nref leaves the pin")
 sheet.mos("MTN", LV_N, 340, -520, "nref", "en", "iref", "vss", "2u", "0.13u", why="passes the low nref of ss_cold")
@@ -34,7 +34,7 @@ sheet.mos("MF1", LV_P, -60, -260, "rep", "rep", "vdd", "vdd", "320u", "0.3u", 32
           "holds the replica drains near vdd - 0.45 V")
 sheet.mos("MF2", LV_P, 340, -260, "fold", "rep", "vdd", "vdd", "320u", "0.3u", 32, "1:1 with MF1")
 sheet.mim("CREP", 740, -260, "vdd", "rep", "26u", "26u", why="1 pF, filters the 2f0 replica pulses")
-sheet.mos("MF3", LV_N, -60, -120, "fold", "fold", "vss", "vss", "20u", "0.5u", 4, "moderate inversion at 375 uA")
+sheet.mos("MF3", LV_N, -60, -120, "fold", "fold", "vss", "vss", "20u", "0.5u", 4, "0.5 um for matching with MF4")
 sheet.mos("MF4", LV_N, 340, -120, "vctrl", "fold", "vss", "vss", "20u", "0.5u", 4, "1:1 with MF3, sinks the replica current")
 
 # loop filter
@@ -56,7 +56,7 @@ sheet.mos("MS1", LV_P, 340, 420, "stg", "det", "vdd", "vdd", "1u", "0.13u", why=
 sheet.mos("MS2", LV_P, 740, 420, "stg", "en", "vdd", "vdd", "1u", "0.13u")
 sheet.mos("MS3", LV_N, 340, 560, "stg", "det", "mid", "vss", "1u", "0.13u")
 sheet.mos("MS4", LV_N, 740, 560, "mid", "en", "vss", "vss", "1u", "0.13u")
-sheet.mos("MST", LV_P, 1140, 420, "vctrl", "stg", "vdd", "vdd", "10u", "0.13u", why="about 2 mA into Cb")
+sheet.mos("MST", LV_P, 1140, 420, "vctrl", "stg", "vdd", "vdd", "10u", "0.13u", why="lifts Vctrl to the diode level within 20 ns at tt")
 
 # buffer bias
 sheet.text(-500, 700, "Buffer bias", 0.4)

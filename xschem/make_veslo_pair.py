@@ -11,7 +11,7 @@ sheet.ports([("tank_p", "iopin"), ("tank_n", "iopin"), ("g_p", "iopin"), ("g_n",
 sheet.text(-500, -760, "Switching pair", 0.4)
 for name, x, drain, gate in (("M1", -460, "tank_p", "g_p"), ("M2", -60, "tank_n", "g_n")):
     sheet.mos(name, "sg13_hv_nmos", x, -620, drain, gate, "src", "vss", "192u", "0.45u", 24,
-              "8 um fingers, start gain 1.5 at ss_cold code 31")
+              "8 um fingers, alpha 0.64 at 3 mA, wider loses more to gate power")
 
 # shared source degeneration, eight units of the replica's resistor
 sheet.text(-500, -480, "Rs, eight 160 ohm units in parallel", 0.4)

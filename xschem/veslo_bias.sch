@@ -62,7 +62,7 @@ N -40 -670 -40 -690 {lab=vdd}
 C {devices/lab_pin.sym} -40 -690 1 0 {name=l11 sig_type=std_logic lab=vdd}
 N -40 -640 -20 -640 {lab=vdd}
 C {devices/lab_pin.sym} -20 -640 2 0 {name=l12 sig_type=std_logic lab=vdd}
-T {weak inversion, Vdsat 0.08 V at 375 uA} 0 -660 0 0 0.25 0.25 {}
+T {wide and long, so the copy keeps Vctrl headroom at 1.08 V} 0 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -640 0 0 {name=MTP
 l=0.13u
 w=2u
@@ -187,7 +187,7 @@ N -40 -90 -40 -70 {lab=vss}
 C {devices/lab_pin.sym} -40 -70 3 0 {name=l41 sig_type=std_logic lab=vss}
 N -40 -120 -20 -120 {lab=vss}
 C {devices/lab_pin.sym} -20 -120 2 0 {name=l42 sig_type=std_logic lab=vss}
-T {moderate inversion at 375 uA} 0 -140 0 0 0.25 0.25 {}
+T {0.5 um for matching with MF4} 0 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -120 0 0 {name=MF4
 l=0.5u
 w=20u
@@ -386,7 +386,7 @@ N 1160 390 1160 370 {lab=vdd}
 C {devices/lab_pin.sym} 1160 370 1 0 {name=l89 sig_type=std_logic lab=vdd}
 N 1160 420 1180 420 {lab=vdd}
 C {devices/lab_pin.sym} 1180 420 2 0 {name=l90 sig_type=std_logic lab=vdd}
-T {about 2 mA into Cb} 1200 400 0 0 0.25 0.25 {}
+T {lifts Vctrl to the diode level within 20 ns at tt} 1200 400 0 0 0.25 0.25 {}
 T {Buffer bias} -500 700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 820 0 0 {name=MB
 l=0.5u

@@ -28,7 +28,7 @@ N -440 -590 -440 -570 {lab=src}
 C {devices/lab_pin.sym} -440 -570 3 0 {name=l3 sig_type=std_logic lab=src}
 N -440 -620 -420 -620 {lab=vss}
 C {devices/lab_pin.sym} -420 -620 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {8 um fingers, start gain 1.5 at ss_cold code 31} -400 -640 0 0 0.25 0.25 {}
+T {8 um fingers, alpha 0.64 at 3 mA, wider loses more to gate power} -400 -640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -60 -620 0 0 {name=M2
 l=0.45u
 w=192u
@@ -44,7 +44,7 @@ N -40 -590 -40 -570 {lab=src}
 C {devices/lab_pin.sym} -40 -570 3 0 {name=l7 sig_type=std_logic lab=src}
 N -40 -620 -20 -620 {lab=vss}
 C {devices/lab_pin.sym} -20 -620 2 0 {name=l8 sig_type=std_logic lab=vss}
-T {8 um fingers, start gain 1.5 at ss_cold code 31} 0 -640 0 0 0.25 0.25 {}
+T {8 um fingers, alpha 0.64 at 3 mA, wider loses more to gate power} 0 -640 0 0 0.25 0.25 {}
 T {Rs, eight 160 ohm units in parallel} -500 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/rsil.sym} -460 -380 0 0 {name=RS1
 w=2u

@@ -115,4 +115,4 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. The run ends 
 
 ## 6 CI
 
-.ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. One planted fault, tests/faults/code_bus_reversed.patch, reverses the bank code bus at the top level, and signoff checks that f_mid_typ then fails.
+.ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. On a clean clone of 2026-12-21 with an empty HOME, on an 8-core machine, it took 832 s and ended in SIGNOFF OPEN, with the spec figures equal to the recorded run. The whole signoff run is 34 runs of up to 400 ns at a 5 ps maximum step (25 of osc, including 10 mismatch samples, and 3 each of band, step and push), and the planted fault reruns one osc run. One planted fault, tests/faults/code_bus_reversed.patch, reverses the bank code bus at the top level, and signoff checks that f_mid_typ then fails.
