@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 export PDK ?= ihp-sg13g2
 
-.PHONY: netlist schematics sim test crossings clean
+.PHONY: netlist schematics sim test plots clean
 
 netlist: $(NETLISTS) build/netlist/osc_saves.spice
 
@@ -32,6 +32,10 @@ test: netlist
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Start-up plot of the tt osc run of the last signoff run
+plots:
+	python3 -m tools.plot_startup build/signoff/veslo/spec/osc/tt doc/plots/startup_tt.png
 
 clean:
 	rm -rf build

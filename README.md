@@ -77,7 +77,10 @@ Every figure below comes from the schematic netlists with estimated wire loads. 
 | stress_hv_card, own stretch, 1.6 V | 0 V margin or more | | -0.015 V least | missed, stretch |
 | pn_1m, pn_1m_stretch, model_agreement | | | | no model yet |
 
-The core does not start at 85 °C for tt at 1.08 V and for ss_cold at 1.08 V and 1.32 V. At each osc run the amplitude printed as the least and the greatest cycle over the last 30 ns agree within 0.5 %, so the core settles and does not squeg where it starts. The hv drain-to-bulk peak exceeds the model card's 1.6 V by up to 0.015 V (ff_hot, -40 °C, 1.32 V). The locked stress_hv row uses 3.0 V, from the kit's own I/O cells and the process's junction breakdown.
+The core does not start at 85 °C for tt at 1.08 V and for ss_cold at 1.08 V and 1.32 V. The plot below shows the tt run from en. After the fast rise the amplitude creeps toward its final value with a time constant of about 60 ns (0.432 V at 300 ns, 0.436 V at 400 ns), because m is close to 1 and the loop on Cb sets the last few percent.
+
+![Start-up at tt](doc/plots/startup_tt.png)
+ At each osc run the amplitude printed as the least and the greatest cycle over the last 30 ns agree within 0.5 %, so the core settles and does not squeg where it starts. The hv drain-to-bulk peak exceeds the model card's 1.6 V by up to 0.015 V (ff_hot, -40 °C, 1.32 V). The locked stress_hv row uses 3.0 V, from the kit's own I/O cells and the process's junction breakdown.
 
 The hold bench (bench/hold.sp, `signoff sim signoff/veslo.toml hold --corner tt`, recorded in runs/2026-12-21-schematic/hold_tt.txt) drives the tank at the steady 2.436 GHz and 0.436 V, lets the loop find Vctrl, then holds Vctrl through 10 Ω and steps the amplitude by 5 % each way. The table below gives m = d ln I1 / d ln V0 at tt.
 
@@ -97,7 +100,7 @@ Two commands cover the work.
 | `make sim` | netlists the leaves and runs the osc bench at tt, 1.20 V, 27 °C through `signoff sim`, printing its figures |
 | `make test` | netlists the leaves, runs the pytest cases of the measurement code, then `signoff run` whole on each configuration in signoff/ |
 
-`make schematics` rewrites the generated schematics and symbols, and `make netlist` alone writes build/netlist/. The benches are plain ngspice decks in bench/ (osc, band, step, push, and the hold bench with no row), and design decks for single blocks are in bench/design/. Design failures met on the way are written up in doc/notes/, and the plan review is in doc/design_review.rst.
+`make schematics` rewrites the generated schematics and symbols, `make netlist` alone writes build/netlist/, and `make plots` redraws the start-up plot from the last signoff run. The benches are plain ngspice decks in bench/ (osc, band, step, push, and the hold bench with no row), and design decks for single blocks are in bench/design/. Design failures met on the way are written up in doc/notes/, and the plan review is in doc/design_review.rst.
 
 ## 5 Tools and pending items
 
