@@ -77,10 +77,11 @@ Every figure below comes from the schematic netlists with estimated wire loads. 
 | stress_hv_card, own stretch, 1.6 V | 0 V margin or more | | -0.015 V least | missed, stretch |
 | pn_1m, pn_1m_stretch, model_agreement | | | | no model yet |
 
-The core does not start at 85 °C for tt at 1.08 V and for ss_cold at 1.08 V and 1.32 V. The plot below shows the tt run from en. After the fast rise the amplitude creeps toward its final value with a time constant of about 60 ns (0.432 V at 300 ns, 0.436 V at 400 ns), because m is close to 1 and the loop on Cb sets the last few percent.
+The core does not start at 85 °C for tt at 1.08 V and for ss_cold at 1.08 V and 1.32 V. At each osc run the amplitude printed as the least and the greatest cycle over the last 30 ns agree within 0.5 %, so the core settles and does not squeg where it starts. The hv drain-to-bulk peak exceeds the model card's 1.6 V by up to 0.015 V (ff_hot, -40 °C, 1.32 V). The locked stress_hv row uses 3.0 V, from the kit's own I/O cells and the process's junction breakdown.
+
+The plot below shows the tt osc run of the same 2026-12-21 run from en. After the fast rise the amplitude creeps toward its final value with a time constant of about 60 ns (0.432 V at 300 ns, 0.436 V at 400 ns), because m is close to 1 and the loop on Cb sets the last few percent.
 
 ![Start-up at tt](doc/plots/startup_tt.png)
- At each osc run the amplitude printed as the least and the greatest cycle over the last 30 ns agree within 0.5 %, so the core settles and does not squeg where it starts. The hv drain-to-bulk peak exceeds the model card's 1.6 V by up to 0.015 V (ff_hot, -40 °C, 1.32 V). The locked stress_hv row uses 3.0 V, from the kit's own I/O cells and the process's junction breakdown.
 
 The hold bench (bench/hold.sp, `signoff sim signoff/veslo.toml hold --corner tt`, recorded in runs/2026-12-21-schematic/hold_tt.txt) drives the tank at the steady 2.436 GHz and 0.436 V, lets the loop find Vctrl, then holds Vctrl through 10 Ω and steps the amplitude by 5 % each way. The table below gives m = d ln I1 / d ln V0 at tt.
 
@@ -119,4 +120,4 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. The run ends 
 
 ## 6 CI
 
-.ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. On a clean clone of 2026-12-21 with an empty HOME, on an 8-core machine, it took 832 s and ended in SIGNOFF OPEN, with the spec figures equal to the recorded run. The whole signoff run is 34 runs of up to 400 ns at a 5 ps maximum step (25 of osc, including 10 mismatch samples, and 3 each of band, step and push), and the planted fault reruns one osc run. One planted fault, tests/faults/code_bus_reversed.patch, reverses the bank code bus at the top level, and signoff checks that f_mid_typ then fails.
+.ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. On a clean clone of 2026-12-21 with an empty HOME, on an 8-core machine, it took 832 s and ended in SIGNOFF OPEN, with the spec figures equal to the recorded run. The whole signoff run is 34 runs of up to 400 ns at a 5 ps maximum step (25 of osc, including 10 mismatch samples, and 3 each of band, step and push), and one more osc run checks the planted fault. That fault, tests/faults/code_bus_reversed.patch, reverses the bank code bus at the top level, and signoff checks that f_mid_typ then fails.
