@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 export PDK ?= ihp-sg13g2
 
-.PHONY: netlist schematics sim test plots clean
+.PHONY: netlist sim test plots clean
 
 netlist: $(NETLISTS) build/netlist/osc_saves.spice
 
@@ -18,10 +18,6 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # Every MOS terminal node of the osc bench, for its stress figures
 build/netlist/osc_saves.spice: bench/osc.sp $(NETLISTS) spice/veslo.spice spice/veslo_core.spice spice/veslo_ind.spice veslo/saves.py veslo/netlist.py
 	python3 -m veslo.saves $@ bench/osc.sp $(NETLISTS) spice/veslo_ind.spice
-
-# The pair, bias and bank schematics are written by scripts; the buffer is drawn.
-schematics:
-	cd xschem && for leaf in veslo_pair veslo_bias veslo_bank; do python3 make_$$leaf.py $$leaf.sch || exit 1; done
 
 sim: netlist
 	signoff sim signoff/veslo.toml osc --corner tt --samples 0 --at vdd=1.2 --at temp=27

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/make_veslo_bank.py: edit that script, then run make schematics} -900 -700 0 0 0.3 0.3 {}
+T {veslo_bank   Fixed tank MIM and 5-bit switched MIM bank} -900 -700 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -920 -440 0 0 {name=p1 lab=tank_p sim_pinnumber=1}
 C {devices/iopin.sym} -920 -400 0 0 {name=p2 lab=tank_n sim_pinnumber=2}
 C {devices/ipin.sym} -920 -360 0 0 {name=p3 lab=code0 sim_pinnumber=3}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/make_veslo_bias.py: edit that script, then run make schematics} -900 -700 0 0 0.3 0.3 {}
+T {veslo_bias   Iref copy, replica fold, Cb and start-up} -900 -700 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -900 -600 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -900 -560 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/ipin.sym} -900 -520 0 0 {name=p3 lab=en sim_pinnumber=3}
@@ -114,8 +114,8 @@ T {holds every mirror off while disabled} 800 -660 0 0 0.25 0.25 {}
 T {Iref copy into Vctrl} -500 -380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -260 0 0 {name=MC
 l=0.5u
-w=368u
-ng=32
+w=464u
+ng=48
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -127,7 +127,7 @@ N -440 -290 -440 -310 {lab=vdd}
 C {devices/lab_pin.sym} -440 -310 1 0 {name=l27 sig_type=std_logic lab=vdd}
 N -440 -260 -420 -260 {lab=vdd}
 C {devices/lab_pin.sym} -420 -260 2 0 {name=l28 sig_type=std_logic lab=vdd}
-T {1.15 x MR, the amplitude falls short at 1:1} -400 -280 0 0 0.25 0.25 {}
+T {1.45 x MR centres the amplitude, 9.7 um fingers} -400 -280 0 0 0.25 0.25 {}
 T {Replica fold} -100 -380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -260 0 0 {name=MF1
 l=0.3u
