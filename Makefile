@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 export PDK ?= ihp-sg13g2
 
-.PHONY: netlist sim test plots clean
+.PHONY: netlist sim test plots crossings clean
 
 netlist: $(NETLISTS) build/netlist/osc_saves.spice
 
@@ -28,6 +28,21 @@ test: netlist
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Crossed corners, kick size and start-up codes, outside CI
+CROSSINGS    := osc.ss_capbcs osc.ff_capwcs osc.ff_hot_low osc.tt osc.tt_kick_half osc.tt_kick_double \
+                band.ss_capbcs band.ff_capwcs band.tt_hot_low band.ss_hot_low
+CROSSING_DIR := runs/$(shell date +%F)-crossings
+
+crossings: netlist
+	@mkdir -p $(CROSSING_DIR)
+	$(MAKE) -k -j3 $(CROSSINGS:%=crossing.%)
+	cat $(CROSSINGS:%=$(CROSSING_DIR)/%.txt) | grep -E '^(osc|band) |status' > $(CROSSING_DIR)/summary.txt
+
+crossing.%:
+	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	signoff sim bench/crossings.toml $$bench --corner $$corner -D case=$* > $(CROSSING_DIR)/$*.txt 2>&1; \
+	echo "$* exit status $$?" >> $(CROSSING_DIR)/$*.txt
 
 # Start-up plot of the tt osc run of the last signoff run
 plots:

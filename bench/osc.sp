@@ -5,6 +5,7 @@
 
 .param t_en   = 5n
 .param t_kick = 't_en+25n'
+.param i_kick = 50u
 
 * ---------------------------------------------------------------------------
 * Supply, controls and the device under test
@@ -15,7 +16,7 @@ Xdrive  vdd en code0 code1 code2 code3 code4 iref out_p out_n step   veslo_harne
 Xdut    vdd 0 en code0 code1 code2 code3 code4 iref out_p out_n      veslo
 
 * 50 fC into tank_p once the start-up charge has finished
-Ikick   0       xdut.tank_p     pulse(0 50u {t_kick} 20p 20p 1n 1)
+Ikick   0       xdut.tank_p     pulse(0 {i_kick} {t_kick} 20p 20p 1n 1)
 
 * Cb starts at its disabled level
 .ic v(xdut.xcore.vctrl)=0 v(xdut.xcore.xbias.cbt)=0

@@ -94,3 +94,57 @@ still to be built or a row is still missed, signoff/pending says so.
      - osc runs 400 ns at a 5 ps maximum step and saves only the MOS
        terminal nodes. Every other bench is shorter.
      - The CI run time, recorded in the README.
+   * - R10
+     - tt and ss, 85 °C, 1.08 V, code 16. A 16-unit pair at a flat copy
+       of Iref lost 16 % of its amplitude between 27 °C and 85 °C, so a
+       copy ratio centred at 0.75 V left the hot and slow points below
+       0.6375 V.
+     - Blocks amp_mid
+     - A pair of 24 units of 24 µm per side, deeper in class-C. A
+       proportional-to-temperature part of the Iref copy, made from Iref
+       itself, so that the pair current rises about 0.1 % per kelvin. A
+       copy ratio near 1.45.
+     - The three-point check at tt before the corners (design note on the
+       amplitude). amp_mid over the grid at every corner.
+   * - R11
+     - tt, amp_mid_mismatch. The amplitude moves about twice as fast as
+       Idc, and the fold's NMOS mirror of 10 µm² per device gave about
+       1.2 % of current at 1σ, so 3σ was about ±9 % of amplitude.
+     - Over-commits the amplitude window
+     - A replica of three units per side on the pair's gates. The fold's
+       NMOS mirror about sixteen times larger and its PMOS four times.
+     - amp_mid_mismatch on its ten fixed seeds. The seeds' spread in the
+       design note on the amplitude.
+   * - R12
+     - Any corner where the wider pair gives m above about 1.06. The gate
+       node's time constant grows with the pair, and the envelope pole
+       then outruns the correction through the gates, so the core squegs.
+       With Rs bypassed a 16-unit pair squegged at tt, -40 °C, 1.32 V.
+     - Blocks loop_step, amp_mid and t_start
+     - Rs stays in the pulse path, unbypassed. m must be 1.0 or less at
+       every corner and both temperature ends.
+     - The hold bench at each corner and temperature end, with m in the
+       README. loop_step at every corner. The least and greatest cycle
+       amplitude of every osc run.
+   * - R13
+     - tt and ss, 85 °C, code 31, from en. The start gain was taken at a
+       Vctrl that the circuit never holds. At the replica's diode level it
+       is about 1.1 to 1.2, and a boost released on the replica current
+       ends at once.
+     - Blocks the code 31 start when hot
+     - The start criterion is taken at the held start bias. A start-up
+       boost holds Vctrl above its diode level and releases on a rectified
+       gate swing or a time-out, never on the replica current.
+     - make crossings, start-up at codes 0 and 31 at 85 °C. band_low at
+       ff_hot over the grid. t_start over the grid.
+   * - R14
+     - Every corner, steady state. A replica cascode fed from Vctrl cannot
+       hold the replica drains near vdd - 0.4 V, because Vctrl sits near
+       the hv threshold, below the wanted drain voltage, so the cascode
+       collapses and the replica leaves saturation.
+     - Blocks amp_mid through the replica ratio
+     - The replica current is folded by an lv PMOS diode from vdd, whose
+       source-gate drop holds the replica drains, and returned by an NMOS
+       mirror that sinks it from Vctrl. The fold's current is in the power
+       budget.
+     - amp_mid over the grid. The design note on the replica drain hold.
