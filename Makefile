@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 export PDK ?= ihp-sg13g2
 
-.PHONY: netlist sim test plots clean
+.PHONY: netlist sim test plots layout layout-plots clean
 
 netlist: $(NETLISTS) build/netlist/osc_saves.spice
 
@@ -22,7 +22,7 @@ build/netlist/osc_saves.spice: bench/osc.sp $(NETLISTS) spice/veslo.spice spice/
 sim: netlist
 	signoff sim signoff/veslo.toml osc --corner tt --samples 0 --at vdd=1.2 --at temp=27
 
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -32,6 +32,21 @@ test: netlist
 # Start-up plot of the tt osc run of the last signoff run
 plots:
 	python3 -m tools.plot_startup build/signoff/veslo/spec/osc/tt doc/plots/startup_tt.png
+
+# Magic layout of the drawn leaves
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/veslo_pair.gds
+
+build/layout/veslo_pair.gds: layout/veslo_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/veslo_core.tcl </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@ not written"; exit 1; }
+
+# Picture of the pair layout for the documents
+layout-plots: build/layout/veslo_pair.gds
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/veslo_pair.gds doc/plots/layout_veslo_pair.png
 
 clean:
 	rm -rf build
