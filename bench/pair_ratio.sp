@@ -1,17 +1,18 @@
 * pair_ratio.sp   Replica-to-pair DC current ratio of veslo_pair
 * ---------------------------------------------------------------------------
 * Both gates sit at 0.8 V, near the diode level that the bias loop holds.
-* The pair drains sit at vdd, the tank's mean level, and the replica drains
-* at vdd - 0.45 V, where the fold's PMOS diode holds them. A two-point sweep
-* of an idle source stands in for .op, which .meas cannot read.
+* The pair drains sit at vdd - 0.4 V, where a tank of 0.8 V peak
+* differential puts them while the pair conducts, and the replica drains at
+* vdd - 0.45 V, where the fold's PMOS diode holds them. A two-point sweep of
+* an idle source stands in for .op, which .meas cannot read.
 * ---------------------------------------------------------------------------
 .param vgate = 0.8
 
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
-Vtp     tank_p   0       {vdd}
-Vtn     tank_n   0       {vdd}
+Vtp     tank_p   0       {vdd - 0.4}
+Vtn     tank_n   0       {vdd - 0.4}
 Vgp     g_p      0       {vgate}
 Vgn     g_n      0       {vgate}
 Vctrl   vctrl    0       {vgate}
