@@ -10,10 +10,10 @@ Xbank  tank_p tank_n code0 code1 code2 code3 code4 vdd vss      veslo_bank
 * ---------------------------------------------------------------------------
 * Estimated wire loads, to be replaced by extraction
 * ---------------------------------------------------------------------------
-Cw_tank_p  tank_p  vss  100f    ; estimate: pair, bank and Cc routing per side
-Cw_tank_n  tank_n  vss  100f    ; estimate
-Cw_g_p     g_p     vss  15f     ; estimate: Cc to pair and replica gates
-Cw_g_n     g_n     vss  15f     ; estimate
+Cw_tank_p  tank_p  vss  60f     ; estimate: bank routing and the strap to the pair per side
+Cw_tank_n  tank_n  vss  60f     ; estimate
+Cw_g_p     g_p     vss  5f      ; estimate: gate line from the pair to the bias clamps
+Cw_g_n     g_n     vss  5f      ; estimate
 Cw_vctrl   vctrl   vss  20f     ; estimate: bias block to Rb
 Cw_rep     rep     vss  15f     ; estimate: replica drains to the fold
 .ends veslo_core

@@ -48,9 +48,9 @@ N -440 -520 -420 -520 {lab=vss}
 C {devices/lab_pin.sym} -420 -520 2 0 {name=l8 sig_type=std_logic lab=vss}
 T {Iref diode} -100 -760 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -640 0 0 {name=MR
-l=0.5u
-w=320u
-ng=32
+l=2u
+w=1280u
+ng=128
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -113,97 +113,191 @@ C {devices/lab_pin.sym} 780 -640 2 0 {name=l24 sig_type=std_logic lab=vdd}
 T {holds every mirror off while disabled} 800 -660 0 0 0.25 0.25 {}
 T {Iref copy into Vctrl} -500 -380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -260 0 0 {name=MC
-l=0.5u
-w=464u
-ng=48
+l=2u
+w=1402u
+ng=141
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 N -440 -230 -440 -210 {lab=vctrl}
-C {devices/lab_pin.sym} -440 -210 3 0 {name=l25 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} -440 -210 3 0 {name=l100 sig_type=std_logic lab=vctrl}
 N -480 -260 -500 -260 {lab=nref}
-C {devices/lab_pin.sym} -500 -260 0 0 {name=l26 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} -500 -260 0 0 {name=l101 sig_type=std_logic lab=nref}
 N -440 -290 -440 -310 {lab=vdd}
-C {devices/lab_pin.sym} -440 -310 1 0 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -440 -310 1 0 {name=l102 sig_type=std_logic lab=vdd}
 N -440 -260 -420 -260 {lab=vdd}
-C {devices/lab_pin.sym} -420 -260 2 0 {name=l28 sig_type=std_logic lab=vdd}
-T {1.45 x MR centres the amplitude, 9.7 um fingers} -400 -280 0 0 0.25 0.25 {}
-T {Replica fold} -100 -380 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -260 0 0 {name=MF1
-l=0.3u
-w=320u
-ng=32
+C {devices/lab_pin.sym} -420 -260 2 0 {name=l103 sig_type=std_logic lab=vdd}
+T {flat share of NCOPY 1.45, 8.6 um fingers} -400 -280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -260 0 0 {name=MCT
+l=2u
+w=274u
+ng=28
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N -40 -230 -40 -210 {lab=rep}
-C {devices/lab_pin.sym} -40 -210 3 0 {name=l29 sig_type=std_logic lab=rep}
-N -80 -260 -100 -260 {lab=rep}
-C {devices/lab_pin.sym} -100 -260 0 0 {name=l30 sig_type=std_logic lab=rep}
+N -40 -230 -40 -210 {lab=vctrl}
+C {devices/lab_pin.sym} -40 -210 3 0 {name=l104 sig_type=std_logic lab=vctrl}
+N -80 -260 -100 -260 {lab=ntat}
+C {devices/lab_pin.sym} -100 -260 0 0 {name=l105 sig_type=std_logic lab=ntat}
 N -40 -290 -40 -310 {lab=vdd}
-C {devices/lab_pin.sym} -40 -310 1 0 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -40 -310 1 0 {name=l106 sig_type=std_logic lab=vdd}
 N -40 -260 -20 -260 {lab=vdd}
-C {devices/lab_pin.sym} -20 -260 2 0 {name=l32 sig_type=std_logic lab=vdd}
-T {holds the replica drains near vdd - 0.45 V} 0 -280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -260 0 0 {name=MF2
-l=0.3u
+C {devices/lab_pin.sym} -20 -260 2 0 {name=l107 sig_type=std_logic lab=vdd}
+T {PTAT share of NCOPY, 5.5 x MQD} 0 -280 0 0 0.25 0.25 {}
+T {Proportional-to-temperature part} 300 -380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -260 0 0 {name=MQF
+l=2u
 w=320u
 ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 360 -230 360 -210 {lab=fold}
-C {devices/lab_pin.sym} 360 -210 3 0 {name=l33 sig_type=std_logic lab=fold}
-N 320 -260 300 -260 {lab=rep}
-C {devices/lab_pin.sym} 300 -260 0 0 {name=l34 sig_type=std_logic lab=rep}
+N 360 -230 360 -210 {lab=qa}
+C {devices/lab_pin.sym} 360 -210 3 0 {name=l108 sig_type=std_logic lab=qa}
+N 320 -260 300 -260 {lab=nref}
+C {devices/lab_pin.sym} 300 -260 0 0 {name=l109 sig_type=std_logic lab=nref}
 N 360 -290 360 -310 {lab=vdd}
-C {devices/lab_pin.sym} 360 -310 1 0 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 360 -310 1 0 {name=l110 sig_type=std_logic lab=vdd}
 N 360 -260 380 -260 {lab=vdd}
-C {devices/lab_pin.sym} 380 -260 2 0 {name=l36 sig_type=std_logic lab=vdd}
-T {1:1 with MF1} 400 -280 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 740 -260 0 0 {name=CREP
+C {devices/lab_pin.sym} 380 -260 2 0 {name=l111 sig_type=std_logic lab=vdd}
+T {Iref / 4 into MQ1} 400 -280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -260 0 0 {name=MQD
+l=2u
+w=80u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 760 -230 760 -210 {lab=ntat}
+C {devices/lab_pin.sym} 760 -210 3 0 {name=l112 sig_type=std_logic lab=ntat}
+N 720 -260 700 -260 {lab=ntat}
+C {devices/lab_pin.sym} 700 -260 0 0 {name=l113 sig_type=std_logic lab=ntat}
+N 760 -290 760 -310 {lab=vdd}
+C {devices/lab_pin.sym} 760 -310 1 0 {name=l114 sig_type=std_logic lab=vdd}
+N 760 -260 780 -260 {lab=vdd}
+C {devices/lab_pin.sym} 780 -260 2 0 {name=l115 sig_type=std_logic lab=vdd}
+T {diode of the PTAT mirror} 800 -280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -120 0 0 {name=MQ1
+l=0.5u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 360 -150 360 -170 {lab=qa}
+C {devices/lab_pin.sym} 360 -170 1 0 {name=l116 sig_type=std_logic lab=qa}
+N 320 -120 300 -120 {lab=qa}
+C {devices/lab_pin.sym} 300 -120 0 0 {name=l117 sig_type=std_logic lab=qa}
+N 360 -90 360 -70 {lab=vss}
+C {devices/lab_pin.sym} 360 -70 3 0 {name=l118 sig_type=std_logic lab=vss}
+N 360 -120 380 -120 {lab=vss}
+C {devices/lab_pin.sym} 380 -120 2 0 {name=l119 sig_type=std_logic lab=vss}
+T {weak inversion at Iref / 4} 400 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -120 0 0 {name=MQ2
+l=0.5u
+w=320u
+ng=32
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 760 -150 760 -170 {lab=ntat}
+C {devices/lab_pin.sym} 760 -170 1 0 {name=l120 sig_type=std_logic lab=ntat}
+N 720 -120 700 -120 {lab=qa}
+C {devices/lab_pin.sym} 700 -120 0 0 {name=l121 sig_type=std_logic lab=qa}
+N 760 -90 760 -70 {lab=qs}
+C {devices/lab_pin.sym} 760 -70 3 0 {name=l122 sig_type=std_logic lab=qs}
+N 760 -120 780 -120 {lab=vss}
+C {devices/lab_pin.sym} 780 -120 2 0 {name=l123 sig_type=std_logic lab=vss}
+T {16 x MQ1, 160 mV across RQ} 800 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1140 -120 0 0 {name=RQ
+w=2u
+l=30u
+model=rppd
+body=vss
+b=0
+m=1
+spiceprefix=X}
+N 1140 -150 1140 -170 {lab=qs}
+C {devices/lab_pin.sym} 1140 -170 1 0 {name=l124 sig_type=std_logic lab=qs}
+N 1140 -90 1140 -70 {lab=vss}
+C {devices/lab_pin.sym} 1140 -70 3 0 {name=l125 sig_type=std_logic lab=vss}
+T {4 kohm, rppd for its low tempco} 1170 -130 0 0 0.25 0.25 {}
+T {Replica fold} 1500 -380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -260 0 0 {name=MF1
+l=0.4u
+w=960u
+ng=96
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 1560 -230 1560 -210 {lab=rep}
+C {devices/lab_pin.sym} 1560 -210 3 0 {name=l126 sig_type=std_logic lab=rep}
+N 1520 -260 1500 -260 {lab=rep}
+C {devices/lab_pin.sym} 1500 -260 0 0 {name=l127 sig_type=std_logic lab=rep}
+N 1560 -290 1560 -310 {lab=vdd}
+C {devices/lab_pin.sym} 1560 -310 1 0 {name=l128 sig_type=std_logic lab=vdd}
+N 1560 -260 1580 -260 {lab=vdd}
+C {devices/lab_pin.sym} 1580 -260 2 0 {name=l129 sig_type=std_logic lab=vdd}
+T {384 um2 for matching, rep at vdd - 0.5 V at ss cold} 1600 -280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -260 0 0 {name=MF2
+l=0.4u
+w=960u
+ng=96
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 1960 -230 1960 -210 {lab=fold}
+C {devices/lab_pin.sym} 1960 -210 3 0 {name=l130 sig_type=std_logic lab=fold}
+N 1920 -260 1900 -260 {lab=rep}
+C {devices/lab_pin.sym} 1900 -260 0 0 {name=l131 sig_type=std_logic lab=rep}
+N 1960 -290 1960 -310 {lab=vdd}
+C {devices/lab_pin.sym} 1960 -310 1 0 {name=l132 sig_type=std_logic lab=vdd}
+N 1960 -260 1980 -260 {lab=vdd}
+C {devices/lab_pin.sym} 1980 -260 2 0 {name=l133 sig_type=std_logic lab=vdd}
+T {1:1 with MF1} 2000 -280 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2340 -260 0 0 {name=CREP
 model=cap_cmim
 w=26u
 l=26u
 m=1
 spiceprefix=X}
-N 740 -290 740 -310 {lab=vdd}
-C {devices/lab_pin.sym} 740 -310 1 0 {name=l37 sig_type=std_logic lab=vdd}
-N 740 -230 740 -210 {lab=rep}
-C {devices/lab_pin.sym} 740 -210 3 0 {name=l38 sig_type=std_logic lab=rep}
-T {1 pF, filters the 2f0 replica pulses} 770 -270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -120 0 0 {name=MF3
-l=0.5u
-w=20u
-ng=4
+N 2340 -290 2340 -310 {lab=vdd}
+C {devices/lab_pin.sym} 2340 -310 1 0 {name=l134 sig_type=std_logic lab=vdd}
+N 2340 -230 2340 -210 {lab=rep}
+C {devices/lab_pin.sym} 2340 -210 3 0 {name=l135 sig_type=std_logic lab=rep}
+T {1 pF, filters the 2f0 replica pulses} 2370 -270 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -120 0 0 {name=MF3
+l=2u
+w=96u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N -40 -150 -40 -170 {lab=fold}
-C {devices/lab_pin.sym} -40 -170 1 0 {name=l39 sig_type=std_logic lab=fold}
-N -80 -120 -100 -120 {lab=fold}
-C {devices/lab_pin.sym} -100 -120 0 0 {name=l40 sig_type=std_logic lab=fold}
-N -40 -90 -40 -70 {lab=vss}
-C {devices/lab_pin.sym} -40 -70 3 0 {name=l41 sig_type=std_logic lab=vss}
-N -40 -120 -20 -120 {lab=vss}
-C {devices/lab_pin.sym} -20 -120 2 0 {name=l42 sig_type=std_logic lab=vss}
-T {0.5 um for matching with MF4} 0 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -120 0 0 {name=MF4
-l=0.5u
-w=20u
-ng=4
+N 1560 -150 1560 -170 {lab=fold}
+C {devices/lab_pin.sym} 1560 -170 1 0 {name=l136 sig_type=std_logic lab=fold}
+N 1520 -120 1500 -120 {lab=fold}
+C {devices/lab_pin.sym} 1500 -120 0 0 {name=l137 sig_type=std_logic lab=fold}
+N 1560 -90 1560 -70 {lab=vss}
+C {devices/lab_pin.sym} 1560 -70 3 0 {name=l138 sig_type=std_logic lab=vss}
+N 1560 -120 1580 -120 {lab=vss}
+C {devices/lab_pin.sym} 1580 -120 2 0 {name=l139 sig_type=std_logic lab=vss}
+T {192 um2 for matching with MF4} 1600 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -120 0 0 {name=MF4
+l=2u
+w=96u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 360 -150 360 -170 {lab=vctrl}
-C {devices/lab_pin.sym} 360 -170 1 0 {name=l43 sig_type=std_logic lab=vctrl}
-N 320 -120 300 -120 {lab=fold}
-C {devices/lab_pin.sym} 300 -120 0 0 {name=l44 sig_type=std_logic lab=fold}
-N 360 -90 360 -70 {lab=vss}
-C {devices/lab_pin.sym} 360 -70 3 0 {name=l45 sig_type=std_logic lab=vss}
-N 360 -120 380 -120 {lab=vss}
-C {devices/lab_pin.sym} 380 -120 2 0 {name=l46 sig_type=std_logic lab=vss}
-T {1:1 with MF3, sinks the replica current} 400 -140 0 0 0.25 0.25 {}
+N 1960 -150 1960 -170 {lab=vctrl}
+C {devices/lab_pin.sym} 1960 -170 1 0 {name=l140 sig_type=std_logic lab=vctrl}
+N 1920 -120 1900 -120 {lab=fold}
+C {devices/lab_pin.sym} 1900 -120 0 0 {name=l141 sig_type=std_logic lab=fold}
+N 1960 -90 1960 -70 {lab=vss}
+C {devices/lab_pin.sym} 1960 -70 3 0 {name=l142 sig_type=std_logic lab=vss}
+N 1960 -120 1980 -120 {lab=vss}
+C {devices/lab_pin.sym} 1980 -120 2 0 {name=l143 sig_type=std_logic lab=vss}
+T {1:1 with MF3, saturated above 0.2 V} 2000 -140 0 0 0.25 0.25 {}
 T {Cb with its zero} -500 20 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} -460 140 0 0 {name=RZ
 w=1u
@@ -220,8 +314,8 @@ C {devices/lab_pin.sym} -460 190 3 0 {name=l48 sig_type=std_logic lab=cbt}
 T {8 kohm, step overshoot 11 %} -430 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -160 140 0 0 {name=CB
 model=cap_cmim
-w=81.6u
-l=81.6u
+w=100u
+l=100u
 m=1
 spiceprefix=X}
 N -160 110 -160 90 {lab=cbt}
@@ -279,36 +373,36 @@ C {devices/lab_pin.sym} 940 140 2 0 {name=l62 sig_type=std_logic lab=vss}
 T {empties Cb through RZ} 960 120 0 0 0.25 0.25 {}
 T {Start-up charge} -500 300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -460 420 0 0 {name=MD1
-l=0.5u
-w=5u
-ng=1
+l=2u
+w=24u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 N -440 390 -440 370 {lab=det}
-C {devices/lab_pin.sym} -440 370 1 0 {name=l63 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} -440 370 1 0 {name=ls63 sig_type=std_logic lab=det}
 N -480 420 -500 420 {lab=fold}
-C {devices/lab_pin.sym} -500 420 0 0 {name=l64 sig_type=std_logic lab=fold}
+C {devices/lab_pin.sym} -500 420 0 0 {name=ls64 sig_type=std_logic lab=fold}
 N -440 450 -440 470 {lab=vss}
-C {devices/lab_pin.sym} -440 470 3 0 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -440 470 3 0 {name=ls65 sig_type=std_logic lab=vss}
 N -440 420 -420 420 {lab=vss}
-C {devices/lab_pin.sym} -420 420 2 0 {name=l66 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -420 420 2 0 {name=ls66 sig_type=std_logic lab=vss}
 T {MF3 / 4} -400 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 420 0 0 {name=MD2
-l=0.5u
-w=20u
-ng=2
+l=2u
+w=80u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 N -40 450 -40 470 {lab=det}
-C {devices/lab_pin.sym} -40 470 3 0 {name=l67 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} -40 470 3 0 {name=ls67 sig_type=std_logic lab=det}
 N -80 420 -100 420 {lab=nref}
-C {devices/lab_pin.sym} -100 420 0 0 {name=l68 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} -100 420 0 0 {name=ls68 sig_type=std_logic lab=nref}
 N -40 390 -40 370 {lab=vdd}
-C {devices/lab_pin.sym} -40 370 1 0 {name=l69 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -40 370 1 0 {name=ls69 sig_type=std_logic lab=vdd}
 N -40 420 -20 420 {lab=vdd}
-C {devices/lab_pin.sym} -20 420 2 0 {name=l70 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 420 2 0 {name=ls70 sig_type=std_logic lab=vdd}
 T {MR / 16} 0 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 420 0 0 {name=MS1
 l=0.13u
@@ -318,13 +412,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 N 360 450 360 470 {lab=stg}
-C {devices/lab_pin.sym} 360 470 3 0 {name=l71 sig_type=std_logic lab=stg}
+C {devices/lab_pin.sym} 360 470 3 0 {name=ls71 sig_type=std_logic lab=stg}
 N 320 420 300 420 {lab=det}
-C {devices/lab_pin.sym} 300 420 0 0 {name=l72 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 300 420 0 0 {name=ls72 sig_type=std_logic lab=det}
 N 360 390 360 370 {lab=vdd}
-C {devices/lab_pin.sym} 360 370 1 0 {name=l73 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 360 370 1 0 {name=ls73 sig_type=std_logic lab=vdd}
 N 360 420 380 420 {lab=vdd}
-C {devices/lab_pin.sym} 380 420 2 0 {name=l74 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 420 2 0 {name=ls74 sig_type=std_logic lab=vdd}
 T {NAND of det and en} 400 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 420 0 0 {name=MS2
 l=0.13u
@@ -334,13 +428,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 N 760 450 760 470 {lab=stg}
-C {devices/lab_pin.sym} 760 470 3 0 {name=l75 sig_type=std_logic lab=stg}
+C {devices/lab_pin.sym} 760 470 3 0 {name=ls75 sig_type=std_logic lab=stg}
 N 720 420 700 420 {lab=en}
-C {devices/lab_pin.sym} 700 420 0 0 {name=l76 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 700 420 0 0 {name=ls76 sig_type=std_logic lab=en}
 N 760 390 760 370 {lab=vdd}
-C {devices/lab_pin.sym} 760 370 1 0 {name=l77 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 760 370 1 0 {name=ls77 sig_type=std_logic lab=vdd}
 N 760 420 780 420 {lab=vdd}
-C {devices/lab_pin.sym} 780 420 2 0 {name=l78 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 420 2 0 {name=ls78 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 560 0 0 {name=MS3
 l=0.13u
 w=1u
@@ -349,13 +443,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 N 360 530 360 510 {lab=stg}
-C {devices/lab_pin.sym} 360 510 1 0 {name=l79 sig_type=std_logic lab=stg}
+C {devices/lab_pin.sym} 360 510 1 0 {name=ls79 sig_type=std_logic lab=stg}
 N 320 560 300 560 {lab=det}
-C {devices/lab_pin.sym} 300 560 0 0 {name=l80 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 300 560 0 0 {name=ls80 sig_type=std_logic lab=det}
 N 360 590 360 610 {lab=mid}
-C {devices/lab_pin.sym} 360 610 3 0 {name=l81 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 360 610 3 0 {name=ls81 sig_type=std_logic lab=mid}
 N 360 560 380 560 {lab=vss}
-C {devices/lab_pin.sym} 380 560 2 0 {name=l82 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 560 2 0 {name=ls82 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 560 0 0 {name=MS4
 l=0.13u
 w=1u
@@ -364,13 +458,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 N 760 530 760 510 {lab=mid}
-C {devices/lab_pin.sym} 760 510 1 0 {name=l83 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 760 510 1 0 {name=ls83 sig_type=std_logic lab=mid}
 N 720 560 700 560 {lab=en}
-C {devices/lab_pin.sym} 700 560 0 0 {name=l84 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 700 560 0 0 {name=ls84 sig_type=std_logic lab=en}
 N 760 590 760 610 {lab=vss}
-C {devices/lab_pin.sym} 760 610 3 0 {name=l85 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 610 3 0 {name=ls85 sig_type=std_logic lab=vss}
 N 760 560 780 560 {lab=vss}
-C {devices/lab_pin.sym} 780 560 2 0 {name=l86 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 560 2 0 {name=ls86 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 420 0 0 {name=MST
 l=0.13u
 w=10u
@@ -379,28 +473,28 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 N 1160 450 1160 470 {lab=vctrl}
-C {devices/lab_pin.sym} 1160 470 3 0 {name=l87 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 1160 470 3 0 {name=ls87 sig_type=std_logic lab=vctrl}
 N 1120 420 1100 420 {lab=stg}
-C {devices/lab_pin.sym} 1100 420 0 0 {name=l88 sig_type=std_logic lab=stg}
+C {devices/lab_pin.sym} 1100 420 0 0 {name=ls88 sig_type=std_logic lab=stg}
 N 1160 390 1160 370 {lab=vdd}
-C {devices/lab_pin.sym} 1160 370 1 0 {name=l89 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1160 370 1 0 {name=ls89 sig_type=std_logic lab=vdd}
 N 1160 420 1180 420 {lab=vdd}
-C {devices/lab_pin.sym} 1180 420 2 0 {name=l90 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 420 2 0 {name=ls90 sig_type=std_logic lab=vdd}
 T {lifts Vctrl to the diode level within 20 ns at tt} 1200 400 0 0 0.25 0.25 {}
 T {Buffer bias} -500 700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 820 0 0 {name=MB
-l=0.5u
-w=85.3u
-ng=8
+l=2u
+w=341u
+ng=35
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 N -440 850 -440 870 {lab=ibias}
-C {devices/lab_pin.sym} -440 870 3 0 {name=l91 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -440 870 3 0 {name=ls91 sig_type=std_logic lab=ibias}
 N -480 820 -500 820 {lab=nref}
-C {devices/lab_pin.sym} -500 820 0 0 {name=l92 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} -500 820 0 0 {name=ls92 sig_type=std_logic lab=nref}
 N -440 790 -440 770 {lab=vdd}
-C {devices/lab_pin.sym} -440 770 1 0 {name=l93 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -440 770 1 0 {name=ls93 sig_type=std_logic lab=vdd}
 N -440 820 -420 820 {lab=vdd}
-C {devices/lab_pin.sym} -420 820 2 0 {name=l94 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -420 820 2 0 {name=ls94 sig_type=std_logic lab=vdd}
 T {MR x 0.267, 100 uA for the buffer} -400 800 0 0 0.25 0.25 {}

@@ -1,13 +1,36 @@
-# Amplitude below the window at Idc of 3 mA
+# Amplitude window, pair width and copy ratio
 
 ## 1 Failure
 
-At tt, mid code, with the copy into Vctrl at 1:1, the first whole-IP osc run settled at 0.319 V peak differential against the specification's 0.6375 V to 0.8625 V. The architecture's amplitude budget takes alpha = I1/Idc as 0.80 to 0.85, so that 3 mA into a tank of about 300 ohm gives 0.75 V.
+The first cut drew each side of the pair as one 192 um instance with Rs bypassed and a copy ratio of 1.15. At tt, mid code, it settled at 0.436 V peak differential against the specification's 0.6375 V to 0.8625 V, and at 85 °C and 1.08 V it did not start.
 
 ## 2 Cause
 
-A driven-tank sweep of the pair alone (sines on both drains, Vctrl fixed, Rs bypassed) measured alpha as the net power into the tank over Idc. At 0.75 V and Idc of 3 mA it gives 0.60 to 0.67, falling as the pair widens (0.67 at 128 um, 0.64 at 192 um, 0.60 at 256 um, 0.48 at 384 um per side) and falling further at smaller amplitudes. The drain alone delivers alpha of about 0.75. The rest is power the tank puts into the hv gates through Cc, about 77 uW per side for a 256 um device, which does not change with the number of fingers and so is not gate resistance. Deeper class-C bias needs a wider pair, whose gate power then grows faster than its drain power. A pair narrow enough for alpha of 0.67 has no start-up headroom at ss_cold.
+The kit's sg13_hv model puts about 35 ohm of gate resistance on every instance, whatever its width. A pair drawn as one wide instance dissipates tank power in it, and its alpha fell to about 0.6. The pair was also too narrow to stay deep in class-C when hot, so alpha fell with temperature.
 
-## 3 Fix, so far
+## 3 Fix
 
-Rp and alpha were raised first: Rb went from 3 kohm to 5 kohm, Cc to 2 pF for a coupling ratio near 0.8, and Rs was bypassed by 8 pF so it degenerates the envelope and not the RF current. The copy ratio then went to 1.15, the most the architecture allows, because the amplitude cannot be centred through Rp and alpha. The tt amplitude is now about 0.44 V. amp_mid and buf_out stay in signoff/pending with their best figures. Closing the window needs either about 45 % more pair current than 8 x Iref or a tank resistance above the inductor's 307 ohm, both outside the present architecture, and that is left to a revision of it.
+The pair is now 24 unit instances of 24 um per side, with 3 replica units per side on the same gates, so that the ratio is 1:8 by count and the gate loss divides by the number of units. Rs is 25 ohm (eight 200 ohm units, the replica one unit) and is no longer bypassed, because the wider pair is deeper in class-C and m must stay at 1.0 or less (design review R12). The copy into Vctrl is 1.46 x Iref at 27 °C and carries a part that rises with temperature, so that the pair current rises about 0.1 % per kelvin.
+
+The choice rests on the scratch runs below, each one osc run on the schematic netlists with the sizes given, Iref in the bench rising 0.1 % per kelvin to stand in for the proportional-to-temperature part of the copy, and the first cut's bank unless a smaller fixed MIM is named. Amplitudes are the least cycle over the last 30 ns.
+
+| Pair per side | Rs | n | Fixed MIM | Corner, temperature, supply | f | Amplitude |
+|---|---|---|---|---|---|---|
+| 16 units, replica 2 | 20 ohm | 1.40 | 18.4 um | tt, 27 °C, 1.20 V | 2.352 GHz | 0.712 V |
+| 16 units, replica 2 | 20 ohm | 1.40 | 18.4 um | tt, 85 °C, 1.08 V | 2.346 GHz | 0.680 V |
+| 16 units, replica 2 | 20 ohm | 1.40 | 18.4 um | tt, -40 °C, 1.32 V | 2.357 GHz | 0.711 V |
+| 16 units, replica 2 | 20 ohm | 1.45 | 18.4 um | ss, 85 °C, 1.08 V | 2.264 GHz | 0.613 V |
+| 16 units, replica 2 | 20 ohm | 1.45 | 18.4 um | ff, 85 °C, 1.32 V | 2.446 GHz | 0.810 V |
+| 24 units, replica 3 | 20 ohm | 1.40 | 18.4 um | tt, 27 °C, 1.20 V | 2.278 GHz | 0.696 V |
+| 24 units, replica 3 | 20 ohm | 1.40 | 18.4 um | tt, 85 °C, 1.08 V | 2.272 GHz | 0.671 V |
+| 24 units, replica 3 | 20 ohm | 1.40 | 18.4 um | tt, -40 °C, 1.32 V | 2.282 GHz | 0.691 V |
+| 24 units, replica 3 | 20 ohm | 1.45 | 18.4 um | ss, 85 °C, 1.08 V | 2.195 GHz | 0.628 V |
+| 24 units, replica 3 | 20 ohm | 1.45 | 18.4 um | ff, 85 °C, 1.32 V | 2.366 GHz | 0.785 V |
+| 24 units, replica 3 | 20 ohm | 1.45 | 15.2 um | tt, 27 °C, 1.20 V | 2.451 GHz | 0.783 V |
+| 24 units, replica 3 | 20 ohm | 1.45 | 15.2 um | ss, 85 °C, 1.08 V | 2.365 GHz | 0.682 V |
+| 24 units, replica 3 | 20 ohm | 1.45 | 15.2 um | ff, 85 °C, 1.32 V | 2.539 GHz | 0.846 V |
+| 24 units, replica 3 | 25 ohm | 1.43 | 15.2 um | tt, 27 °C, 1.20 V | 2.451 GHz | 0.755 V |
+| 24 units, replica 3 | 25 ohm | 1.43 | 15.2 um | ss, 85 °C, 1.08 V | 2.365 GHz | 0.641 V |
+| 24 units, replica 3 | 25 ohm | 1.46 | 15.2 um | ff, 85 °C, 1.32 V | 2.540 GHz | 0.839 V |
+
+At tt the 16-unit pair held its three points within -4.5 % and 0 % of 27 °C, inside the ±6 % that the hot-to-cold ratio is allowed. Across the process corners it spread from 0.613 V to 0.810 V, a ratio of 1.32 against the window's 1.35, which leaves nothing for the rest. The 24-unit pair spread by 1.25 over the same points. The frequency falls with the wider pair, and the smaller fixed MIM that brings it back also raises Rp, which is Q·ωL, so the bank was resized with it. With Rs raised to 25 ohm for m, the copy ratio of 1.46 centres the window between ss at 85 °C and ff at 85 °C.
