@@ -17,8 +17,8 @@ C {devices/iopin.sym} -920 -120 0 0 {name=p9 lab=vss sim_pinnumber=9}
 T {Fixed tank MIM} -640 -580 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} -600 -380 0 0 {name=CFp
 model=cap_cmim
-w=18.4u
-l=18.4u
+w=13.95u
+l=13.95u
 m=1
 spiceprefix=X}
 N -600 -410 -600 -430 {lab=tank_n}
@@ -27,20 +27,20 @@ N -600 -350 -600 -330 {lab=tank_p}
 C {devices/lab_pin.sym} -600 -330 3 0 {name=l2 sig_type=std_logic lab=tank_p}
 C {sg13g2_pr/cap_cmim.sym} -480 -380 0 0 {name=CFn
 model=cap_cmim
-w=18.4u
-l=18.4u
+w=13.95u
+l=13.95u
 m=1
 spiceprefix=X}
 N -480 -410 -480 -430 {lab=tank_p}
 C {devices/lab_pin.sym} -480 -430 1 0 {name=l3 sig_type=std_logic lab=tank_p}
 N -480 -350 -480 -330 {lab=tank_n}
 C {devices/lab_pin.sym} -480 -330 3 0 {name=l4 sig_type=std_logic lab=tank_n}
-T {2 x 511 fF, 1.02 pF across the tank} -640 -300 0 0 0.25 0.25 {}
+T {2 x 294 fF, 0.59 pF across the tank} -640 -300 0 0 0.25 0.25 {}
 T {Bit 0, 1 unit} -260 -580 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -420 2 0 {name=CP0
 model=cap_cmim
-w=6.7u
-l=6.7u
+w=7.35u
+l=7.35u
 m=1
 spiceprefix=X}
 N -200 -450 -200 -470 {lab=tank_p}
@@ -50,8 +50,8 @@ N -200 -360 -240 -360 {lab=a0}
 C {devices/lab_pin.sym} -240 -360 0 0 {name=l6 sig_type=std_logic lab=a0}
 C {sg13g2_pr/sg13_hv_nmos.sym} -220 -300 0 0 {name=MS0
 l=0.45u
-w=77.5u
-ng=31
+w=75u
+ng=30
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -64,8 +64,8 @@ N -200 -240 -240 -240 {lab=b0}
 C {devices/lab_pin.sym} -240 -240 0 0 {name=l9 sig_type=std_logic lab=b0}
 C {sg13g2_pr/cap_cmim.sym} -200 -180 0 0 {name=CN0
 model=cap_cmim
-w=6.7u
-l=6.7u
+w=7.35u
+l=7.35u
 m=1
 spiceprefix=X}
 N -200 -150 -200 -130 {lab=tank_n}
@@ -153,8 +153,8 @@ C {devices/lab_pin.sym} 80 30 2 0 {name=l26 sig_type=std_logic lab=gate0}
 T {Bit 1, 2 units} 300 -580 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 360 -420 2 0 {name=CP1
 model=cap_cmim
-w=6.7u
-l=6.7u
+w=7.35u
+l=7.35u
 m=2
 spiceprefix=X}
 N 360 -450 360 -470 {lab=tank_p}
@@ -162,10 +162,10 @@ C {devices/lab_pin.sym} 360 -470 1 0 {name=l27 sig_type=std_logic lab=tank_p}
 N 360 -390 360 -330 {lab=a1}
 N 360 -360 320 -360 {lab=a1}
 C {devices/lab_pin.sym} 320 -360 0 0 {name=l28 sig_type=std_logic lab=a1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 -300 0 0 {name=MS1
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -300 0 0 {name=MS1[1:0]
 l=0.45u
-w=162.5u
-ng=65
+w=75u
+ng=30
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -178,8 +178,8 @@ N 360 -240 320 -240 {lab=b1}
 C {devices/lab_pin.sym} 320 -240 0 0 {name=l31 sig_type=std_logic lab=b1}
 C {sg13g2_pr/cap_cmim.sym} 360 -180 0 0 {name=CN1
 model=cap_cmim
-w=6.7u
-l=6.7u
+w=7.35u
+l=7.35u
 m=2
 spiceprefix=X}
 N 360 -150 360 -130 {lab=tank_n}
@@ -267,8 +267,8 @@ C {devices/lab_pin.sym} 640 30 2 0 {name=l48 sig_type=std_logic lab=gate1}
 T {Bit 2, 4 units} 860 -580 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 920 -420 2 0 {name=CP2
 model=cap_cmim
-w=6.7u
-l=6.7u
+w=7.35u
+l=7.35u
 m=4
 spiceprefix=X}
 N 920 -450 920 -470 {lab=tank_p}
@@ -276,10 +276,10 @@ C {devices/lab_pin.sym} 920 -470 1 0 {name=l49 sig_type=std_logic lab=tank_p}
 N 920 -390 920 -330 {lab=a2}
 N 920 -360 880 -360 {lab=a2}
 C {devices/lab_pin.sym} 880 -360 0 0 {name=l50 sig_type=std_logic lab=a2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=MS2
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=MS2[3:0]
 l=0.45u
-w=332.5u
-ng=133
+w=75u
+ng=30
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -292,8 +292,8 @@ N 920 -240 880 -240 {lab=b2}
 C {devices/lab_pin.sym} 880 -240 0 0 {name=l53 sig_type=std_logic lab=b2}
 C {sg13g2_pr/cap_cmim.sym} 920 -180 0 0 {name=CN2
 model=cap_cmim
-w=6.7u
-l=6.7u
+w=7.35u
+l=7.35u
 m=4
 spiceprefix=X}
 N 920 -150 920 -130 {lab=tank_n}
@@ -381,8 +381,8 @@ C {devices/lab_pin.sym} 1200 30 2 0 {name=l70 sig_type=std_logic lab=gate2}
 T {Bit 3, 8 units} 1420 -580 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1480 -420 2 0 {name=CP3
 model=cap_cmim
-w=6.7u
-l=6.7u
+w=7.35u
+l=7.35u
 m=8
 spiceprefix=X}
 N 1480 -450 1480 -470 {lab=tank_p}
@@ -390,10 +390,10 @@ C {devices/lab_pin.sym} 1480 -470 1 0 {name=l71 sig_type=std_logic lab=tank_p}
 N 1480 -390 1480 -330 {lab=a3}
 N 1480 -360 1440 -360 {lab=a3}
 C {devices/lab_pin.sym} 1440 -360 0 0 {name=l72 sig_type=std_logic lab=a3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 -300 0 0 {name=MS3
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 -300 0 0 {name=MS3[7:0]
 l=0.45u
-w=672.5u
-ng=269
+w=75u
+ng=30
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -406,8 +406,8 @@ N 1480 -240 1440 -240 {lab=b3}
 C {devices/lab_pin.sym} 1440 -240 0 0 {name=l75 sig_type=std_logic lab=b3}
 C {sg13g2_pr/cap_cmim.sym} 1480 -180 0 0 {name=CN3
 model=cap_cmim
-w=6.7u
-l=6.7u
+w=7.35u
+l=7.35u
 m=8
 spiceprefix=X}
 N 1480 -150 1480 -130 {lab=tank_n}
@@ -495,8 +495,8 @@ C {devices/lab_pin.sym} 1760 30 2 0 {name=l92 sig_type=std_logic lab=gate3}
 T {Bit 4, 16 units} 1980 -580 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 2040 -420 2 0 {name=CP4
 model=cap_cmim
-w=6.7u
-l=6.7u
+w=7.35u
+l=7.35u
 m=16
 spiceprefix=X}
 N 2040 -450 2040 -470 {lab=tank_p}
@@ -504,10 +504,10 @@ C {devices/lab_pin.sym} 2040 -470 1 0 {name=l93 sig_type=std_logic lab=tank_p}
 N 2040 -390 2040 -330 {lab=a4}
 N 2040 -360 2000 -360 {lab=a4}
 C {devices/lab_pin.sym} 2000 -360 0 0 {name=l94 sig_type=std_logic lab=a4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -300 0 0 {name=MS4
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -300 0 0 {name=MS4[15:0]
 l=0.45u
-w=1352.5u
-ng=541
+w=75u
+ng=30
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -520,8 +520,8 @@ N 2040 -240 2000 -240 {lab=b4}
 C {devices/lab_pin.sym} 2000 -240 0 0 {name=l97 sig_type=std_logic lab=b4}
 C {sg13g2_pr/cap_cmim.sym} 2040 -180 0 0 {name=CN4
 model=cap_cmim
-w=6.7u
-l=6.7u
+w=7.35u
+l=7.35u
 m=16
 spiceprefix=X}
 N 2040 -150 2040 -130 {lab=tank_n}
@@ -607,13 +607,28 @@ C {devices/lab_pin.sym} 2220 30 0 0 {name=l113 sig_type=std_logic lab=bias4}
 N 2280 30 2320 30 {lab=gate4}
 C {devices/lab_pin.sym} 2320 30 2 0 {name=l114 sig_type=std_logic lab=gate4}
 T {Sizing} -760 200 0 0 0.25 0.25 {}
-T {Unit MIM 6.7 x 6.7 um, 68 fF per side, repeated 2^k times so the steps stay binary.} -760 240 0 0 0.25 0.25 {}
-T {Unit switch 85 um in 2.5 um fingers at 0.45 um, the best Ron x Coff at ss_cold.} -760 270 0 0 0.25 0.25 {}
-T {Each switch is 7.5 um short of its units to offset the bias resistor ends on a and b.} -760 300 0 0 0.25 0.25 {}
+T {Unit MIM 7.35 x 7.35 um, 82 fF per side, repeated 2^k times so the steps stay binary. It sets a 30 fF step.} -760 240 0 0 0.25 0.25 {}
+T {Unit switch 75 um in 2.5 um fingers at 0.45 um, one instance per unit. 2.5 um fingers give the best Ron x Coff at ss_cold.} -760 270 0 0 0.25 0.25 {}
+T {The switch is narrow for its MIM so that the on/off ratio is 3.7 or more at ss_cold and 3.3 at ff_hot, leaving room for the layout. The bit Q is then 23 at ss_cold.} -760 300 0 0 0.25 0.25 {}
 T {Bias rppd 0.5 x 70 um, about 30 kOhm, so the code-0 loss is far below the tank's.} -760 330 0 0 0.25 0.25 {}
-T {Fixed MIM is two antiparallel halves so each tank side carries one bottom plate. It takes what the pair leaves of 2.17 pF at code 16.} -760 360 0 0 0.25 0.25 {}
+T {Fixed MIM is two antiparallel halves so each tank side carries one bottom plate. It takes what the pair and wiring leave of 2.11 pF at code 16.} -760 360 0 0 0.25 0.25 {}
 T {MIM bottom plates face the tanks, keeping their parasitic off a and b.} -760 390 0 0 0.25 0.25 {}
 T {Polarity} -760 440 0 0 0.25 0.25 {}
 T {An off bit holds a and b at vdd with the gate at vss. An on bit holds them at vss with the gate at vdd.} -760 480 0 0 0.25 0.25 {}
 T {MP1 and MN1 drive bias, the complement of the code. MP2 and MN2 drive the gate from bias.} -760 510 0 0 0.25 0.25 {}
 T {The drivers are minimum size because gate and bias are differential virtual grounds.} -760 540 0 0 0.25 0.25 {}
+T {1 x 75 um, ratio 3.7 at ss_cold} -180 -320 0 0 0.2 0.2 {}
+T {1 x 82 fF, binary step} -170 -440 0 0 0.2 0.2 {}
+T {1 x 82 fF, binary step} -170 -200 0 0 0.2 0.2 {}
+T {2 x 75 um, ratio 3.7 at ss_cold} 380 -320 0 0 0.2 0.2 {}
+T {2 x 82 fF, binary step} 390 -440 0 0 0.2 0.2 {}
+T {2 x 82 fF, binary step} 390 -200 0 0 0.2 0.2 {}
+T {4 x 75 um, ratio 3.7 at ss_cold} 940 -320 0 0 0.2 0.2 {}
+T {4 x 82 fF, binary step} 950 -440 0 0 0.2 0.2 {}
+T {4 x 82 fF, binary step} 950 -200 0 0 0.2 0.2 {}
+T {8 x 75 um, ratio 3.7 at ss_cold} 1500 -320 0 0 0.2 0.2 {}
+T {8 x 82 fF, binary step} 1510 -440 0 0 0.2 0.2 {}
+T {8 x 82 fF, binary step} 1510 -200 0 0 0.2 0.2 {}
+T {16 x 75 um, ratio 3.7 at ss_cold} 2060 -320 0 0 0.2 0.2 {}
+T {16 x 82 fF, binary step} 2070 -440 0 0 0.2 0.2 {}
+T {16 x 82 fF, binary step} 2070 -200 0 0 0.2 0.2 {}

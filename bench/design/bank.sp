@@ -72,7 +72,7 @@ set noaskquit
 * The rest of the tank (pair, buffer, wiring) and the inductor give the
 * frequency estimate.
 let omega = 2*pi*2.4e9
-let crest = 0.80e-12
+let crest = 0.70e-12
 let ltank = 2.0e-9
 ac lin 1 2.4g 2.4g
 
@@ -96,7 +96,9 @@ print c_code0_ff q_code0 c_code16_ff q_code16 c_code31_ff q_code31
 * The bit current is its MIM admittance times the drop from tank_p to a.
 * The MIM is the same on and off, so the drops give the on/off ratio and
 * the Q, and the block's step gives the on and off values.
-let c_off_ff = 0
+let c_off_ff  = 0
+let ratio_min = 100
+let q_on_min  = 1000
 foreach k 0 1 2 3 4
   let drop_off = 0.5 - v(xcode0.a{$k})
   let drop_on  = 0.5 - v(xbit{$k}.a{$k})
@@ -107,8 +109,15 @@ foreach k 0 1 2 3 4
   let q_on_b$k       = -real(drop_on)/imag(drop_on)
   let q_off_b$k      = -real(drop_off)/imag(drop_off)
   let c_off_ff = c_off_ff + c_off_b{$k}_ff
+  if ratio_b$k < ratio_min
+    let ratio_min = ratio_b$k
+  end
+  if q_on_b$k < q_on_min
+    let q_on_min = q_on_b$k
+  end
   print c_on_b{$k}_ff c_off_b{$k}_ff ratio_b$k q_on_b$k q_off_b$k
 end
+print ratio_min q_on_min
 
 * Fixed MIM, switched range and the bits' own Q at code 31
 * The fixed MIM's loss is left in the bits' Q, which only lowers it.

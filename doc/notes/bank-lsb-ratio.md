@@ -18,3 +18,7 @@ Each resistor end puts about 3 fF of rppd capacitance on a_k or b_k. That is the
 ## 3 Fix
 
 Every switch is 7.5 µm narrower than its 2^k units (77.5 µm, 162.5 µm, 332.5 µm, 672.5 µm and 1352.5 µm, all in 2.5 µm fingers), so each one gives up as much junction capacitance as the resistor ends add. A shorter resistor would have done the same but put more loss on the tank at code 0. After the fix the ratios are 3.21 to 3.28 at ss_cold and 3.06 to 3.13 at tt, and the LSB step at tt is 22.98 fF against a mean of 23.22 fF.
+
+## 4 Later change
+
+The trim was dropped when the bank was resized for the wider pair. Its larger unit MIM keeps the LSB ratio at 3.76 at ss_cold with identical units (design note 'Bank band after the pair was widened').
