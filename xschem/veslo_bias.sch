@@ -48,9 +48,9 @@ N -440 -520 -420 -520 {lab=vss}
 C {devices/lab_pin.sym} -420 -520 2 0 {name=l8 sig_type=std_logic lab=vss}
 T {Iref diode} -100 -760 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -640 0 0 {name=MR
-l=2u
-w=1280u
-ng=128
+l=1u
+w=640u
+ng=64
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -113,9 +113,9 @@ C {devices/lab_pin.sym} 780 -640 2 0 {name=l24 sig_type=std_logic lab=vdd}
 T {holds every mirror off while disabled} 800 -660 0 0 0.25 0.25 {}
 T {Iref copy into Vctrl} -500 -380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -260 0 0 {name=MC
-l=2u
-w=1402u
-ng=141
+l=1u
+w=701u
+ng=71
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -129,9 +129,9 @@ N -440 -260 -420 -260 {lab=vdd}
 C {devices/lab_pin.sym} -420 -260 2 0 {name=l103 sig_type=std_logic lab=vdd}
 T {flat share of NCOPY 1.45, 8.6 um fingers} -400 -280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -260 0 0 {name=MCT
-l=2u
-w=274u
-ng=28
+l=1u
+w=137u
+ng=14
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -146,9 +146,9 @@ C {devices/lab_pin.sym} -20 -260 2 0 {name=l107 sig_type=std_logic lab=vdd}
 T {PTAT share of NCOPY, 5.5 x MQD} 0 -280 0 0 0.25 0.25 {}
 T {Proportional-to-temperature part} 300 -380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -260 0 0 {name=MQF
-l=2u
-w=320u
-ng=32
+l=1u
+w=160u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -162,9 +162,9 @@ N 360 -260 380 -260 {lab=vdd}
 C {devices/lab_pin.sym} 380 -260 2 0 {name=l111 sig_type=std_logic lab=vdd}
 T {Iref / 4 into MQ1} 400 -280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -260 0 0 {name=MQD
-l=2u
-w=80u
-ng=8
+l=1u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -389,9 +389,9 @@ N -440 420 -420 420 {lab=vss}
 C {devices/lab_pin.sym} -420 420 2 0 {name=ls66 sig_type=std_logic lab=vss}
 T {MF3 / 4} -400 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 420 0 0 {name=MD2
-l=2u
-w=80u
-ng=8
+l=1u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -483,9 +483,9 @@ C {devices/lab_pin.sym} 1180 420 2 0 {name=ls90 sig_type=std_logic lab=vdd}
 T {lifts Vctrl to the diode level within 20 ns at tt} 1200 400 0 0 0.25 0.25 {}
 T {Buffer bias} -500 700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 820 0 0 {name=MB
-l=2u
-w=341u
-ng=35
+l=1u
+w=170.6u
+ng=18
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
