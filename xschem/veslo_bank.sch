@@ -17,8 +17,8 @@ C {devices/iopin.sym} -920 -120 0 0 {name=p9 lab=vss sim_pinnumber=9}
 T {Fixed tank MIM} -640 -580 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} -600 -380 0 0 {name=CFp
 model=cap_cmim
-w=13.95u
-l=13.95u
+w=13.05u
+l=13.05u
 m=1
 spiceprefix=X}
 N -600 -410 -600 -430 {lab=tank_n}
@@ -27,15 +27,15 @@ N -600 -350 -600 -330 {lab=tank_p}
 C {devices/lab_pin.sym} -600 -330 3 0 {name=l2 sig_type=std_logic lab=tank_p}
 C {sg13g2_pr/cap_cmim.sym} -480 -380 0 0 {name=CFn
 model=cap_cmim
-w=13.95u
-l=13.95u
+w=13.05u
+l=13.05u
 m=1
 spiceprefix=X}
 N -480 -410 -480 -430 {lab=tank_p}
 C {devices/lab_pin.sym} -480 -430 1 0 {name=l3 sig_type=std_logic lab=tank_p}
 N -480 -350 -480 -330 {lab=tank_n}
 C {devices/lab_pin.sym} -480 -330 3 0 {name=l4 sig_type=std_logic lab=tank_n}
-T {2 x 294 fF, 0.59 pF across the tank} -640 -300 0 0 0.25 0.25 {}
+T {2 x 258 fF, centres code 16 with the drawn pair} -640 -300 0 0 0.25 0.25 {}
 T {Bit 0, 1 unit} -260 -580 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -420 2 0 {name=CP0
 model=cap_cmim

@@ -62,7 +62,7 @@ N -40 -670 -40 -690 {lab=vdd}
 C {devices/lab_pin.sym} -40 -690 1 0 {name=l11 sig_type=std_logic lab=vdd}
 N -40 -640 -20 -640 {lab=vdd}
 C {devices/lab_pin.sym} -20 -640 2 0 {name=l12 sig_type=std_logic lab=vdd}
-T {wide and long, so the copy keeps Vctrl headroom at 1.08 V} 0 -660 0 0 0.25 0.25 {}
+T {1 um long, so the copy holds at 0.17 V of headroom} 0 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -640 0 0 {name=MTP
 l=0.13u
 w=2u
@@ -127,7 +127,7 @@ N -440 -290 -440 -310 {lab=vdd}
 C {devices/lab_pin.sym} -440 -310 1 0 {name=l102 sig_type=std_logic lab=vdd}
 N -440 -260 -420 -260 {lab=vdd}
 C {devices/lab_pin.sym} -420 -260 2 0 {name=l103 sig_type=std_logic lab=vdd}
-T {flat share of NCOPY 1.45, 8.6 um fingers} -400 -280 0 0 0.25 0.25 {}
+T {flat three quarters of the 1.46 copy} -400 -280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -260 0 0 {name=MCT
 l=1u
 w=137u
@@ -143,7 +143,7 @@ N -40 -290 -40 -310 {lab=vdd}
 C {devices/lab_pin.sym} -40 -310 1 0 {name=l106 sig_type=std_logic lab=vdd}
 N -40 -260 -20 -260 {lab=vdd}
 C {devices/lab_pin.sym} -20 -260 2 0 {name=l107 sig_type=std_logic lab=vdd}
-T {PTAT share of NCOPY, 5.5 x MQD} 0 -280 0 0 0.25 0.25 {}
+T {a quarter of the copy, rising 0.25 % per kelvin} 0 -280 0 0 0.25 0.25 {}
 T {Proportional-to-temperature part} 300 -380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -260 0 0 {name=MQF
 l=1u
@@ -224,9 +224,9 @@ C {devices/lab_pin.sym} 1140 -70 3 0 {name=l125 sig_type=std_logic lab=vss}
 T {4 kohm, rppd for its low tempco} 1170 -130 0 0 0.25 0.25 {}
 T {Replica fold} 1500 -380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -260 0 0 {name=MF1
-l=0.4u
-w=960u
-ng=96
+l=0.3u
+w=320u
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -238,11 +238,11 @@ N 1560 -290 1560 -310 {lab=vdd}
 C {devices/lab_pin.sym} 1560 -310 1 0 {name=l128 sig_type=std_logic lab=vdd}
 N 1560 -260 1580 -260 {lab=vdd}
 C {devices/lab_pin.sym} 1580 -260 2 0 {name=l129 sig_type=std_logic lab=vdd}
-T {384 um2 for matching, rep at vdd - 0.5 V at ss cold} 1600 -280 0 0 0.25 0.25 {}
+T {holds rep near vdd - 0.45 V; a larger fold squegs at ff, -40 C} 1600 -280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -260 0 0 {name=MF2
-l=0.4u
-w=960u
-ng=96
+l=0.3u
+w=320u
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -267,9 +267,9 @@ N 2340 -230 2340 -210 {lab=rep}
 C {devices/lab_pin.sym} 2340 -210 3 0 {name=l135 sig_type=std_logic lab=rep}
 T {1 pF, filters the 2f0 replica pulses} 2370 -270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -120 0 0 {name=MF3
-l=2u
-w=96u
-ng=12
+l=0.5u
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -281,11 +281,11 @@ N 1560 -90 1560 -70 {lab=vss}
 C {devices/lab_pin.sym} 1560 -70 3 0 {name=l138 sig_type=std_logic lab=vss}
 N 1560 -120 1580 -120 {lab=vss}
 C {devices/lab_pin.sym} 1580 -120 2 0 {name=l139 sig_type=std_logic lab=vss}
-T {192 um2 for matching with MF4} 1600 -140 0 0 0.25 0.25 {}
+T {small, its poles stay outside the loop} 1600 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -120 0 0 {name=MF4
-l=2u
-w=96u
-ng=12
+l=0.5u
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -297,7 +297,7 @@ N 1960 -90 1960 -70 {lab=vss}
 C {devices/lab_pin.sym} 1960 -70 3 0 {name=l142 sig_type=std_logic lab=vss}
 N 1960 -120 1980 -120 {lab=vss}
 C {devices/lab_pin.sym} 1980 -120 2 0 {name=l143 sig_type=std_logic lab=vss}
-T {1:1 with MF3, saturated above 0.2 V} 2000 -140 0 0 0.25 0.25 {}
+T {1:1 with MF3} 2000 -140 0 0 0.25 0.25 {}
 T {Cb with its zero} -500 20 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} -460 140 0 0 {name=RZ
 w=1u
@@ -311,7 +311,7 @@ N -460 110 -460 90 {lab=vctrl}
 C {devices/lab_pin.sym} -460 90 1 0 {name=l47 sig_type=std_logic lab=vctrl}
 N -460 170 -460 190 {lab=cbt}
 C {devices/lab_pin.sym} -460 190 3 0 {name=l48 sig_type=std_logic lab=cbt}
-T {8 kohm, step overshoot 11 %} -430 130 0 0 0.25 0.25 {}
+T {8 kohm, the loop's zero} -430 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -160 140 0 0 {name=CB
 model=cap_cmim
 w=100u
@@ -322,7 +322,7 @@ N -160 110 -160 90 {lab=cbt}
 C {devices/lab_pin.sym} -160 90 1 0 {name=l49 sig_type=std_logic lab=cbt}
 N -160 170 -160 190 {lab=vss}
 C {devices/lab_pin.sym} -160 190 3 0 {name=l50 sig_type=std_logic lab=vss}
-T {10 pF} -130 130 0 0 0.25 0.25 {}
+T {15 pF, step overshoot under 20 % with the wider pair} -130 130 0 0 0.25 0.25 {}
 T {Clamps} 160 20 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 140 0 0 {name=MCP
 l=0.45u
@@ -373,9 +373,9 @@ C {devices/lab_pin.sym} 940 140 2 0 {name=l62 sig_type=std_logic lab=vss}
 T {empties Cb through RZ} 960 120 0 0 0.25 0.25 {}
 T {Start-up charge} -500 300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -460 420 0 0 {name=MD1
-l=2u
-w=24u
-ng=3
+l=0.5u
+w=5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -387,7 +387,7 @@ N -440 450 -440 470 {lab=vss}
 C {devices/lab_pin.sym} -440 470 3 0 {name=ls65 sig_type=std_logic lab=vss}
 N -440 420 -420 420 {lab=vss}
 C {devices/lab_pin.sym} -420 420 2 0 {name=ls66 sig_type=std_logic lab=vss}
-T {MF3 / 4} -400 400 0 0 0.25 0.25 {}
+T {MF3 / 4, replica current over 4} -400 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 420 0 0 {name=MD2
 l=1u
 w=40u
@@ -403,7 +403,7 @@ N -40 390 -40 370 {lab=vdd}
 C {devices/lab_pin.sym} -40 370 1 0 {name=ls69 sig_type=std_logic lab=vdd}
 N -40 420 -20 420 {lab=vdd}
 C {devices/lab_pin.sym} -20 420 2 0 {name=ls70 sig_type=std_logic lab=vdd}
-T {MR / 16} 0 400 0 0 0.25 0.25 {}
+T {MR / 16, Iref over 16} 0 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 420 0 0 {name=MS1
 l=0.13u
 w=1u
