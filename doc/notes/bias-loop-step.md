@@ -20,3 +20,16 @@ Rb is 5 kohm (gate node about 12 ns) and RZ is 8 kohm with Cb at 10 pF. The step
 | 5 kohm | 4 kohm | 10 pF | 16.6 % | not run |
 | 5 kohm | 8 kohm | 10 pF | 10.8 % | 132 ns |
 | 5 kohm | 12 kohm | 10 pF | 7.3 % | 143 ns |
+
+## 4 Wider pair
+
+With the pair widened to 24 units per side and Rs unbypassed, the step bench at tt gave 25.9 % (copy 1.45, Rs 20 ohm, Cb 10 pF, RZ 8 kohm). Scratch step runs at tt on the schematic, with the copy at 1.43 and the fixed MIM trimmed so that the tank sits near 2.45 GHz, gave the figures below. RZ no longer helps, because the gate node of the wider pair now sets the loop's phase, and Cb is raised to 15 pF.
+
+| Rs | Rb | RZ | Cb | overshoot |
+|---|---|---|---|---|
+| 20 ohm | 5 kohm | 12 kohm | 10 pF | 31.0 % |
+| 25 ohm | 5 kohm | 4 kohm | 10 pF | 24.3 % |
+| 25 ohm | 5 kohm | 8 kohm | 10 pF | 22.2 % |
+| 25 ohm | 5 kohm | 12 kohm | 10 pF | 20.1 % |
+| 25 ohm | 3 kohm | 8 kohm | 10 pF | 18.6 % |
+| 25 ohm | 5 kohm | 8 kohm | 15 pF | 13.5 % |

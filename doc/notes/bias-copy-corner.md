@@ -1,0 +1,25 @@
+# Copy into Vctrl across the process corners
+
+## 1 Failure
+
+The copy into Vctrl takes a proportional-to-temperature part so that it rises 0.1 % per kelvin. The design bench bench/design/bias.sp gives the figures below with Vctrl held at 0.8 V. The slope holds at every corner, but the total at 27 °C moves by -4.6 % at ss and +5.2 % at ff, against ±3 %.
+
+| Corner | -40 °C | 27 °C | 85 °C | n at 27 °C | Slope |
+|---|---|---|---|---|---|
+| tt, res typ | 507.6 µA | 543.6 µA | 575.4 µA | 1.450 | 0.100 % per K |
+| ss, res wcs | 485.1 µA | 518.7 µA | 548.6 µA | 1.383 | 0.098 % per K |
+| ff, res bcs | 533.0 µA | 571.7 µA | 605.5 µA | 1.525 | 0.101 % per K |
+
+## 2 Cause
+
+The part is the gate-source difference of MQ1 and MQ2 at a current ratio, across RQ, so it scales as 1/RQ. The rppd corners move RQ by ±10 %, and with its tempco of 170 ppm per kelvin a resistor-defined part of any size moves the total by about 3.2 % for each 0.1 % per kelvin of slope that it gives, whatever the current ratio or the inversion level. Scratch runs with MQ1 and MQ2 from weak into strong inversion and with a resistor across the diode gave the same ratio or a worse one. The MOS corner adds about 1 % in the same direction, because the copy MC sees less drain voltage than its diode MR.
+
+## 3 Fix
+
+No resistor of the kit avoids it, so the share is traded against the corner spread. The part is now about a fifth of the copy (MCT beside the flat MC). The design bench, rerun on the final block (fold carrying 200 µA and 400 µA from rep so that the start-up charge stays off, the copy extrapolated to no fold current), gives the figures below. The remaining hot droop at tt and the corner spread of the amplitude are recorded in the design note on the amplitude window.
+
+| Corner | -40 °C | 27 °C | 85 °C | n at 27 °C | Slope |
+|---|---|---|---|---|---|
+| tt, res typ | 489.0 µA | 512.4 µA | 532.9 µA | 1.366 | 0.069 % per K |
+| ss, res wcs | 478.3 µA | 499.9 µA | 518.7 µA | 1.333 | 0.065 % per K |
+| ff, res bcs | 501.3 µA | 526.9 µA | 549.5 µA | 1.405 | 0.073 % per K |
