@@ -51,17 +51,23 @@ plots:
 # Magic layout of the drawn leaves
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/veslo_pair.gds
+DRAWN   := veslo_pair veslo_bias
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-build/layout/veslo_pair.gds: layout/veslo_core.tcl
+layout: $(LAYOUTS)
+
+# One magic run writes every drawn leaf
+$(LAYOUTS) &: layout/veslo_core.tcl
 	@mkdir -p build/layout
-	@rm -f $@
+	@rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/veslo_core.tcl </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@ not written"; exit 1; }
+	@for gds in $(LAYOUTS); do test -s $$gds || { tail -20 build/layout/magic.log; echo "$$gds not written"; exit 1; }; done
 
-# Picture of the pair layout for the documents
-layout-plots: build/layout/veslo_pair.gds
-	$(PYTHON_EXE) tools/plot_layout.py build/layout/veslo_pair.gds doc/plots/layout_veslo_pair.png
+# Pictures of the drawn leaves for the documents
+layout-plots: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) tools/plot_layout.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -311,7 +311,292 @@ proc veslo_pair {} {
 }
 
 # ---------------------------------------------------------------------------
+# veslo_bias
+# ---------------------------------------------------------------------------
+proc veslo_bias {} {
+
+    # Each line is a device of the schematic, which gives the reason for its
+    # size, as name, kit device, total w and l in um, fingers, parts, drain,
+    # gate and source. The parts of a device are placed apart for matching.
+    set devices {
+        MR   lv_pmos  640    1     64  2  iref   nref   vdd
+        MC   lv_pmos  701    1     71  2  vctrl  nref   vdd
+        MCT  lv_pmos  137    1     14  2  vctrl  ntat   vdd
+        MQF  lv_pmos  160    1     16  2  qa     nref   vdd
+        MQD  lv_pmos  40     1     4   2  ntat   ntat   vdd
+        MD2  lv_pmos  40     1     4   2  det    nref   vdd
+        MB   lv_pmos  170.6  1     18  2  ibias  nref   vdd
+        MF1  lv_pmos  960    0.4   96  2  rep    rep    vdd
+        MF2  lv_pmos  960    0.4   96  2  fold   rep    vdd
+        MEP  lv_pmos  2      0.13  1   1  enb    en     vdd
+        MTP  lv_pmos  2      0.13  1   1  nref   enb    iref
+        MPU  lv_pmos  2      0.13  1   1  nref   en     vdd
+        MS1  lv_pmos  1      0.13  1   1  stg    det    vdd
+        MS2  lv_pmos  1      0.13  1   1  stg    en     vdd
+        MST  lv_pmos  10     0.13  1   1  vctrl  stg    vdd
+        MF3  lv_nmos  96     2     12  2  fold   fold   vss
+        MF4  lv_nmos  96     2     12  2  vctrl  fold   vss
+        MD1  lv_nmos  24     2     3   1  det    fold   vss
+        MQ1  lv_nmos  20     0.5   2   1  qa     qa     vss
+        MQ2  lv_nmos  320    0.5   32  2  ntat   qa     qs
+        MEN  lv_nmos  1      0.13  1   1  enb    en     vss
+        MTN  lv_nmos  2      0.13  1   1  nref   en     iref
+        MS3  lv_nmos  1      0.13  1   1  stg    det    mid
+        MS4  lv_nmos  1      0.13  1   1  mid    en     vss
+        MCV  lv_nmos  2      0.13  1   1  vctrl  enb    vss
+        MCP  hv_nmos  1      0.45  1   1  g_p    enb    vss
+        MCN  hv_nmos  1      0.45  1   1  g_n    enb    vss
+    }
+
+    # Rows from west to east, each name taking the next part of its device
+    set rows {
+        vdd {MQD MCT MB MQF MD2 MC MR MR MC MD2 MQF MB MCT MQD}
+        vdd {MF1 MF2 MF2 MF1 MEP MTP MPU MS1 MS2 MST}
+        vss {MF3 MF4 MF4 MF3 MD1 MQ2 MQ1 MQ2 MEN MTN MS3 MS4 MCV MCP MCN}
+    }
+
+    # Spine of metal4 columns west of the rows, one per net
+    set nets {vdd vss en iref vctrl rep g_p g_n ibias
+              nref ntat qa det fold enb stg mid qs}
+    set column_pitch 1.4
+    set row_start    [expr {[llength $nets] * $column_pitch + 2.0}]
+
+    # Bus pitch, device gap and the space between rows
+    set bus_pitch   1.4
+    set bus_half    0.4
+    set supply_half 1.2
+    set device_gap  0.6
+    set oxide_gap   3.0
+    set row_gap     3.0
+
+    cellname create veslo_bias
+    load veslo_bias
+
+    # Column x of each net, and the points each column must reach
+    set column [dict create]
+    set reach  [dict create]
+    foreach net $nets {
+        dict set column $net [expr {[dict size $column] * $column_pitch + 0.4}]
+        dict set reach $net {}
+    }
+
+    # Device records, fingers rounded to 10 nm, and the next part of each
+    set info [dict create]
+    foreach {name kind w l nf parts d g s} $devices {
+        set finger [expr {round(double($w) / $nf * 100.0) / 100.0}]
+        set counts {}
+        for {set k 0} {$k < $parts} {incr k} {
+            lappend counts [expr {($nf * ($k + 1)) / $parts - ($nf * $k) / $parts}]
+        }
+        dict set info $name [dict create kind $kind finger $finger l $l counts $counts d $d g $g s $s]
+    }
+    set next [dict create]
+
+    # Rows
+    set top 0.0
+    foreach {supply order} $rows {
+
+        # Buses: drains and gates north, sources south, the supply last
+        set north {}
+        set south {}
+        set height 0.0
+        foreach name $order {
+            set device [dict get $info $name]
+            foreach net [list [dict get $device d] [dict get $device g]] {
+                if {$net ni $north} {lappend north $net}
+            }
+            set net [dict get $device s]
+            if {$net ni $south && $net ne $supply} {lappend south $net}
+            set height [expr {max($height, [dict get $device finger])}]
+        }
+        set nwell [expr {[string match *pmos [dict get $info [lindex $order 0] kind]]}]
+
+        set reach_north [expr {$height / 2.0 + 1.5 + ([llength $north] - 1) * $bus_pitch + $bus_half}]
+        set y0 [expr {$top - $reach_north}]
+        set bus_y [dict create]
+        foreach net $north k [lsearch -all $north *] {
+            dict set bus_y n$net [expr {$y0 + $height / 2.0 + 1.5 + $k * $bus_pitch}]
+        }
+        foreach net $south k [lsearch -all $south *] {
+            dict set bus_y s$net [expr {$y0 - $height / 2.0 - 1.5 - $k * $bus_pitch}]
+        }
+        set supply_y [expr {$y0 - $height / 2.0 - 1.5 - [llength $south] * $bus_pitch - $supply_half + $bus_half}]
+
+        # Segments along the row
+        set x $row_start
+        set previous ""
+        set taps {}
+        foreach name $order {
+            set device [dict get $info $name]
+            dict incr next $name
+            set part [expr {[dict get $next $name] - 1}]
+            set nf [lindex [dict get $device counts] $part]
+            set kind [dict get $device kind]
+            set w [dict get $device finger]
+            set l [dict get $device l]
+            set pitch [expr {$l + 0.38}]
+            set half [expr {$nf * $pitch / 2.0 + 0.15}]
+
+            if {$previous ne "" && $previous ne $kind} {
+                set x [expr {$x + $oxide_gap}]
+            } elseif {$previous ne ""} {
+                set x [expr {$x + $device_gap}]
+            }
+            if {$previous ne $kind} {lappend taps $kind $x $x}
+            set previous $kind
+            set xc [expr {$x + $half}]
+            set x [expr {$x + 2 * $half}]
+            lset taps end $x
+
+            set cell [magic::gencell_makecell sg13g2::sg13_$kind \
+                w $w l $l nf $nf topc 1 botc 0 conn_gates 1 viagate 0 guard 0 doports 0]
+            place $cell ${name}_$part $xc [expr {$y0 + 0.095}]
+
+            # Gate tab over the contact line
+            set first [expr {$xc - $nf * $pitch / 2.0}]
+            set last  [expr {$xc + $nf * $pitch / 2.0}]
+            set tab [expr {$y0 + $w / 2.0}]
+            rect m1 [expr {$first - 0.25}] [expr {$tab + 0.14}] [expr {$last + 0.25}] [expr {$tab + 0.74}]
+
+            # Drains north, sources south, gate stubs north at the sources
+            for {set k 0} {$k <= $nf} {incr k} {
+                set xk [expr {$first + $k * $pitch}]
+                set x1 [expr {$xk - 0.1}]
+                set x2 [expr {$xk + 0.1}]
+                if {$k % 2} {
+                    set yb [dict get $bus_y n[dict get $device d]]
+                    rect m2 $x1 [expr {$tab - 0.03}] $x2 [expr {$yb + 0.35}]
+                    rect via2 $x1 [expr {$yb - 0.3}] $x2 [expr {$yb + 0.3}]
+                    continue
+                }
+                set net [dict get $device s]
+                if {$net eq $supply} {
+                    set yb [expr {$supply_y + 0.7}]
+                } else {
+                    set yb [dict get $bus_y s$net]
+                }
+                rect m2 $x1 [expr {$yb - 0.35}] $x2 [expr {$y0 - $w / 2.0 + 0.03}]
+                rect via2 $x1 [expr {$yb - 0.3}] $x2 [expr {$yb + 0.3}]
+                set yb [dict get $bus_y n[dict get $device g]]
+                rect via1 $x1 [expr {$tab + 0.44}] $x2 [expr {$tab + 0.64}]
+                rect m2 $x1 [expr {$tab + 0.39}] $x2 [expr {$yb + 0.35}]
+                rect via2 $x1 [expr {$yb - 0.3}] $x2 [expr {$yb + 0.3}]
+            }
+        }
+
+        # Buses from their spine column to the row end
+        dict for {key y} $bus_y {
+            set net [string range $key 1 end]
+            set xs [dict get $column $net]
+            rect m3 [expr {$xs - 0.4}] [expr {$y - $bus_half}] $x [expr {$y + $bus_half}]
+            dict lappend reach $net $y via3
+        }
+        set xs [dict get $column $supply]
+        rect m3 [expr {$xs - 0.4}] [expr {$supply_y - $supply_half}] $x [expr {$supply_y + $supply_half}]
+        dict lappend reach $supply $supply_y via3
+
+        # Well ties under the supply bus, with via stacks every 10 um
+        set tap_low  [expr {$supply_y - $supply_half + 0.2}]
+        set tap_high [expr {$supply_y - 0.2}]
+        foreach {kind x1 x2} $taps {
+            set diffusion [dict get {lv_pmos nsd lv_nmos psd hv_nmos hvpsd} $kind]
+            set contact   [dict get {lv_pmos nsc lv_nmos psc hv_nmos hvpsc} $kind]
+            rect $diffusion $x1 [expr {$tap_low - 0.1}] $x2 [expr {$tap_high + 0.1}]
+            rect $contact [expr {$x1 + 0.2}] $tap_low [expr {$x2 - 0.2}] $tap_high
+            for {set xv [expr {$x1 + 0.5}]} {$xv < $x2 - 1.0} {set xv [expr {$xv + 10.0}]} {
+                stack via2 $xv $tap_low [expr {$xv + 0.6}] $tap_high
+            }
+        }
+        set bottom [expr {$supply_y - $supply_half}]
+        if {$nwell} {
+            rect nwell [expr {$row_start - 0.5}] [expr {$y0 + $height / 2.0 + 1.0}] [expr {$x + 0.5}] [expr {$bottom - 0.4}]
+        }
+        set top [expr {$bottom - $row_gap}]
+    }
+
+    # Passives south of the rows: CREP, RQ, RZ, then CB
+    set crep [magic::gencell_makecell sg13g2::cap_cmim w 26 l 26 doports 0]    ;# CREP of 1 pF
+    set cb   [magic::gencell_makecell sg13g2::cap_cmim w 100 l 50 doports 0]   ;# half of Cb, MIM.g allows 5625 um2
+    set rq   [magic::gencell_makecell sg13g2::rppd w 2 l 30 bar 0 guard 0 vias 0 doports 0] ;# RQ of 4 kohm
+    set rz   [magic::gencell_makecell sg13g2::rppd w 1 l 30 bar 0 guard 0 vias 0 doports 0] ;# RZ of 8 kohm
+
+    set yc [expr {$top - 55.0}]
+    set x_crep [expr {$row_start + 6.0 + 13.6}]
+    set x_rq   [expr {$x_crep + 13.6 + 6.0}]
+    set x_rz   [expr {$x_rq + 6.0}]
+    set x_cb   [expr {$x_rz + 8.0 + 50.6}]
+    set y_crep [expr {$yc + 30.0}]
+    set y_rq   [expr {$yc + 3.0}]
+    place $crep CREP $x_crep $y_crep
+    place $cb   CB_0 $x_cb   [expr {$yc + 25.6}]
+    place $cb   CB_1 $x_cb   [expr {$yc - 25.6}]
+    place $rq   RQ   $x_rq   $y_rq
+    place $rz   RZ   $x_rz   $yc
+    set extblock {}
+    foreach {x y half} [list $x_rq $y_rq 1.0 $x_rz $yc 0.5] {
+        lappend extblock [expr {$x - $half - 0.18}] [expr {$y - 15.61}] [expr {$x + $half + 0.18}] [expr {$y + 15.61}]
+    }
+    property MASKHINTS_EXTBLOCK $extblock
+
+    # Metal5 straps from the spine onto the plates, TopMetal1 for a top plate
+    foreach {net layer y x2} [list rep m5 [expr {$y_crep - 6.0}] [expr {$x_crep - 5.0}] \
+                                   vdd m6 [expr {$y_crep + 6.0}] [expr {$x_crep + 5.0}] \
+                                   vss m5 [expr {$yc - 35.0}]    [expr {$x_cb - 40.0}]] {
+        set xs [dict get $column $net]
+        set end [expr {$layer eq "m5" ? $x2 : $xs + 4.0}]
+        rect m5 [expr {$xs - 0.4}] [expr {$y - 1.0}] $end [expr {$y + 1.0}]
+        if {$layer eq "m6"} {
+            rect via5 [expr {$end - 2.0}] [expr {$y - 0.8}] [expr {$end - 0.4}] [expr {$y + 0.8}]
+            rect m6 [expr {$end - 2.5}] [expr {$y - 1.5}] $x2 [expr {$y + 1.5}]
+        }
+        dict lappend reach $net $y via4
+    }
+
+    # Resistor heads: metal3 straps to the spine, RZ's low end to Cb's top plate
+    foreach {x y sign half net} [list $x_rq $y_rq 1 1.0 qs  $x_rq $y_rq -1 1.0 vss  $x_rz $yc 1 0.5 vctrl] {
+        set y1 [expr {$y + $sign * 15.2}]
+        set y2 [expr {$y + $sign * 16.6}]
+        rect m1 [expr {$x - $half + 0.02}] $y1 [expr {$x + $half - 0.02}] $y2
+        rect m1 [expr {$x - 0.5}] [expr {$y2 - $sign * 1.0}] [expr {$x + 0.5}] $y2
+        stack via2 [expr {$x - 0.5}] [expr {$y2 - $sign * 1.0}] [expr {$x + 0.5}] $y2
+        set xs [dict get $column $net]
+        set ym [expr {$y2 - $sign * 0.5}]
+        rect m3 [expr {$xs - 0.4}] [expr {$ym - 0.5}] [expr {$x + 0.5}] [expr {$ym + 0.5}]
+        dict lappend reach $net $ym via3
+    }
+    set y1 [expr {$yc - 15.2}]
+    set y2 [expr {$yc - 18.0}]
+    rect m1 [expr {$x_rz - 0.48}] $y1 [expr {$x_rz + 0.48}] $y2
+    rect m1 [expr {$x_rz - 1.0}] [expr {$y2 + 2.0}] [expr {$x_rz + 1.0}] $y2
+    stack via5 [expr {$x_rz - 1.0}] [expr {$y2 + 2.0}] [expr {$x_rz + 1.0}] $y2
+    rect m6 [expr {$x_rz - 1.5}] [expr {$y2 + 2.5}] [expr {$x_cb - 35.0}] [expr {$y2 - 0.5}]
+
+    # Both halves of Cb joined, top plates and bottom plates
+    rect m6 [expr {$x_cb - 45.0}] [expr {$yc - 40.0}] [expr {$x_cb - 35.0}] [expr {$yc + 40.0}]
+    rect m6 [expr {$x_cb - 49.8}] [expr {$yc - 1.0}] [expr {$x_cb + 49.8}] [expr {$yc + 1.0}]
+    rect m5 [expr {$x_cb - 45.0}] [expr {$yc - 2.0}] [expr {$x_cb - 35.0}] [expr {$yc + 2.0}]
+
+    # Spine columns with a via3 onto each bus and strap
+    foreach net $nets {
+        set xs [dict get $column $net]
+        set ys [dict keys [dict get $reach $net]]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 1.2}]
+        rect m4 [expr {$xs - 0.4}] [expr {[tcl::mathfunc::min {*}$ys] - 1.0}] [expr {$xs + 0.4}] $high
+        dict for {y via} [dict get $reach $net] {
+            rect $via [expr {$xs - 0.3}] [expr {$y - 0.3}] [expr {$xs + 0.3}] [expr {$y + 0.3}]
+        }
+        if {$net in {vdd vss en iref vctrl rep g_p g_n ibias}} {
+            pin $net m4 [expr {$xs - 0.4}] [expr {$high - 0.8}] [expr {$xs + 0.4}] $high
+        }
+    }
+
+    write_cell veslo_bias
+}
+
+# ---------------------------------------------------------------------------
 # Cells
 # ---------------------------------------------------------------------------
-if {[catch veslo_pair]} {puts stderr $::errorInfo}
+foreach cell {veslo_pair veslo_bias} {
+    if {[catch $cell]} {puts stderr $::errorInfo}
+}
 quit -noprompt

@@ -1,0 +1,21 @@
+# Copy ratio below its window at ss_cold
+
+## 1 Failure
+
+The copy_ratio row of signoff/veslo_bias.toml holds the copy to 1.46 ± 8 %, which is 1.343 to 1.577. At ss_cold it gives 1.327 on the extracted layout and 1.327 on the schematic.
+
+## 2 Cause
+
+The table below gives the two parts of the copy, read from ammeters in the schematic at Vctrl of 0.8 V.
+
+| Case | MC | MCT | Ratio |
+|---|---|---|---|
+| tt, 1.20 V, 27 °C | 408.4 uA | 139.5 uA | 1.461 |
+| ss, resistor wcs, 1.20 V, 27 °C | 406.5 uA | 125.9 uA | 1.420 |
+| ss_cold, 1.08 V, -40 °C | 396.0 uA | 101.8 uA | 1.327 |
+
+The proportional-to-temperature part falls by 27 % from tt to ss_cold. At 27 °C the ss corner with RQ at wcs already takes 10 % from it, and the cold takes a further 19 %, as designed. MC loses 3 %, with 0.28 V across it at 1.08 V. The layout adds nothing, since it agrees with the schematic within 0.1 % at all three corners.
+
+## 3 Status
+
+Not fixed. Either the row's window widens at the cold end, or the proportional-to-temperature part takes a smaller share of the copy.
