@@ -326,17 +326,17 @@ proc veslo_bias {} {
         MQD  lv_pmos  40     1     4   2  ntat   ntat   vdd
         MD2  lv_pmos  40     1     4   2  det    nref   vdd
         MB   lv_pmos  170.6  1     18  2  ibias  nref   vdd
-        MF1  lv_pmos  960    0.4   96  2  rep    rep    vdd
-        MF2  lv_pmos  960    0.4   96  2  fold   rep    vdd
+        MF1  lv_pmos  320    0.3   32  2  rep    rep    vdd
+        MF2  lv_pmos  320    0.3   32  2  fold   rep    vdd
         MEP  lv_pmos  2      0.13  1   1  enb    en     vdd
         MTP  lv_pmos  2      0.13  1   1  nref   enb    iref
         MPU  lv_pmos  2      0.13  1   1  nref   en     vdd
         MS1  lv_pmos  1      0.13  1   1  stg    det    vdd
         MS2  lv_pmos  1      0.13  1   1  stg    en     vdd
         MST  lv_pmos  10     0.13  1   1  vctrl  stg    vdd
-        MF3  lv_nmos  96     2     12  2  fold   fold   vss
-        MF4  lv_nmos  96     2     12  2  vctrl  fold   vss
-        MD1  lv_nmos  24     2     3   1  det    fold   vss
+        MF3  lv_nmos  20     0.5   4   2  fold   fold   vss
+        MF4  lv_nmos  20     0.5   4   2  vctrl  fold   vss
+        MD1  lv_nmos  5      0.5   1   1  det    fold   vss
         MQ1  lv_nmos  20     0.5   2   1  qa     qa     vss
         MQ2  lv_nmos  320    0.5   32  2  ntat   qa     qs
         MEN  lv_nmos  1      0.13  1   1  enb    en     vss
