@@ -312,17 +312,17 @@ C {devices/lab_pin.sym} -460 90 1 0 {name=l47 sig_type=std_logic lab=vctrl}
 N -460 170 -460 190 {lab=cbt}
 C {devices/lab_pin.sym} -460 190 3 0 {name=l48 sig_type=std_logic lab=cbt}
 T {8 kohm, the loop's zero} -430 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -160 140 0 0 {name=CB
+C {sg13g2_pr/cap_cmim.sym} -160 140 0 0 {name=CB[1:0]
 model=cap_cmim
 w=100u
-l=100u
+l=50u
 m=1
 spiceprefix=X}
 N -160 110 -160 90 {lab=cbt}
 C {devices/lab_pin.sym} -160 90 1 0 {name=l49 sig_type=std_logic lab=cbt}
 N -160 170 -160 190 {lab=vss}
 C {devices/lab_pin.sym} -160 190 3 0 {name=l50 sig_type=std_logic lab=vss}
-T {15 pF, step overshoot under 20 % with the wider pair} -130 130 0 0 0.25 0.25 {}
+T {two halves of 7.5 pF, the MIM area limit; step overshoot under 20 %} -130 130 0 0 0.25 0.25 {}
 T {Clamps} 160 20 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 140 0 0 {name=MCP
 l=0.45u

@@ -16,10 +16,4 @@ The part is the gate-source difference of MQ1 and MQ2 at a current ratio, across
 
 ## 3 Fix
 
-No resistor of the kit avoids it, so the share is traded against the corner spread. The part is now about a fifth of the copy (MCT beside the flat MC). The design bench, rerun on the final block (fold carrying 200 µA and 400 µA from rep so that the start-up charge stays off, the copy extrapolated to no fold current), gives the figures below. The remaining hot droop at tt and the corner spread of the amplitude are recorded in the design note on the amplitude window.
-
-| Corner | -40 °C | 27 °C | 85 °C | n at 27 °C | Slope |
-|---|---|---|---|---|---|
-| tt, res typ | 489.0 µA | 512.4 µA | 532.9 µA | 1.366 | 0.069 % per K |
-| ss, res wcs | 478.3 µA | 499.9 µA | 518.7 µA | 1.333 | 0.065 % per K |
-| ff, res bcs | 501.3 µA | 526.9 µA | 549.5 µA | 1.405 | 0.073 % per K |
+No resistor of the kit avoids it, so the share is traded against the corner spread. The part is now about a quarter of the copy (MCT beside the flat MC) and the whole copy rises about 0.07 % per kelvin. The copy bench of the drawn block (bench/bias_copy.sp) gives 1.459 at tt and 27 °C, 1.327 at ss_cold and -40 °C, and 1.546 at ff_hot and 85 °C, on the extracted layout, where the temperature and the resistor corner move it together. The remaining hot droop at tt and the corner spread of the amplitude are recorded in the design note on the amplitude window.
