@@ -114,8 +114,8 @@ T {holds every mirror off while disabled} 800 -660 0 0 0.25 0.25 {}
 T {Iref copy into Vctrl} -500 -380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -260 0 0 {name=MC
 l=1u
-w=701u
-ng=71
+w=715.5u
+ng=72
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -127,10 +127,10 @@ N -440 -290 -440 -310 {lab=vdd}
 C {devices/lab_pin.sym} -440 -310 1 0 {name=l102 sig_type=std_logic lab=vdd}
 N -440 -260 -420 -260 {lab=vdd}
 C {devices/lab_pin.sym} -420 -260 2 0 {name=l103 sig_type=std_logic lab=vdd}
-T {flat three quarters of the 1.46 copy} -400 -280 0 0 0.25 0.25 {}
+T {flat three quarters of the 1.49 copy} -400 -280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -260 0 0 {name=MCT
 l=1u
-w=137u
+w=140u
 ng=14
 m=1
 model=sg13_lv_pmos

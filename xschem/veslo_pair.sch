@@ -48,7 +48,7 @@ T {mirror of MP, 8 um fingers} -400 -480 0 0 0.25 0.25 {}
 T {Rs, unbypassed in the pulse path} 100 -760 0 0 0.4 0.4 {}
 C {sg13g2_pr/rsil.sym} 140 -620 0 0 {name=RS[7:0]
 w=2u
-l=56u
+l=67.5u
 model=rsil
 body=vss
 b=0
@@ -58,7 +58,7 @@ N 140 -650 140 -670 {lab=src}
 C {devices/lab_pin.sym} 140 -670 1 0 {name=l9 sig_type=std_logic lab=src}
 N 140 -590 140 -570 {lab=vss}
 C {devices/lab_pin.sym} 140 -570 3 0 {name=l10 sig_type=std_logic lab=vss}
-T {eight 200 ohm units give 25 ohm, m below 1 when cold and fast} 170 -630 0 0 0.25 0.25 {}
+T {eight 240 ohm units give 30 ohm, m below 1 at ff and -40 C} 170 -630 0 0 0.25 0.25 {}
 T {Replica, one eighth of the pair} -500 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -460 -160 0 0 {name=MRP[2:0]
 l=0.45u
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} -420 -20 2 0 {name=l18 sig_type=std_logic lab=vss}
 T {3 units per side} -400 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 140 -160 0 0 {name=RSR
 w=2u
-l=56u
+l=67.5u
 model=rsil
 body=vss
 b=0

@@ -34,14 +34,14 @@ The blocks are connected as shown below.
 
 | Block | Source | Contents |
 |---|---|---|
-| veslo_pair | xschem/veslo_pair.sch | sg13_hv pair 192 µm per side over Rs of 20 Ω (bypassed by 8 pF), replica 1:8 over 8 Rs, Cc of 2 pF, Rb of 5 kΩ |
-| veslo_bias | xschem/veslo_bias.sch | Iref diode and its copy of 1.15 into Vctrl, replica fold that also holds the replica drains, Cb of 10 pF with RZ of 8 kΩ, start-up charge, clamps, buffer bias |
-| veslo_bank | xschem/veslo_bank.sch | 1.02 pF fixed MIM and five binary bits of MIM, sg13_hv switch and MIM |
+| veslo_pair | xschem/veslo_pair.sch, drawn | 24 sg13_hv unit devices of 24 µm per side over Rs of 25 Ω (unbypassed), a replica of 3 units per side on the same gates over 8 Rs, Cc of 2 pF, Rb of 5 kΩ |
+| veslo_bias | xschem/veslo_bias.sch, drawn | Iref diode and its copy of 1.46 into Vctrl (a quarter of it rising with temperature), replica fold that also holds the replica drains, Cb of 15 pF with RZ of 8 kΩ, start-up charge, clamps, buffer bias |
+| veslo_bank | xschem/veslo_bank.sch | 0.52 pF fixed MIM and five binary bits of 82 fF unit MIMs with 75 µm sg13_hv unit switches |
 | veslo_buf | xschem/veslo_buf.sch | 170 fF MIM coupling, fixed gate bias from ibias, sg13_lv followers with 0.4 mA sinks |
 | veslo_ind | spice/veslo_ind.spice | centre-tapped 2 nH model, two coupled halves with series and parallel loss, Q of 10 within 0.1 from 2.2 GHz to 2.7 GHz |
-| veslo_core, veslo | spice/veslo_core.spice, spice/veslo.spice | pair, bias and bank, then core, inductor and buffer, each with its estimated wire loads |
+| veslo_core, veslo | spice/veslo_core.spice, spice/veslo.spice | pair, bias and bank, then core, inductor and buffer, each with the estimated loads of the wires between blocks |
 
-The schematics of the pair, bias and bank are written by the scripts xschem/make_veslo_*.py (`make schematics`). The buffer's schematic is drawn.
+Every schematic is a source, edited as an xschem schematic, with the reason for each size beside its device. Unit devices are xschem vector instances, so that each unit is its own instance in the netlist and draws its own mismatch. The drawn leaves are laid out by one Magic script, layout/veslo_core.tcl (`make layout`), with the pair and replica units in one row, the replica at the centre, the pair mirrored about it and a dummy at each end.
 
 ## 2 Ports
 
