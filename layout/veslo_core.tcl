@@ -103,7 +103,7 @@ proc veslo_pair {} {
     set unit [magic::gencell_makecell sg13g2::sg13_hv_nmos \
         w 8 l 0.45 nf 3 topc 1 botc 0 conn_gates 1 viagate 0 guard 0 doports 0] ;# schematic unit, 24 um in 8 um fingers
     set rsil [magic::gencell_makecell sg13g2::rsil \
-        w 2 l 67.5 bar 0 guard 0 vias 0 doports 0]                              ;# one Rs unit of 240 ohm
+        w 1.66 l 56 bar 0 guard 0 vias 0 doports 0]                             ;# one Rs unit of 240 ohm
     set rppd [magic::gencell_makecell sg13g2::rppd \
         w 1 l 19 bar 0 guard 0 vias 0 doports 0]                                ;# Rb of 5 kohm
     set mim  [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5 doports 0] ;# Cc of 2 pF
@@ -125,10 +125,10 @@ proc veslo_pair {} {
     set plate       [expr {$edge + 5.0 + 18.85}]
     set rb_x        [expr {$plate + 18.85 + 2.5}]
     set loop_x      [expr {$rb_x + 3.0}]
-    set length      69.2
+    set length      57.7
     set line_end    [expr {2 * $length}]
     set ground_end  [expr {$line_end + 2.8}]
-    set rsr_end     33.95
+    set rsr_end     28.2
     set replica_end [expr {$nr * $pitch + 1.2}]
 
     # Units

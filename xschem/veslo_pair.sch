@@ -47,8 +47,8 @@ C {devices/lab_pin.sym} -420 -460 2 0 {name=l8 sig_type=std_logic lab=vss}
 T {mirror of MP, 8 um fingers} -400 -480 0 0 0.25 0.25 {}
 T {Rs, unbypassed in the pulse path} 100 -760 0 0 0.4 0.4 {}
 C {sg13g2_pr/rsil.sym} 140 -620 0 0 {name=RS[7:0]
-w=2u
-l=67.5u
+w=1.66u
+l=56u
 model=rsil
 body=vss
 b=0
@@ -93,8 +93,8 @@ N -440 -20 -420 -20 {lab=vss}
 C {devices/lab_pin.sym} -420 -20 2 0 {name=l18 sig_type=std_logic lab=vss}
 T {3 units per side} -400 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 140 -160 0 0 {name=RSR
-w=2u
-l=67.5u
+w=1.66u
+l=56u
 model=rsil
 body=vss
 b=0
