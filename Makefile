@@ -51,7 +51,7 @@ plots:
 # Magic layout of the drawn leaves
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/veslo_pair.gds
+layout: build/layout/veslo_pair.gds build/layout/veslo_bank.gds
 
 build/layout/veslo_pair.gds: layout/veslo_core.tcl
 	@mkdir -p build/layout
@@ -59,9 +59,14 @@ build/layout/veslo_pair.gds: layout/veslo_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/veslo_core.tcl </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@ not written"; exit 1; }
 
-# Picture of the pair layout for the documents
-layout-plots: build/layout/veslo_pair.gds
+# The same Magic run writes the bank
+build/layout/veslo_bank.gds: build/layout/veslo_pair.gds
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@ not written"; exit 1; }
+
+# Pictures of the layouts for the documents
+layout-plots: build/layout/veslo_pair.gds build/layout/veslo_bank.gds
 	$(PYTHON_EXE) tools/plot_layout.py build/layout/veslo_pair.gds doc/plots/layout_veslo_pair.png
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/veslo_bank.gds doc/plots/layout_veslo_bank.png 600
 
 clean:
 	rm -rf build

@@ -311,7 +311,313 @@ proc veslo_pair {} {
 }
 
 # ---------------------------------------------------------------------------
+# veslo_bank
+# ---------------------------------------------------------------------------
+proc veslo_bank {} {
+
+    # Side of each fixed MIM, CFp and CFn
+    set fixed_side  13.95
+
+    # Columns along x: tank_p plates, a channel, switches, b channel,
+    # tank_n plates, mirrored about the switches. The gate spines run
+    # under the a channel and the vss spine under the b channel.
+    set width       60.4
+    set unit        7.35
+    set plate       [expr {$unit + 1.2}]
+    set channel     [expr {$plate + 0.85}]
+    set spine_pitch 1.6
+    set spine_half  0.15
+    set centre      [expr {$width / 2.0}]
+    set strip_first [expr {$centre - 12.45}]
+    set strip_pitch 0.83
+
+    # Rows of one unit each, heights from the row's base
+    set pitch       8.7
+    set tap_low     0.2
+    set tap_high    1.0
+    set bus_b       1.875
+    set device      3.815
+    set strip_top   0.26
+    set strip_end   -0.45
+    set gate_bar    5.19
+    set bus_a       6.0
+    set bus_half    0.2
+    set plate_top   3.475
+
+    # Low bias resistors below the rows, drivers below them
+    set head_top    -2.0
+    set head        35.28
+    set bias_top    -74.0
+    set jog_top     -79.0
+    set line_pitch  1.0
+    set driver_x    19.0
+    set driver_step 2.8
+    set driver_p    -86.5
+    set driver_n    [expr {$driver_p - 3.63}]
+    set driver_gap  [expr {$driver_p - 2.065}]
+
+    # Kit devices
+    set switch [magic::gencell_makecell sg13g2::sg13_hv_nmos \
+        w 2.5 l 0.45 nf 30 topc 1 botc 0 conn_gates 1 viagate 0 \
+        viasrc 0 viadrn 0 diffcov 30 guard 0 doports 0]               ;# one 75 um unit a MIM unit, ratio over 3.1
+    set mim    [magic::gencell_makecell sg13g2::cap_cmim \
+        w $unit l $unit doports 0]                                   ;# unit of 82 fF, binary steps
+    set fixed  [magic::gencell_makecell sg13g2::cap_cmim \
+        w $fixed_side l $fixed_side doports 0]                       ;# fixed half, 294 fF at 13.95 um
+    set rppd   [magic::gencell_makecell sg13g2::rppd \
+        w 0.5 l 70 bar 0 guard 0 vias 0 doports 0]                   ;# 30 kohm, code-0 loss far below the tank's
+    set pmos   [magic::gencell_makecell sg13g2::sg13_lv_pmos \
+        w 2 l 0.13 nf 1 guard 0 doports 0]                           ;# minimum, drives a virtual ground
+    set nmos   [magic::gencell_makecell sg13g2::sg13_lv_nmos \
+        w 1 l 0.13 nf 1 guard 0 doports 0]                           ;# minimum, drives a virtual ground
+
+    cellname create veslo_bank
+    load veslo_bank
+
+    # Bits from the bottom row up, the LSB nearest the resistors; the
+    # MSB's stacks sit nearest the switches, where its 16 buses are shortest
+    set rows {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        for {set k 0} {$k < (1 << $bit)} {incr k} {
+            lappend rows [list $bit $k]
+        }
+    }
+    set row_count [llength $rows]
+    set rows_top  [expr {$row_count * $pitch}]
+    foreach bit {0 1 2 3 4} {
+        set xa($bit) [expr {$channel + 0.5 + $bit * $spine_pitch}]
+        set xb($bit) [expr {$width - $xa($bit)}]
+        set xg($bit) [expr {$xa($bit) + $spine_pitch / 2.0}]
+        set top_row($bit) -1
+    }
+    set xp [expr {$plate / 2.0}]
+    set xn [expr {$width - $xp}]
+    set vss_low  [expr {$xb(2) - $spine_pitch / 2.0 - 0.2}]
+    set vss_high [expr {$vss_low + 0.4}]
+
+    # Unit rows
+    for {set r 0} {$r < $row_count} {incr r} {
+        lassign [lindex $rows $r] bit k
+        set base [expr {$r * $pitch}]
+        set top_row($bit) $r
+        set y_mid [expr {$base + $pitch / 2.0}]
+        set ya [expr {$base + $bus_a}]
+        set yb [expr {$base + $bus_b}]
+
+        # MIMs, top plates on a and b, bottom plates in the tank columns
+        place $mim CP${bit}_$k $xp $y_mid
+        place $mim CN${bit}_$k $xn $y_mid
+        place $switch MS${bit}_$k $centre [expr {$base + $device}]
+
+        # Drain and source strips, alternating per row so that a and b
+        # carry the odd strip count equally within every bit above the LSB.
+        # Metal2 leaves each strip at its outer end only, and the contacts
+        # cover 30 % of the finger, because full strips doubled on metal2 put
+        # 10 fF between a and b in every unit.
+        for {set i 0} {$i < 31} {incr i} {
+            set x [expr {$strip_first + $i * $strip_pitch}]
+            if {($i + $r) % 2 == 1} {
+                set y [expr {$base + $device + $strip_top}]
+                rect via1 [expr {$x - 0.15}] [expr {$y - 0.38}] [expr {$x + 0.15}] $y
+                rect m2 [expr {$x - 0.15}] [expr {$y - 0.38}] [expr {$x + 0.15}] [expr {$ya + $bus_half}]
+                rect via2 [expr {$x - 0.15}] [expr {$ya - $bus_half}] [expr {$x + 0.15}] [expr {$ya + $bus_half}]
+            } else {
+                set y [expr {$base + $device + $strip_end}]
+                rect via1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.38}]
+                rect m2 [expr {$x - 0.15}] [expr {$yb - $bus_half}] [expr {$x + 0.15}] [expr {$y + 0.38}]
+                rect via2 [expr {$x - 0.15}] [expr {$yb - $bus_half}] [expr {$x + 0.15}] [expr {$yb + $bus_half}]
+            }
+        }
+
+        # Buses a and b, each onto its stack beside the plates
+        rect m3 [expr {$xa($bit) - 0.5}] [expr {$ya - $bus_half}] [expr {$centre + 12.65}] [expr {$ya + $bus_half}]
+        rect m3 [expr {$centre - 12.65}] [expr {$yb - $bus_half}] [expr {$xb($bit) + 0.5}] [expr {$yb + $bus_half}]
+        foreach x [list $xa($bit) $xb($bit)] y [list $ya $yb] {
+            foreach via {via3 via4 via5} {
+                rect $via [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+            }
+        }
+
+        # TopMetal1 straps from the top plates over the stacks
+        set edge [expr {$xp + $plate_top - 0.5}]
+        rect m6 $edge [expr {$ya - 1.0}] [expr {$xa($bit) + 1.0}] [expr {$ya + 1.0}]
+        set edge [expr {$xn - $plate_top + 0.5}]
+        rect m6 [expr {$xb($bit) - 1.0}] [expr {$base + 0.875}] $edge [expr {$base + 2.875}]
+
+        # Gate bar out to its bit's spine
+        rect m1 [expr {$xg($bit) - 0.2}] [expr {$base + $gate_bar - 0.08}] \
+            [expr {$centre - 12.35}] [expr {$base + $gate_bar + 0.08}]
+        rect via1 [expr {$xg($bit) - 0.2}] [expr {$base + $gate_bar - 0.2}] \
+            [expr {$xg($bit) + 0.2}] [expr {$base + $gate_bar + 0.2}]
+
+        # Substrate tap of the row, tied to the vss spine
+        rect hvpsd [expr {$centre - 12.8}] [expr {$base + $tap_low}] [expr {$centre + 12.8}] [expr {$base + $tap_high}]
+        rect hvpsc [expr {$centre - 12.6}] [expr {$base + $tap_low + 0.1}] [expr {$centre + 12.6}] [expr {$base + $tap_high - 0.1}]
+        rect m1 [expr {$centre - 12.6}] [expr {$base + $tap_low + 0.1}] $vss_high [expr {$base + $tap_high - 0.1}]
+    }
+
+    # Tank columns, the bottom plates merged over the whole row stack
+    rect m5 0 [expr {$pitch / 2.0 - $plate / 2.0}] $plate $rows_top
+    rect m5 [expr {$width - $plate}] [expr {$pitch / 2.0 - $plate / 2.0}] $width $rows_top
+
+    # Vss spine under the b channel
+    rect m1 $vss_low [expr {$driver_n - 1.9}] $vss_high [expr {$rows_top - $pitch + $tap_high - 0.1}]
+
+    # Bias resistors. Those of bits 0 to 2 hang below the rows under their
+    # spines. Those of bits 3 and 4 lie in the channel beside their own rows,
+    # so that a3, a4, b3 and b4 run no spine down the lower bits, and their
+    # bias lines take the freed tracks instead.
+    set extblock {}
+    foreach bit {0 1 2 3 4} {
+        set first [expr {((1 << $bit) - 1) * $pitch}]
+        set last [expr {$top_row($bit) * $pitch}]
+        set y_bias [expr {$bias_top - $bit * $line_pitch}]
+        foreach side {a b} name {RP RN} bus [list $bus_a $bus_b] {
+            set x_spine [set x${side}($bit)]
+            if {$bit < 3} {
+                set x $x_spine
+                set y_top $head_top
+            } else {
+                set x [set x${side}([expr {$bit - 2}])]
+                set y_top [expr {$first + 0.6 + 2 * $head}]
+            }
+            set y_res [expr {$y_top - $head}]
+            set y_foot [expr {$y_res - $head}]
+            place $rppd $name$bit $x $y_res
+            lappend extblock [expr {$x - 0.43}] [expr {$y_res - 35.61}] [expr {$x + 0.43}] [expr {$y_res + 35.61}]
+
+            # Upper end onto the spine of a or b
+            rect m1 [expr {$x - 0.3}] [expr {$y_top - 0.08}] [expr {$x + 0.3}] [expr {$y_top + 0.9}]
+            stack via3 [expr {$x - 0.3}] [expr {$y_top + 0.3}] [expr {$x + 0.3}] [expr {$y_top + 0.9}]
+            rect m4 $x [expr {$y_top + 0.3}] $x_spine [expr {$y_top + 0.9}]
+            set spine_low [expr {$bit < 3 ? $y_top + 0.3 : $first + $bus - 0.5}]
+            set spine_high [expr {max($last + $bus + 0.5, $y_top + 0.9)}]
+            rect m4 [expr {$x_spine - $spine_half}] $spine_low [expr {$x_spine + $spine_half}] $spine_high
+
+            # Lower end to the bias line, for bits 3 and 4 over a metal4 track
+            if {$bit < 3} {
+                rect m1 [expr {$x - 0.3}] [expr {$y_bias - 0.3}] [expr {$x + 0.3}] [expr {$y_foot + 0.08}]
+                stack via2 [expr {$x - 0.3}] [expr {$y_bias - 0.3}] [expr {$x + 0.3}] [expr {$y_bias + 0.3}]
+            } else {
+                set y_jog [expr {$y_foot - 0.6}]
+                rect m1 [expr {$x - 0.3}] [expr {$y_jog - 0.3}] [expr {$x + 0.3}] [expr {$y_foot + 0.08}]
+                stack via2 [expr {$x - 0.3}] [expr {$y_jog - 0.3}] [expr {$x + 0.3}] [expr {$y_jog + 0.3}]
+                rect m3 $x [expr {$y_jog - 0.2}] $x_spine [expr {$y_jog + 0.2}]
+                rect via3 [expr {$x_spine - 0.3}] [expr {$y_jog - 0.2}] [expr {$x_spine + 0.3}] [expr {$y_jog + 0.2}]
+                rect m4 [expr {$x_spine - $spine_half}] [expr {$y_bias - 0.2}] [expr {$x_spine + $spine_half}] [expr {$y_jog + 0.2}]
+                rect via3 [expr {$x_spine - 0.3}] [expr {$y_bias - 0.2}] [expr {$x_spine + 0.3}] [expr {$y_bias + 0.2}]
+            }
+        }
+        rect m3 [expr {$xa($bit) - 0.3}] [expr {$y_bias - 0.2}] [expr {$xb($bit) + 0.3}] [expr {$y_bias + 0.2}]
+    }
+
+    # Magic writes no EXTBlock over rppd, so it goes in as a mask hint
+    property MASKHINTS_EXTBLOCK $extblock
+
+    # Drivers, two inverters a bit: code to bias, bias to gate
+    for {set j 0} {$j < 10} {incr j} {
+        set c [expr {$driver_x + $j * $driver_step}]
+        set yp $driver_p
+        set yn $driver_n
+        place $pmos MP[expr {1 + $j % 2}][expr {$j / 2}] $c $yp
+        place $nmos MN[expr {1 + $j % 2}][expr {$j / 2}] $c $yn
+
+        # Sources to the rails, drains joined on the east leg
+        rect m1 [expr {$c - 0.9}] [expr {$yp + 0.5}] [expr {$c - 0.125}] [expr {$yp + 0.93}]
+        rect m1 [expr {$c - 0.9}] [expr {$yp + 0.5}] [expr {$c - 0.6}] [expr {$yp + 1.8}]
+        rect m1 [expr {$c - 0.9}] [expr {$yn - 0.43}] [expr {$c - 0.125}] $yn
+        rect m1 [expr {$c - 0.9}] [expr {$yn - 1.3}] [expr {$c - 0.6}] $yn
+        rect m1 [expr {$c + 0.125}] [expr {$yp - 0.93}] [expr {$c + 0.9}] [expr {$yp - 0.5}]
+        rect m1 [expr {$c + 0.125}] $yn [expr {$c + 0.9}] [expr {$yn + 0.43}]
+        rect m1 [expr {$c + 0.6}] $yn [expr {$c + 0.9}] [expr {$yp - 0.5}]
+
+        # Gates joined between the devices. The outer gate pads are
+        # lengthened on metal2, because alone they miss its minimum area.
+        rect m2 [expr {$c - 0.1}] [expr {$yn + 0.575}] [expr {$c + 0.1}] [expr {$yp - 1.075}]
+        rect m2 [expr {$c - 0.1}] [expr {$yp + 1.075}] [expr {$c + 0.1}] [expr {$yp + 1.9}]
+        rect m2 [expr {$c - 0.1}] [expr {$yn - 1.7}] [expr {$c + 0.1}] [expr {$yn - 0.575}]
+
+        # Input stub: the code port, or the previous inverter's output
+        if {$j % 2 == 0} {
+            rect m2 [expr {$c - 1.3}] [expr {$driver_gap - 0.15}] [expr {$c + 0.1}] [expr {$driver_gap + 0.15}]
+        } else {
+            rect m2 [expr {$c - $driver_step + 0.6}] [expr {$driver_gap - 0.15}] [expr {$c + 0.1}] [expr {$driver_gap + 0.15}]
+        }
+
+        # Output leg up to metal4
+        set x [expr {$c + 0.75}]
+        stack via3 [expr {$x - 0.3}] [expr {$driver_gap - 0.3}] [expr {$x + 0.3}] [expr {$driver_gap + 0.3}]
+    }
+
+    # Rails and their taps
+    set rail_west [expr {$driver_x - 1.4}]
+    set rail_east [expr {$driver_x + 9 * $driver_step + 1.4}]
+    rect nwell [expr {$rail_west - 0.4}] [expr {$driver_p - 1.5}] [expr {$rail_east + 0.4}] [expr {$driver_p + 2.9}]
+    rect nsd $rail_west [expr {$driver_p + 1.7}] $rail_east [expr {$driver_p + 2.5}]
+    rect nsc [expr {$rail_west + 0.2}] [expr {$driver_p + 1.8}] [expr {$rail_east - 0.2}] [expr {$driver_p + 2.4}]
+    rect m1 $rail_west [expr {$driver_p + 1.8}] $rail_east [expr {$driver_p + 2.4}]
+    rect psd $rail_west [expr {$driver_n - 2.0}] [expr {$rail_east + 0.2}] [expr {$driver_n - 1.2}]
+    rect psc [expr {$rail_west + 0.2}] [expr {$driver_n - 1.9}] [expr {$rail_east}] [expr {$driver_n - 1.3}]
+    rect m1 $rail_west [expr {$driver_n - 1.9}] $vss_high [expr {$driver_n - 1.3}]
+
+    # Bias lines down to the first inverter, gate spines to the second
+    foreach bit {0 1 2 3 4} {
+        set y_bias [expr {$bias_top - $bit * $line_pitch}]
+        set y_jog [expr {$jog_top - $bit * $line_pitch}]
+        set x1 [expr {$driver_x + 2 * $bit * $driver_step + 0.75}]
+        set x2 [expr {$x1 + $driver_step}]
+        rect via3 [expr {$x1 - 0.3}] [expr {$y_bias - 0.2}] [expr {$x1 + 0.3}] [expr {$y_bias + 0.2}]
+        rect m4 [expr {$x1 - 0.3}] [expr {$driver_gap - 0.3}] [expr {$x1 + 0.3}] [expr {$y_bias + 0.2}]
+
+        set last [expr {$top_row($bit) * $pitch + $gate_bar + 0.2}]
+        rect m2 [expr {$xg($bit) - 0.15}] [expr {$y_jog - 0.2}] [expr {$xg($bit) + 0.15}] $last
+        rect via2 [expr {$xg($bit) - 0.2}] [expr {$y_jog - 0.2}] [expr {$xg($bit) + 0.2}] [expr {$y_jog + 0.2}]
+        rect m3 [expr {$xg($bit) - 0.2}] [expr {$y_jog - 0.2}] [expr {$x2 + 0.3}] [expr {$y_jog + 0.2}]
+        rect via3 [expr {$x2 - 0.3}] [expr {$y_jog - 0.2}] [expr {$x2 + 0.3}] [expr {$y_jog + 0.2}]
+        rect m4 [expr {$x2 - 0.3}] [expr {$driver_gap - 0.3}] [expr {$x2 + 0.3}] [expr {$y_jog + 0.2}]
+    }
+
+    # Fixed MIMs above the rows, CFp on tank_p and CFn on tank_n
+    set fixed_plate [expr {$fixed_side / 2.0 + 0.6}]
+    set fixed_top   [expr {$fixed_side / 2.0 - 0.2}]
+    set yc [expr {$rows_top - $pitch / 2.0 + $plate_top + 1.8 + $fixed_top}]
+    set xcp $fixed_plate
+    set xcn [expr {$width - $fixed_plate}]
+    place $fixed CFp $xcp $yc
+    place $fixed CFn $xcn $yc
+    rect m5 0 [expr {$rows_top - 0.2}] $plate $yc
+    rect m5 [expr {$width - $plate}] [expr {$rows_top - 0.2}] $width $yc
+
+    # Each fixed top plate crosses to the other tank on a metal5 tab beside
+    # the other fixed MIM. The two straps pass at different heights.
+    set y_up [expr {$yc + $fixed_top - 1.5}]
+    set y_down [expr {$yc - $fixed_top + 1.5}]
+    set land_n [expr {$xcn - $fixed_plate - 3.0}]
+    set land_p [expr {$xcp + $fixed_plate + 3.0}]
+    rect m5 [expr {$land_n - 0.6}] [expr {$y_up - 0.6}] [expr {$xcn - $fixed_plate + 0.1}] [expr {$y_up + 0.6}]
+    rect via5 [expr {$land_n - 0.5}] [expr {$y_up - 0.5}] [expr {$land_n + 0.5}] [expr {$y_up + 0.5}]
+    rect m6 [expr {$xcp + $fixed_top - 0.5}] [expr {$y_up - 1.0}] [expr {$land_n + 1.0}] [expr {$y_up + 1.0}]
+    rect m5 [expr {$xcp + $fixed_plate - 0.1}] [expr {$y_down - 0.6}] [expr {$land_p + 0.6}] [expr {$y_down + 0.6}]
+    rect via5 [expr {$land_p - 0.5}] [expr {$y_down - 0.5}] [expr {$land_p + 0.5}] [expr {$y_down + 0.5}]
+    rect m6 [expr {$land_p - 1.0}] [expr {$y_down - 1.0}] [expr {$xcn - $fixed_top + 0.5}] [expr {$y_down + 1.0}]
+
+    # Ports
+    set y [expr {$rows_top / 2.0}]
+    pin tank_p m5 1.0 $y 7.0 [expr {$y + 2.0}]
+    pin tank_n m5 [expr {$width - 7.0}] $y [expr {$width - 1.0}] [expr {$y + 2.0}]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set c [expr {$driver_x + 2 * $bit * $driver_step}]
+        pin code$bit m2 [expr {$c - 1.3}] [expr {$driver_gap - 0.15}] [expr {$c - 0.5}] [expr {$driver_gap + 0.15}]
+    }
+    pin vdd m1 $rail_west [expr {$driver_p + 1.8}] [expr {$rail_west + 2.0}] [expr {$driver_p + 2.4}]
+    pin vss m1 $rail_west [expr {$driver_n - 1.9}] [expr {$rail_west + 2.0}] [expr {$driver_n - 1.3}]
+
+    write_cell veslo_bank
+}
+
+# ---------------------------------------------------------------------------
 # Cells
 # ---------------------------------------------------------------------------
 if {[catch veslo_pair]} {puts stderr $::errorInfo}
+if {[catch veslo_bank]} {puts stderr $::errorInfo}
 quit -noprompt

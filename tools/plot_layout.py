@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# plot_layout.py   Generates doc/plots/layout_veslo_pair.png from the GDS
+# plot_layout.py   Picture of a drawn leaf from its GDS
 # ---------------------------------------------------------------------------
 import os
 import sys
