@@ -51,7 +51,7 @@ plots:
 # Magic layout of the drawn leaves
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN   := veslo_pair veslo_bias
+DRAWN   := veslo_pair veslo_bias veslo_bank
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
@@ -66,7 +66,8 @@ $(LAYOUTS) &: layout/veslo_core.tcl
 # Pictures of the drawn leaves for the documents
 layout-plots: $(LAYOUTS)
 	for cell in $(DRAWN); do \
-	  $(PYTHON_EXE) tools/plot_layout.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
+	  width=; [ $$cell = veslo_bank ] && width=600; \
+	  $(PYTHON_EXE) tools/plot_layout.py build/layout/$$cell.gds doc/plots/layout_$$cell.png $$width || exit 1; \
 	done
 
 clean:
