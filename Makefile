@@ -34,7 +34,7 @@ CROSSINGS    := osc.ss_capbcs osc.ff_capwcs osc.ff_hot_low osc.tt osc.tt_kick_ha
                 band.ss_capbcs band.ff_capwcs band.tt_hot_low band.ss_hot_low
 CROSSING_DIR := runs/$(shell date +%F)-crossings
 
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p $(CROSSING_DIR)
 	$(MAKE) -k -j3 $(CROSSINGS:%=crossing.%)
 	cat $(CROSSINGS:%=$(CROSSING_DIR)/%.txt) | grep -E '^(osc|band) |status' > $(CROSSING_DIR)/summary.txt
