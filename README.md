@@ -94,14 +94,17 @@ The CI run time of `bash .ci/run` on a clean clone is recorded in section 6.
 
 ## 4 Use
 
-Two commands cover the work.
+The commands below cover the work.
 
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the leaves and runs the osc bench at tt, 1.20 V, 27 °C through `signoff sim`, printing its figures |
-| `make test` | netlists the leaves, runs the pytest cases of the measurement code, then `signoff run` whole on each configuration in signoff/ |
+| `make layout` | draws veslo_pair, veslo_bias and veslo_bank with layout/veslo_core.tcl in Magic and writes their GDS to build/layout/ |
+| `make test` | netlists and draws the leaves, runs the pytest cases of the measurement code, then `signoff run` whole on each configuration in signoff/ |
+| `make crossings` | runs the osc and band benches once at the crossed corners, the kick halved and doubled, and codes 0 and 31 from en when hot, outside CI, into runs/DATE-crossings/ |
+| `make plots`, `make layout-plots` | redraw the start-up plot from the last signoff run and the pictures of the drawn cells from their GDS |
 
-`make schematics` rewrites the generated schematics and symbols, `make netlist` alone writes build/netlist/, and `make plots` redraws the start-up plot from the last signoff run. The benches are plain ngspice decks in bench/ (osc, band, step, push, and the hold bench with no row), and design decks for single blocks are in bench/design/. Design failures met on the way are written up in doc/notes/, and the plan review is in doc/design_review.rst.
+`make netlist` alone writes build/netlist/. The benches are plain ngspice decks in bench/ (osc, band, step, push, the hold bench with no row, and the short benches of the drawn leaves: pair_ratio, bias_copy and bank_bit), and design decks for single blocks are in bench/design/. Design failures met on the way are written up in doc/notes/, and the plan review is in doc/design_review.rst.
 
 ## 5 Tools and pending items
 
