@@ -33,10 +33,11 @@ test: netlist layout
 CROSSINGS    := osc.ss_capbcs osc.ff_capwcs osc.ff_hot_low osc.tt osc.tt_kick_half osc.tt_kick_double \
                 band.ss_capbcs band.ff_capwcs band.tt_hot_low band.ss_hot_low
 CROSSING_DIR := runs/$(shell date +%F)-crossings
+CROSSING_JOBS ?= 3
 
 crossings: netlist layout
 	@mkdir -p $(CROSSING_DIR)
-	$(MAKE) -k -j3 $(CROSSINGS:%=crossing.%)
+	$(MAKE) -k -j$(CROSSING_JOBS) $(CROSSINGS:%=crossing.%)
 	cat $(CROSSINGS:%=$(CROSSING_DIR)/%.txt) | grep -E '^(osc|band) |status' > $(CROSSING_DIR)/summary.txt
 
 crossing.%:

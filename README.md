@@ -114,12 +114,14 @@ The project needs the tools below. .ci/run installs the Python packages and chec
 |---|---|
 | ngspice 45 | every simulation, one thread per run |
 | xschem | netlisting the leaves |
-| IHP SG13G2 PDK under $PDK_ROOT | device models and xschem symbols |
+| Magic | drawing the pair, bias block and bank, and their extraction |
+| Netgen, KLayout | LVS and the kit's DRC deck, run by signoff |
+| IHP SG13G2 PDK under $PDK_ROOT | device models, xschem symbols, Magic technology and device generators |
 | Python 3.11 with numpy and pytest | measurement code, save lists and tests |
-| matplotlib | `make plots` only, not used by CI |
-| signoff | the project's sign-off: it runs the benches at every corner and holds each figure to the specification |
+| matplotlib, and $PYTHON_EXE with the klayout module | `make plots` and `make layout-plots` only, not used by CI |
+| signoff | the project's sign-off: it runs the benches at every corner, checks the drawn leaves' DRC and LVS, and holds each figure to the specification |
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. The run ends in SIGNOFF OPEN while the items of signoff/pending stand, and CI prints that list. The open items are the rows amp_mid, amp_mid_mismatch, t_start, buf_out, stress_lv and stress_hv (the last two only lack the runs where the core does not start), the model's rows pn_1m and model_agreement, the Python model, the layouts of the pair, bias and bank, the model and layout faults, `make crossings` and the datasheet.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. The run ends in SIGNOFF OPEN while the items of signoff/pending stand, and CI prints that list.
 
 ## 6 CI
 
