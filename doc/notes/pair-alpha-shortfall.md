@@ -10,7 +10,7 @@ The kit's sg13_hv model puts about 35 ohm of gate resistance on every instance, 
 
 ## 3 Fix
 
-The pair is now 24 unit instances of 24 um per side, with 3 replica units per side on the same gates, so that the ratio is 1:8 by count and the gate loss divides by the number of units. Rs is 25 ohm (eight 200 ohm units, the replica one unit) and is no longer bypassed, because the wider pair is deeper in class-C and m must stay at 1.0 or less (design review R12). The copy into Vctrl is 1.46 x Iref at 27 °C and carries a part that rises with temperature, so that the pair current rises about 0.1 % per kelvin.
+The pair is now 24 unit instances of 24 um per side, with 3 replica units per side on the same gates, so that the ratio is 1:8 by count and the gate loss divides by the number of units. Rs is 30 ohm (eight 240 ohm units, the replica one unit) and is no longer bypassed, because the wider pair is deeper in class-C and m must stay at 1.0 or less (design review R12). The copy into Vctrl is 1.49 x Iref at 27 °C, drawn at 1 um so that it holds at low supply (design note on the copy headroom), and a quarter of it rises with temperature.
 
 The choice rests on the scratch runs below, each one osc run on the schematic netlists with the sizes given, Iref in the bench rising 0.1 % per kelvin to stand in for the proportional-to-temperature part of the copy, and the first cut's bank unless a smaller fixed MIM is named. Amplitudes are the least cycle over the last 30 ns.
 
@@ -34,3 +34,13 @@ The choice rests on the scratch runs below, each one osc run on the schematic ne
 | 24 units, replica 3 | 25 ohm | 1.46 | 15.2 um | ff, 85 °C, 1.32 V | 2.540 GHz | 0.839 V |
 
 At tt the 16-unit pair held its three points within -4.5 % and 0 % of 27 °C, inside the ±6 % that the hot-to-cold ratio is allowed. Across the process corners it spread from 0.613 V to 0.810 V, a ratio of 1.32 against the window's 1.35, which leaves nothing for the rest. The 24-unit pair spread by 1.25 over the same points. The frequency falls with the wider pair, and the smaller fixed MIM that brings it back also raises Rp, which is Q·ωL, so the bank was resized with it. With Rs raised to 25 ohm for m, the copy ratio of 1.46 centres the window between ss at 85 °C and ff at 85 °C.
+
+The table above emulated the proportional-to-temperature part with a slope on the bench's Iref, which has no corner of its own. Built from the kit's rppd, that part falls at ss (resistor wcs) and rises at ff, which widens the corner spread (design note on the copy across the corners). Three attempts were made at the whole window and are recorded here.
+
+| Attempt | Design | Least amplitude | Greatest amplitude |
+|---|---|---|---|
+| 1 | 16 units per side, Rs 20 ohm, copy 1.45 at 0.5 um, slope emulated in the bench | 0.613 V, ss, 85 °C, 1.08 V | 0.810 V, ff, 85 °C, 1.32 V |
+| 2 | 24 units per side, Rs 25 ohm, copy 1.46 at 0.5 um with a built part of a quarter, fixed MIM 15.2 um | 0.605 V, ss, 85 °C, 1.08 V | 0.865 V, ff, -40 °C, 1.32 V |
+| 3 | as 2 with the copy at 1 um | 0.630 V, ss, 85 °C, 1.08 V | 0.855 V, ff, -40 °C, 1.32 V |
+
+Attempts 1 to 3 are scratch osc runs on the schematic netlists. Rs was then raised to 30 ohm and the copy to 1.49 for m, and the signoff run on the drawn pair gives the final figures in the README. The spread from ss at 85 °C and 1.08 V to ff at -40 °C and 1.32 V stays near 1.36 against the window's 1.35, so amp_mid stays open. What is left is the part of the copy that tracks the process, which a resistor-defined current cannot give, and a wider pair, which a scratch run with 32 units per side showed to flatten the spread by only about 2 %.

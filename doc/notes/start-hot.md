@@ -8,6 +8,6 @@ In the signoff run of 2026-12-21 the osc bench found no cycle in the last 30 ns 
 
 The core starts as a mirror of the replica, so the pair draws 8 x the copy of Iref and no more. A driven-tank sweep of the pair at that current gives a small-signal negative conductance of 4.4 mS at tt, 27 °C, against about 3.7 mS needed by a 270 ohm tank, and only 3.8 mS to 3.9 mS at 85 °C. Widening the pair does not help, because the hv gate power grows with width (3.6 mS at 384 um per side and 85 °C). The kick then decays or grows with a time constant of tens of nanoseconds.
 
-## 3 Fix, so far
+## 3 Fix
 
-None yet. The copy ratio of 1.15 raised the start current by 15 %. The hot and slow corners are the next step of the design, and t_start stays in signoff/pending with its best figures until a start-up boost, such as holding Vctrl above its diode level until the oscillation is established, has been designed and shown at every corner.
+The pair is now 24 unit instances of 24 um per side, so that the gate loss divides by the number of units, and the copy into Vctrl is 1.49 x Iref with a part that rises with temperature. The start-up charge still brings Vctrl to the replica's diode level and stops. A start-up boost that held Vctrl higher was built and removed (design note on the start-up boost), because the start at the diode level is enough: scratch osc runs of the final design on the schematic started within 87 ns to 116 ns at tt, ss and ff from -40 °C to 85 °C, and the signoff run gives t_start at every corner and grid point in the README's results.
