@@ -102,8 +102,8 @@ still to be built or a row is still missed, signoff/pending says so.
      - Blocks amp_mid
      - A pair of 24 units of 24 µm per side, deeper in class-C. A
        proportional-to-temperature part of the Iref copy, made from Iref
-       itself, so that the pair current rises about 0.1 % per kelvin. A
-       copy ratio near 1.45.
+       itself. A copy ratio of 1.49 drawn at 1 µm. The window is still
+       missed at ss, 85 °C, 1.08 V and ff, -40 °C, 1.32 V (pending).
      - The three-point check at tt before the corners (design note on the
        amplitude). amp_mid over the grid at every corner.
    * - R11
@@ -111,18 +111,20 @@ still to be built or a row is still missed, signoff/pending says so.
        Idc, and the fold's NMOS mirror of 10 µm² per device gave about
        1.2 % of current at 1σ, so 3σ was about ±9 % of amplitude.
      - Over-commits the amplitude window
-     - A replica of three units per side on the pair's gates. The fold's
-       NMOS mirror about sixteen times larger and its PMOS four times.
-     - amp_mid_mismatch on its ten fixed seeds. The seeds' spread in the
-       design note on the amplitude.
+     - A replica of three units per side on the pair's gates. The fold
+       grown sixteen and four times squegged at ff and -40 °C, so it keeps
+       the first cut's sizes (design note on the fold), and its mismatch is
+       judged by the seeds.
+     - amp_mid_mismatch on its ten fixed seeds, with their spread in the
+       README.
    * - R12
      - Any corner where the wider pair gives m above about 1.06. The gate
        node's time constant grows with the pair, and the envelope pole
        then outruns the correction through the gates, so the core squegs.
        With Rs bypassed a 16-unit pair squegged at tt, -40 °C, 1.32 V.
      - Blocks loop_step, amp_mid and t_start
-     - Rs stays in the pulse path, unbypassed. m must be 1.0 or less at
-       every corner and both temperature ends.
+     - Rs stays in the pulse path, unbypassed, at 30 Ω. m must be 1.0 or
+       less at every corner and both temperature ends (0.94 at ff, -40 °C).
      - The hold bench at each corner and temperature end, with m in the
        README. loop_step at every corner. The least and greatest cycle
        amplitude of every osc run.
@@ -132,9 +134,11 @@ still to be built or a row is still missed, signoff/pending says so.
        is about 1.1 to 1.2, and a boost released on the replica current
        ends at once.
      - Blocks the code 31 start when hot
-     - The start criterion is taken at the held start bias. A start-up
-       boost holds Vctrl above its diode level and releases on a rectified
-       gate swing or a time-out, never on the replica current.
+     - The start is taken at the held start bias, the replica's diode
+       level. A boost that released on a rectified gate swing or a time-out
+       was built and removed, because the 24-unit pair starts from the
+       diode level at every corner (design note on the start-up boost).
+       The start gain itself was not computed as a figure.
      - make crossings, start-up at codes 0 and 31 at 85 °C. band_low at
        ff_hot over the grid. t_start over the grid.
    * - R14

@@ -10,4 +10,4 @@ The detector's first comparison used a pull-up from nref against a device on the
 
 ## 3 Fix
 
-The boost is removed. The start-up charge of the first cut brings Vctrl to the replica's diode level and stops, and the wider pair starts from there. Scratch osc runs of the final bias block on the schematic started in 87 ns to 116 ns at tt, ss and ff, from -40 °C to 85 °C. The start at code 31 when hot is shown by the crossings run (make crossings, band at 85 °C for tt and ss).
+The boost is removed. The start-up charge of the first cut brings Vctrl to the replica's diode level and stops, and the wider pair starts from there. The signoff run of 2026-12-22 gives t_start of at most 125.9 ns over every corner and grid point (ss_cold, 85 °C, 1.08 V). The start at code 31 when hot is shown by the band rows at ff_hot and by the crossings run at ff, 85 °C, 1.32 V with cap wcs.

@@ -43,4 +43,4 @@ The table above emulated the proportional-to-temperature part with a slope on th
 | 2 | 24 units per side, Rs 25 ohm, copy 1.46 at 0.5 um with a built part of a quarter, fixed MIM 15.2 um | 0.605 V, ss, 85 °C, 1.08 V | 0.865 V, ff, -40 °C, 1.32 V |
 | 3 | as 2 with the copy at 1 um | 0.630 V, ss, 85 °C, 1.08 V | 0.855 V, ff, -40 °C, 1.32 V |
 
-Attempts 1 to 3 are scratch osc runs on the schematic netlists. Rs was then raised to 30 ohm and the copy to 1.49 for m, and the signoff run on the drawn pair gives the final figures in the README. The spread from ss at 85 °C and 1.08 V to ff at -40 °C and 1.32 V stays near 1.36 against the window's 1.35, so amp_mid stays open. What is left is the part of the copy that tracks the process, which a resistor-defined current cannot give, and a wider pair, which a scratch run with 32 units per side showed to flatten the spread by only about 2 %.
+Attempts 1 to 3 are scratch osc runs on the schematic netlists. Rs was then raised to 30 ohm and the copy to 1.49 so that m stays below 1.0 at ff and -40 °C. The signoff run of 2026-12-22 on the drawn pair gives 0.561 V at ss_cold, 85 °C, 1.08 V and 0.851 V at ff_hot, 85 °C, 1.32 V (README, section 3), so amp_mid stays open. The larger Rs lifts Vctrl by about 25 mV, to 0.94 V at the slow and hot point, and leaves the copy MC only 0.14 V at 1.08 V, where it loses current steeply (design note on the copy headroom). Rs therefore trades m at ff and -40 °C against the copy's headroom at ss and 85 °C. What is left is to take the copy's headroom out of the trade, for example by integrating on a node below Vctrl and level-shifting it to Rb, and a part of the copy that tracks the process, which a resistor-defined current cannot give. A wider pair flattens the spread little: a scratch run with 32 units per side gained about 2 %.

@@ -10,4 +10,4 @@ The core starts as a mirror of the replica, so the pair draws 8 x the copy of Ir
 
 ## 3 Fix
 
-The pair is now 24 unit instances of 24 um per side, so that the gate loss divides by the number of units, and the copy into Vctrl is 1.49 x Iref with a part that rises with temperature. The start-up charge still brings Vctrl to the replica's diode level and stops. A start-up boost that held Vctrl higher was built and removed (design note on the start-up boost), because the start at the diode level is enough: scratch osc runs of the final design on the schematic started within 87 ns to 116 ns at tt, ss and ff from -40 °C to 85 °C, and the signoff run gives t_start at every corner and grid point in the README's results.
+The pair is now 24 unit instances of 24 um per side, so that the gate loss divides by the number of units, and the copy into Vctrl is 1.49 x Iref with a part that rises with temperature. The start-up charge still brings Vctrl to the replica's diode level and stops. A start-up boost that held Vctrl higher was built and removed (design note on the start-up boost), because the start at the diode level is enough. The signoff run of 2026-12-22 on the drawn pair gives t_start of 60.9 ns to 125.9 ns over every corner and grid point, the longest at ss_cold, 85 °C, 1.08 V, and the crossings run starts codes 0 and 31 from en at ff, 85 °C, 1.32 V.
