@@ -73,7 +73,7 @@ The figures below come from `signoff run signoff/veslo.toml` of 2026-12-22, run 
 | stress_hv, 1.32 V | 0 V margin or more | 1.088 V | ff_hot, -40 °C | met |
 | buf_out | 400 mV or more | 379.8 mV | ss_cold, 85 °C, 1.08 V | missed |
 | power | 11 mW or less | 8.43 mW | tt | met |
-| pushing, stretch | 15 MHz/V or less | PUSH | PUSH_WHERE | PUSH_STATUS |
+| pushing, stretch | 15 MHz/V or less | 47.0 MHz/V | ss_cold (tt 38.1 MHz/V) | missed, stretch |
 | stress_hv_card, own stretch, 1.6 V | 0 V margin or more | -0.312 V | ff_hot, -40 °C | missed, stretch |
 | pn_1m, pn_1m_stretch, model_agreement | | | | no model yet |
 
@@ -82,6 +82,19 @@ The ten mismatch samples at tt spread with σ = 1.4 % of their mean of 0.780 V, 
 At tt the three points of the plan's check gave 0.778 V at 27 °C and 1.20 V, 0.705 V at 85 °C and 1.08 V (-9.4 %) and 0.812 V at -40 °C and 1.32 V (+4.4 %), in the same run. The hot end is outside the ±6 % that the plan allows the hot-to-cold ratio at tt, and the process corners widen the spread further, so amp_mid is missed at both ends (design note on the amplitude window). Every osc run settles: its least and greatest cycle amplitude over the last 30 ns agree within 0.5 %. The amplitude still creeps by about 1 % over the last 100 ns of the run, because the loop on Cb sets the last few percent.
 
 ![Start-up at tt](doc/plots/startup_tt.png)
+
+`make crossings` ran once on 2026-12-22, outside CI, with the same netlists, and its results are kept in runs/2026-12-22-crossings. The table below gives them. Every run started and settled.
+
+| Case | Bench | Figures |
+|---|---|---|
+| ss, cap bcs, -40 °C, 1.08 V | osc | 2.513 GHz, 0.767 V, t_start 97.6 ns, buffer 491 mV |
+| ff, cap wcs, 85 °C, 1.32 V | osc | 2.358 GHz, 0.781 V, t_start 79.9 ns, buffer 517 mV |
+| ff, 85 °C, 1.08 V | osc | 2.503 GHz, 0.803 V, t_start 77.9 ns, buffer 493 mV |
+| tt, kick of 25 µA, 50 µA and 100 µA | osc | t_start 86.5 ns, 87.6 ns and 88.0 ns, so the kick moves it by less than 2 ns |
+| ss, cap bcs, -40 °C, 1.08 V | band from en | code 0 2.844 GHz, code 31 2.291 GHz |
+| ff, cap wcs, 85 °C, 1.32 V | band from en | code 0 2.726 GHz, code 31 2.123 GHz |
+| tt, 85 °C, 1.08 V | band from en | code 0 2.768 GHz, code 31 2.195 GHz |
+| ss, 85 °C, 1.08 V | band from en | code 0 2.711 GHz, code 31 2.116 GHz |
 
 The hold bench (bench/hold.sp) drives the tank at the steady frequency and amplitude of the osc run at the same point, lets the loop find Vctrl, then holds Vctrl through 10 Ω and steps the amplitude by 5 % each way. It was run with `signoff sim signoff/veslo.toml hold --corner C --samples 0 --at vdd=V --at temp=T --at f0=F --at amp=A` on the drawn pair and the bias schematic, recorded in runs/2026-12-22-extracted-pair/hold.txt. The table below gives m = d ln I1 / d ln V0. The points tt at 85 °C, ss_cold at -40 °C and ff_hot at 85 °C were not run in this session.
 
@@ -145,4 +158,4 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. The run ends 
 
 .ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. `make test` netlists the leaves, draws the core in Magic, runs the pytest cases and then `signoff run` on signoff/veslo.toml and on the three configurations of the drawn leaves. The whole-IP run is 34 runs of up to 400 ns at a 5 ps maximum step (25 of osc, including 10 mismatch samples, and 3 each of band, step and push), and one more osc run checks the planted circuit fault, tests/faults/code_bus_reversed.patch, which reverses the bank code bus at the top level so that f_mid_typ fails. The layout fault, tests/faults/replica_gate_open.patch, leaves one replica unit's gate off the shared gate line in the layout script, and signoff/veslo_pair.toml checks that LVS catches it.
 
-CI_TIME
+On a clean clone of 2026-12-22 with an empty HOME, on this 8-core machine while the crossings and hold runs shared it, .ci/run took 5277 s. That run still carried the pending list before buf_out was added to it, so it ended in SIGNOFF FAIL on buf_out alone, with every other failing item on the list, and stopped before the configurations of the drawn leaves. Those three were run by hand with `signoff run` on the same commit's sources and each ended in SIGNOFF PASS. The whole-IP spec check alone took 4814 s there, against 832 s for the first cut: the drawn pair's extraction holds 168 transistor fingers in place of 54 instances, and its parasitic capacitors slow every run. This is over the aim of 30 minutes and inside CI's limit of 120 minutes.
