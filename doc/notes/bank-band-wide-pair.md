@@ -18,3 +18,5 @@ The capacitance across the tank outside the bank (pair, buffer, wiring and the i
 ## 3 Fix
 
 The fixed MIM is 2 × 294 fF (13.95 µm × 13.95 µm each), which sets code 16 near 2.44 GHz at tt. The unit MIM grows to 7.35 µm × 7.35 µm (82 fF per side), so the range at tt grows from 0.72 pF to 0.94 pF. The unit switch narrows to 75 µm and each unit is its own instance, which raises the on/off ratio from 3.1 to 3.6 or more and leaves room for the layout's wiring on a and b. The first cut's switches were 7.5 µm short of their units to offset the bias resistor ends (design note 'Bank LSB on/off ratio at ss_cold'). With the larger MIM the LSB keeps its ratio without that trim, so every unit is the same.
+
+The drawn pair then added about 113 fF across the tank through its wiring, and the fixed MIM was trimmed to 2 × 258 fF (13.05 µm × 13.05 µm each). The signoff run of 2026-12-22 gives f_mid of 2.433 GHz at tt, band_high 2.722 GHz at ss_cold and band_low 2.288 GHz at ff_hot (README, section 3).
