@@ -4,9 +4,9 @@
 * Vctrl source is the copy less the fold's sink. A second instance with its
 * iref pin held at vdd carries the same fold and no copy, and the difference
 * of the two Vctrl currents is the copy alone. The replica drains draw the
-* balance current of 1.46 Iref rather than sitting at a fixed voltage, since
-* at ss_cold the fold's diode carries only 59 uA at vdd - 0.45 V and the
-* start-up charge then stays on. A two-point sweep of an idle source stands
+* balance current of 550 uA, about 1.47 Iref, rather than sitting at a fixed
+* voltage, since at ss_cold the fold's diode carries only 59 uA at
+* vdd - 0.45 V and the start-up charge then stays on. A two-point sweep of an idle source stands
 * in for .op, which .meas cannot read.
 * ---------------------------------------------------------------------------
 .param i_ref = 375u

@@ -57,7 +57,7 @@ The top-level subcircuit `veslo` has the ports below. Control inputs are static 
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/veslo.toml` of 2026-12-22, run by .ci/run on a clean clone and recorded in runs/2026-12-22-extracted-pair. The pair is simulated from its extracted layout. The bias block and the bank are simulated from their schematics, the bank with the tank wiring of its extracted layout as an estimated load, because their extracted netlists made each whole-IP run take over 30 minutes (signoff/pending, item ip-extracted). The table gives, for every row, the worst figure over the three corners, the supply and temperature points of the row and the mismatch samples, and where it occurs.
+The figures below come from `signoff run signoff/veslo.toml` of 2026-12-22, run by .ci/run on a clean clone and recorded in runs/2026-12-22-extracted-pair. The pair is simulated from its extracted layout. The bias block and the bank are simulated from their schematics, the bank with the tank wiring of its extracted layout as an estimated load, because with their extracted netlists a hold run timed out at 30 minutes and an osc run was stopped unfinished after 15 minutes (signoff/pending, item ip-extracted). The table gives, for every row, the worst figure over the three corners, the supply and temperature points of the row and the mismatch samples, and where it occurs.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
