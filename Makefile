@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 export PDK ?= ihp-sg13g2
 
-.PHONY: netlist sim test plots crossings layout layout-plots clean
+.PHONY: netlist sim test record plots crossings layout layout-plots clean
 
 netlist: $(NETLISTS) build/netlist/osc_saves.spice
 
@@ -45,9 +45,20 @@ crossing.%:
 	signoff sim bench/crossings.toml $$bench --corner $$corner -D case=$* > $(CROSSING_DIR)/$*.txt 2>&1; \
 	echo "$* exit status $$?" >> $(CROSSING_DIR)/$*.txt
 
-# Start-up plot of the tt osc run of the last signoff run
+# Result tables of the last signoff run, kept under runs/ for the documents
+RECORD := runs/2026-12-22-model
+SPEC   := build/signoff/veslo/spec
+
+record:
+	@mkdir -p $(RECORD)
+	cp $(SPEC)/table.md $(SPEC)/values.csv $(RECORD)/
+	python3 tools/osc_points.py $(SPEC) $(RECORD)/osc_points.csv
+	python3 tools/model_points.py $(SPEC) $(RECORD)/model_points.csv
+
+# Datasheet curves from the record, and start-up from the last signoff run
 plots:
-	python3 -m tools.plot_startup build/signoff/veslo/spec/osc/tt doc/plots/startup_tt.png
+	python3 -m tools.plot_datasheet $(RECORD) doc/plots
+	python3 -m tools.plot_startup $(SPEC)/osc/tt doc/plots/startup_tt.png
 
 # Magic layout of the drawn leaves
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

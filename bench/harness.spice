@@ -1,15 +1,16 @@
 * ---------------------------------------------------------------------------
 * harness.spice   Controls, Iref sink and loads around one Veslo
 * ---------------------------------------------------------------------------
-* en rises with a 100 ps edge through 1 kohm. The code bits are static levels
-* through 1 kohm. Iref is drawn by a sink with 0.1 V of compliance and 1 Mohm
-* of output resistance, and steps by step_frac while the step node is at 1 V.
+* en rises with a 100 ps edge through 1 kohm from en_start, which is 0 V
+* unless a bench starts enabled. The code bits are static levels through
+* 1 kohm. Iref is drawn by a sink with 0.1 V of compliance and 1 Mohm of
+* output resistance, and steps by step_frac while the step node is at 1 V.
 
 .subckt veslo_harness supply en code0 code1 code2 code3 code4 iref out_p out_n step
-+ code=16 i_ref=375u step_frac=0 t_en=5n v_on=1.2
++ code=16 i_ref=375u step_frac=0 t_en=5n v_on=1.2 en_start=0
 
 * enable
-Ven     en_src  0       pwl(0 0 {t_en} 0 {t_en+100p} {v_on})
+Ven     en_src  0       pwl(0 {en_start} {t_en} {en_start} {t_en+100p} {v_on})
 Ren     en_src  en      1k
 
 * bank code

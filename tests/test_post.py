@@ -331,3 +331,39 @@ def test_step_too_late_is_undecided(tmp_path, monkeypatch, capsys):
     code, text = post_here("step", tmp_path, monkeypatch, capsys)
     assert code == 1 and figures_of(text) == []
     assert "after the Iref step" in text
+
+
+# ---------------------------------------------------------------------------
+# idle
+# ---------------------------------------------------------------------------
+
+def idle_run(folder, current, en_level=0.0):
+    time = make_cases.time_grid(200e-9, 1e-9)
+    vectors = {
+        "time":    time,
+        "v(en)":   np.full_like(time, en_level),
+        "v(vdd)":  np.full_like(time, 1.32),
+        "i(vsup)": -current(time),
+    }
+    make_cases.write_raw(folder / "idle.raw", vectors, "idle case")
+    return folder
+
+
+def test_idle_current_when_settled(tmp_path, monkeypatch, capsys):
+    folder = idle_run(tmp_path, lambda time: np.full_like(time, 2.5e-6))
+    code, text = post_here("idle", folder, monkeypatch, capsys)
+    assert code == 0, text
+    assert figures_of(text) == [("idle_ua", pytest.approx(2.5, rel=1e-6))]
+
+
+@pytest.mark.parametrize("slope", [-1e-6 / 50e-9, 1e-6 / 50e-9])
+def test_idle_current_still_moving_is_undecided(tmp_path, monkeypatch, capsys, slope):
+    folder = idle_run(tmp_path, lambda time: 10e-6 + slope * time)
+    code, text = post_here("idle", folder, monkeypatch, capsys)
+    assert code == 1 and "drifts" in text
+
+
+def test_idle_with_en_high_fails(tmp_path, monkeypatch, capsys):
+    folder = idle_run(tmp_path, lambda time: np.full_like(time, 2.5e-6), en_level=1.32)
+    code, text = post_here("idle", folder, monkeypatch, capsys)
+    assert code == 1 and "en leaves" in text

@@ -22,6 +22,8 @@ OSC_WINDOW  = 30e-9    # s, steady end of the start-up run
 BAND_WINDOW = 20e-9
 STEP_WINDOW = 30e-9
 PUSH_WINDOW = 20e-9
+IDLE_WINDOW = 50e-9
+IDLE_DRIFT  = 0.02     # of the idle current, between the two halves of its window
 
 RATING          = {"lv": 1.6, "hv": 3.0}    # V, every terminal pair
 JUNCTION_RATING = 1.6                       # V, hv drain and source to bulk, model card
@@ -147,11 +149,26 @@ def measure_push(folder):
     return figures, []
 
 
+def measure_idle(folder):
+    plot = read_raw(folder / "idle.raw")
+    time = plot.time
+    end = time[-1]
+    if np.max(np.abs(plot.voltage("en"))) > 0.01:
+        raise MeasurementError("en leaves 0 V during the run")
+    current = -plot.vector("i(vsup)")
+    early = waveform.time_mean(time, current, end - IDLE_WINDOW, end - IDLE_WINDOW / 2)
+    late = waveform.time_mean(time, current, end - IDLE_WINDOW / 2, end)
+    if abs(late - early) > IDLE_DRIFT * abs(late) + 1e-9:
+        raise MeasurementError(f"the supply current drifts from {early * 1e6:.4g} uA to {late * 1e6:.4g} uA")
+    return [("idle_ua", waveform.time_mean(time, current, end - IDLE_WINDOW, end) * 1e6)], []
+
+
 BENCHES = {
     "osc":  measure_osc,
     "band": measure_band,
     "step": measure_step,
     "push": measure_push,
+    "idle": measure_idle,
 }
 
 
