@@ -142,9 +142,8 @@ at which the IP was simulated.
 4 Operating conditions
 ======================
 
-The IP is specified under the conditions below. Every figure in sections 5
-to 7 holds at each corner, and where a row names supply and temperature
-points, at each of them.
+The IP is specified under the conditions below, and sections 5 to 7 give
+its figures over them.
 
 .. list-table::
    :header-rows: 1
@@ -646,9 +645,9 @@ at 1.32 V. The bench refuses a run whose current still moves by more than
 The drawn core is three leaves, each judged on its own layout with zero DRC
 errors and an LVS match in its own configuration. The table below gives
 their areas from the layout (`signoff run` on each configuration, recorded
-in runs/2026-12-22-model/drawn.txt). The leaves are not yet placed together, so the
-core's area is given as their sum, 101,047 µm², without the wiring between
-them. The buffer is not drawn.
+in runs/2026-12-22-model/drawn.txt). The leaves are not yet placed
+together, so the core's area is given as their sum, 101,047 µm², without
+the wiring between them. The buffer is not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -701,8 +700,8 @@ The drawn cells are shown below, from their GDS (`make layout-plots`).
 ============
 
 The IP does not yet meet its specification in full. The items below are
-missed or not built, and each stands in signoff/pending or is printed as a
-missed stretch row by every signoff run.
+missed, not built or estimated. Each missed row stands in signoff/pending,
+or is printed as a missed stretch row by every signoff run.
 
 - The tank amplitude at mid code (amp_mid) spreads from 0.561 V at ss_cold,
   85 °C, 1.08 V to 0.873 V at ff_hot, -40 °C, 1.32 V, wider than its window

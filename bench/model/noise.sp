@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* noise.sp   Noise of the whole IP at the pair's steady gate bias
+* noise.sp   Whole-IP noise at the pair's steady gate bias
 * ---------------------------------------------------------------------------
 * Vctrl is held at its steady level from the steady-state run through 1 H,
 * so the gates sit at their swing midpoint while the copy, the fold, the
