@@ -162,4 +162,4 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. The run ends 
 
 .ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. `make test` netlists the leaves, draws the core in Magic, runs the pytest cases and then `signoff run` on signoff/veslo.toml and on the three configurations of the drawn leaves. The whole-IP run holds 34 transistor runs of up to 400 ns at a 5 ps maximum step (25 of osc, including 10 mismatch samples, and 3 each of band, step and push), 13 runs of the model bench (each a 150 ns steady-state transient with its block runs), and 6 short runs of the idle bench. Two planted circuit faults are checked. tests/faults/code_bus_reversed.patch reverses the bank code bus at the top level, so that f_mid_typ fails in one more osc run. tests/faults/buffer_supply_on_tank.patch wires the buffer's supply pin to tank_p, so that model_agreement fails in 12 more model runs. The layout fault, tests/faults/replica_gate_open.patch, leaves one replica unit's gate off the shared gate line in the layout script, and signoff/veslo_pair.toml checks that LVS catches it.
 
-On a clean clone of 2026-12-22 with an empty HOME, on this 8-core machine while the crossings and hold runs shared it, .ci/run took 5277 s. That run still carried the pending list before buf_out was added to it, so it ended in SIGNOFF FAIL on buf_out alone, with every other failing item on the list, and stopped before the configurations of the drawn leaves. Those three were run by hand with `signoff run` on the same commit's sources and each ended in SIGNOFF PASS. The whole-IP spec check alone took 4814 s there, against 832 s for the first cut: the drawn pair's extraction holds 168 transistor fingers in place of 54 instances, and its parasitic capacitors slow every run. This is over the aim of 30 minutes and inside CI's limit of 120 minutes.
+On a clean clone of 2026-12-22 with an empty HOME, on this 8-core machine with nothing else running, .ci/run took 4441 s (74 minutes) on this commit's sources before this paragraph was written, and every configuration ended in SIGNOFF OPEN or PASS. signoff printed 3816 s for the whole-IP spec check and 577 s for its check of the two circuit faults. This is over the aim of 30 minutes and inside CI's limit of 120 minutes. Most of the time goes to the drawn pair's extraction, which holds 168 transistor fingers in place of 54 instances, and to its parasitic capacitors, which slow every run.
