@@ -135,6 +135,94 @@ def test_amplitude():
 
 
 # ---------------------------------------------------------------------------
+# Amplitude as the bias loop's fixed point
+# ---------------------------------------------------------------------------
+# A unit linear in gate drive, no source resistor and a copy of 0.4 mA that
+# does not move with Vctrl. With k a Rp = 1/12 the loop settles in class-B
+# (phi = pi/2), because there both sides conduct for half a cycle:
+#   replica, 3 + 3 units:   6 a g / pi = Icopy, so g = pi Icopy / (6 a)
+#   pair, 24 + 24 units:    Idc = 8 Icopy, alpha = pi/4
+#   V0 = alpha Idc Rp = 2 pi Icopy Rp = g / k
+# With a = 1 mA/V, k = 0.25 and Rp = 333.3 ohm, g = 0.2094 V and V0 = 0.8378 V,
+# and Vctrl sits at the threshold.
+
+SLOPE     = 1e-3      # A/V per unit
+THRESHOLD = 0.6       # V
+COPY      = 0.4e-3    # A
+COUPLING  = 0.25
+
+
+def linear_core(rp=1 / (12 * SLOPE * COUPLING)):
+    return {
+        "rp":             rp,
+        "gate_coupling":  COUPLING,
+        "rs":             0.0,
+        "rs_replica":     0.0,
+        "pair_units":     24,
+        "replica_units":  3,
+        "drain_dc":       1.2,
+        "gate_range":     (0.0, 1.5),
+        "gate_max":       2.2,
+        "source_max":     0.6,
+    }
+
+
+def linear_slope_unit(gate, drain, source):
+    return SLOPE * np.clip(gate - source - THRESHOLD, 0, None)
+
+
+def fixed_copy(gate_mid):
+    return COPY, 0.7
+
+
+def test_fixed_point_of_a_linear_unit_in_class_b():
+    point = model.predict_amplitude(linear_core(), linear_slope_unit, fixed_copy, (0.05, 1.25))
+    assert point["v0"] == pytest.approx(math.pi * COPY / (6 * SLOPE * COUPLING), rel=1e-3)
+    assert point["gate_mid"] == pytest.approx(THRESHOLD, abs=1e-3)
+    assert point["alpha"] == pytest.approx(math.pi / 4, rel=2e-3)
+    assert point["idc"] == pytest.approx(8 * COPY, rel=1e-3)
+    assert point["copy"] == pytest.approx(COPY)
+
+
+def test_fixed_point_holds_the_loop_equation():
+    core = linear_core(rp=300.0)
+    point = model.predict_amplitude(core, linear_slope_unit, fixed_copy, (0.05, 1.25))
+    assert point["v0"] == pytest.approx(point["alpha"] * point["idc"] * 300.0, rel=1e-5)
+    assert point["v0"] < math.pi * COPY / (6 * SLOPE * COUPLING)
+
+
+def test_fixed_point_with_too_small_a_tank_fails():
+    # the loop gain at small swing is 24 a k Rp = 0.12, and alpha Idc Rp stays below 65 mV
+    with pytest.raises(ValueError):
+        model.predict_amplitude(linear_core(rp=20.0), linear_slope_unit, fixed_copy, (0.05, 1.25))
+
+
+def test_copy_beyond_the_replica_fails():
+    def huge_copy(gate_mid):
+        return 1.0, 0.7
+    with pytest.raises(ValueError):
+        model.balance(0.5, linear_core(), linear_slope_unit, huge_copy)
+
+
+def test_fixed_point_scan_takes_the_first_crossing_from_above():
+    # loop(v) - v crosses down at 0.3 V, up at 0.6 V and down again at 0.9 V
+    def loop(v0):
+        return v0 - (v0 - 0.3) * (v0 - 0.6) * (v0 - 0.9)
+    assert model.fixed_point(loop, 0.05, 1.25) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_fixed_point_without_a_crossing_fails():
+    with pytest.raises(ValueError):
+        model.fixed_point(lambda v0: 2 * v0, 0.05, 1.25)
+
+
+def test_bracketed_root():
+    assert model.bracketed_root(lambda x: x ** 3 - 0.125, 0.0, 1.0, "cube") == pytest.approx(0.5, abs=1e-6)
+    with pytest.raises(ValueError):
+        model.bracketed_root(lambda x: x + 1, 0.0, 1.0, "line")
+
+
+# ---------------------------------------------------------------------------
 # Phase noise
 # ---------------------------------------------------------------------------
 

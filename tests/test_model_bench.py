@@ -157,6 +157,57 @@ def test_unit_surface_outside_its_sweep_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Copy against Vctrl
+# ---------------------------------------------------------------------------
+# Vctrl falls by 10 mV per uA of replica current through 0.8 V at 500 uA,
+# and the fold's level falls by 0.1 V per mA.
+
+def write_copy(folder, vctrl_drop=1.0, rows=None):
+    current = np.linspace(0, 1.2e-3, model_bench.COPY_POINTS)
+    vctrl = np.clip(0.8 - vctrl_drop * 1e4 * (current - 500e-6), 0.05, 1.15)
+    rep = 0.75 - 100 * current
+    data = np.column_stack([current, vctrl, current, rep])
+    np.savetxt(folder / "copy.txt", data if rows is None else data[:rows])
+
+
+def test_copy_of_a_known_curve(tmp_path):
+    write_copy(tmp_path)
+    copy_at, (low, high) = model_bench.copy_curve(tmp_path)
+    assert low == pytest.approx(0.051) and high == pytest.approx(1.149)
+    copy, rep = copy_at(0.8)
+    assert copy == pytest.approx(500e-6, rel=1e-6)
+    assert rep == pytest.approx(0.70, abs=1e-6)
+    assert copy_at(0.9123)[0] == pytest.approx(500e-6 - 11.23e-6, rel=1e-6)
+
+
+def test_copy_outside_the_sweep_fails(tmp_path):
+    write_copy(tmp_path)
+    copy_at, _ = model_bench.copy_curve(tmp_path)
+    with pytest.raises(ValueError):
+        copy_at(1.2)
+
+
+def test_copy_that_never_balances_fails(tmp_path):
+    write_copy(tmp_path, vctrl_drop=0.01)
+    with pytest.raises(MeasurementError):
+        model_bench.copy_curve(tmp_path)
+
+
+def test_copy_short_of_points_fails(tmp_path):
+    write_copy(tmp_path, rows=1000)
+    with pytest.raises(MeasurementError):
+        model_bench.copy_curve(tmp_path)
+
+
+def test_copy_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_bench.copy_curve(tmp_path)
+    (tmp_path / "copy.txt").write_text("0 0.8 0\n1e-6 nan 1e-6 0.7\n")
+    with pytest.raises(MeasurementError):
+        model_bench.copy_curve(tmp_path)
+
+
+# ---------------------------------------------------------------------------
 # Resistor noise
 # ---------------------------------------------------------------------------
 

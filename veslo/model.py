@@ -61,7 +61,7 @@ def resonance(frequency, core_admittance, coil_admittance):
 # ---------------------------------------------------------------------------
 
 def pair_current(unit_current, rs, units, gate_mid, gate_swing, drain_mid, drain_swing,
-                 source_max, points=720, iterations=40):
+                 source_max, points=720, iterations=30):
     """Each side's drain current over a cycle, and the shared source node, from the unit's I-V.
 
     The gates swing about their midpoint (Vctrl) in antiphase, and each drain
@@ -115,6 +115,109 @@ def conduction_angle(theta, current, share=0.01):
 def amplitude(alpha_value, idc, rp):
     """Peak differential tank amplitude V0 = alpha * Idc * Rp."""
     return alpha_value * idc * rp
+
+
+# ---------------------------------------------------------------------------
+# Amplitude as a fixed point of the bias loop
+# ---------------------------------------------------------------------------
+
+def bracketed_root(function, low, high, what, tolerance=1e-7, iterations=60):
+    """Root of an increasing function between low and high, by the Illinois method."""
+    at_low, at_high = function(low), function(high)
+    if at_low > 0 or at_high < 0:
+        raise ValueError(f"{what} has no root between {low:.4g} and {high:.4g}")
+    side = 0
+    for _ in range(iterations):
+        if high - low < tolerance:
+            break
+        if at_high == at_low:
+            middle = (low + high) / 2
+        else:
+            middle = high - at_high * (high - low) / (at_high - at_low)
+            middle = min(max(middle, low + tolerance / 4), high - tolerance / 4)
+        at_middle = function(middle)
+        if at_middle > 0:
+            high, at_high = middle, at_middle
+            if side == 1:
+                at_low /= 2
+            side = 1
+        else:
+            low, at_low = middle, at_middle
+            if side == -1:
+                at_high /= 2
+            side = -1
+    return (low + high) / 2
+
+
+def balance(v0, core, unit_current, copy_at, points=360):
+    """Bias that the loop holds at the amplitude v0, and the pair's current there.
+
+    Both gates swing by gate_coupling * v0 about Vctrl. The loop settles where
+    the replica's average current, its drains at the fold's level and its
+    shared source through 8 Rs, equals the copy that the bias block sinks at
+    that Vctrl. The pair's own average current at the same gates, with its
+    drains swinging about drain_dc, is Idc.
+    """
+    gate_swing = core["gate_coupling"] * v0
+
+    def replica(gate_mid, drain):
+        theta, current_p, current_n, _ = pair_current(
+            unit_current, core["rs_replica"], core["replica_units"], gate_mid, gate_swing,
+            drain, 0.0, core["source_max"], points)
+        return np.mean(current_p + current_n)
+
+    def excess(gate_mid):
+        copy, drain = copy_at(gate_mid)
+        return replica(gate_mid, drain) - copy
+
+    low, high = core["gate_range"]
+    low, high = max(low, gate_swing), min(high, core["gate_max"] - gate_swing)
+    if low >= high:
+        raise ValueError(f"a gate swing of {gate_swing:.3f} V leaves no room for Vctrl")
+    gate_mid = bracketed_root(excess, low, high, "the replica's balance against the copy")
+    copy, drain = copy_at(gate_mid)
+
+    theta, current_p, current_n, source = pair_current(
+        unit_current, core["rs"], core["pair_units"], gate_mid, gate_swing,
+        core["drain_dc"], v0 / 2, core["source_max"], points)
+    return {
+        "v0":          v0,
+        "gate_swing":  gate_swing,
+        "gate_mid":    gate_mid,
+        "copy":        copy,
+        "rep":         drain,
+        "idc":         np.mean(current_p + current_n),
+        "alpha":       alpha(theta, current_p, current_n),
+        "theta":       theta,
+        "current_p":   current_p,
+        "current_n":   current_n,
+        "source":      source,
+    }
+
+
+def fixed_point(loop, low, high, steps=24):
+    """Least v0 in (low, high] at which loop(v0) falls through v0.
+
+    The amplitude grows while alpha * Idc * Rp exceeds it, so the oscillator
+    settles at the first crossing from above. A loop that stays below v0, or
+    above it, over the whole range has no steady amplitude there.
+    """
+    grid = np.linspace(low, high, steps + 1)
+    excess = [loop(v0) - v0 for v0 in grid]
+    for i in range(steps):
+        if excess[i] > 0 >= excess[i + 1]:
+            return bracketed_root(lambda v0: v0 - loop(v0), grid[i], grid[i + 1], "the amplitude")
+    raise ValueError(f"alpha * Idc * Rp does not fall through V0 between {low:.3g} V and {high:.3g} V")
+
+
+def predict_amplitude(core, unit_current, copy_at, v0_range, steps=24):
+    """V0 = alpha(V0) * Idc(V0) * Rp, with the bias that the loop holds at V0."""
+    def loop(v0):
+        point = balance(v0, core, unit_current, copy_at)
+        return amplitude(point["alpha"], point["idc"], core["rp"])
+
+    v0 = fixed_point(loop, *v0_range, steps=steps)
+    return balance(v0, core, unit_current, copy_at)
 
 
 # ---------------------------------------------------------------------------

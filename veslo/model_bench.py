@@ -20,16 +20,21 @@ from veslo.rawfile import read_raw
 ROOT   = Path(__file__).resolve().parent.parent
 DECKS  = ROOT / "bench" / "model"
 
-UNITS         = 24               # pair units per side
+PAIR_UNITS    = 24               # pair units per side
+REPLICA_UNITS = 3                # replica units per side
+RS_UNITS      = 8                # rsil units in parallel in Rs; the replica has one
 OFFSET        = 1e6              # Hz, phase noise offset of the rows
 STEADY_WINDOW = 20e-9            # s, end of the steady-state run
 NOISE_RATIO   = (0.9, 1.1)       # resistor noise against 4kTR
+V0_RANGE      = (0.05, 1.25)     # V, searched for the steady amplitude
 
 # unit_iv.sp sweep: drain levels, then source outer and gate inner
 DRAIN_SWEEP  = np.round(np.arange(0.3, 2.1 + 1e-9, 0.2), 6)
-SOURCE_SWEEP = np.round(np.arange(0, 0.4 + 1e-9, 0.02), 6)
+SOURCE_SWEEP = np.round(np.arange(0, 0.6 + 1e-9, 0.02), 6)
 GATE_SWEEP   = np.round(np.arange(0, 2.2 + 1e-9, 0.01), 6)
-RS_UNITS     = 8                 # rsil units in parallel in Rs
+
+# copy.sp sweep of the current drawn from the rep pin
+COPY_POINTS  = 2401
 
 
 # ---------------------------------------------------------------------------
@@ -142,6 +147,28 @@ def unit_surface(folder):
     return unit_current
 
 
+def copy_curve(folder):
+    """Vctrl's range and, at any Vctrl in it, the copy that balances there and the fold's level."""
+    data = table(folder / "copy.txt", 4)
+    if len(data) != COPY_POINTS or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"copy.txt holds {len(data)} points, not the {COPY_POINTS} of a rising sweep")
+    current, vctrl, rep = data[:, 0], data[:, 1], data[:, 3]
+    if vctrl[0] - vctrl[-1] < 0.3:
+        raise MeasurementError(f"Vctrl moves only from {vctrl[0]:.3f} V to {vctrl[-1]:.3f} V over the sweep, "
+                               "so the copy never balances the replica")
+
+    def copy_at(level):
+        below = np.nonzero(vctrl < level)[0]
+        if len(below) == 0 or below[0] == 0:
+            raise ValueError(f"Vctrl of {level:.3f} V is outside the bias block's sweep")
+        k = below[0]
+        share = (vctrl[k - 1] - level) / (vctrl[k - 1] - vctrl[k])
+        return (current[k - 1] + share * (current[k] - current[k - 1]),
+                rep[k - 1] + share * (rep[k] - rep[k - 1]))
+
+    return copy_at, (vctrl[-1] + 1e-3, vctrl[0] - 1e-3)
+
+
 def measure_steady(folder):
     """Amplitude, frequency, gate bias, pair current and power over the last whole cycles."""
     plot = read_raw(folder / "steady.raw")
@@ -199,42 +226,55 @@ def check_resistor_noise(folder, temperature):
 # Model
 # ---------------------------------------------------------------------------
 
-def evaluate(folder, temperature_c, corner):
+def evaluate(folder, temperature_c, corner, vdd):
     runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner)
     temperature = model.kelvin(temperature_c)
 
+    # block runs that the prediction takes
     runner.run("tank", ["tank.txt"])
     tank = measure_tank(folder)
     runner.run("unit_iv", ["unit_iv.txt"])
     unit_current = unit_surface(folder)
-    runner.run("steady", ["steady.raw"])
-    steady = measure_steady(folder)
+    runner.run("copy", ["copy.txt"])
+    copy_at, gate_range = copy_curve(folder)
     check_log = runner.run("resistor_noise", ["resistor_dc.txt", "rppd_noise.txt", "rsil_noise.txt",
                                               "coil_ac.txt", "coil_noise.txt"],
                            control={"f_carrier": tank["f0"]})
     ratios, r_rsil = check_resistor_noise(folder, temperature)
+
+    # amplitude as the bias loop's fixed point
+    core = {
+        "rp":             tank["rp"],
+        "gate_coupling":  tank["gate_coupling"],
+        "rs":             r_rsil / RS_UNITS,
+        "rs_replica":     r_rsil,
+        "pair_units":     PAIR_UNITS,
+        "replica_units":  REPLICA_UNITS,
+        "drain_dc":       vdd,
+        "gate_range":     gate_range,
+        "gate_max":       GATE_SWEEP[-1],
+        "source_max":     SOURCE_SWEEP[-1],
+    }
+    try:
+        point = model.predict_amplitude(core, unit_current, copy_at, V0_RANGE)
+    except ValueError as error:
+        raise MeasurementError(f"amplitude: {error}")
+    v0 = point["v0"]
+
+    # noise factor at the model's own gate bias
     noise_log = runner.run("noise", ["noise.txt"],
-                           params={"vctrl_steady": steady["vctrl"], "f_carrier": tank["f0"]})
+                           params={"vctrl_steady": point["gate_mid"], "f_carrier": tank["f0"]})
     for name, text in (("noise", noise_log), ("resistor_noise", check_log)):
         if "Using SPARSE" not in text or "KLU" in text:
             raise MeasurementError(f"{name} did not run on the sparse solver")
     input_noise = table(folder / "noise.txt", 4)[0, 1] ** 2
-
-    # amplitude from the pair's conduction over a cycle
-    rs = r_rsil / RS_UNITS
-    try:
-        theta, current_p, current_n, source = model.pair_current(
-            unit_current, rs, UNITS, steady["gate_mid"], steady["gate_swing"],
-            steady["drain_mid"], steady["v0"] / 2, SOURCE_SWEEP[-1])
-        alpha = model.alpha(theta, current_p, current_n)
-    except ValueError as error:
-        raise MeasurementError(f"pair current: {error}")
-    v0 = model.amplitude(alpha, steady["idc"], tank["rp"])
-
-    # phase noise from Leeson's equation
     factor = model.noise_factor(input_noise, tank["rp"], temperature)
     psig = model.signal_power(v0, tank["rp"])
     pn = float(model.leeson(OFFSET, tank["f0"], tank["q"], psig, factor, temperature))
+
+    # whole-IP transient, for the comparison and the power only
+    runner.run("steady", ["steady.raw"])
+    steady = measure_steady(folder)
 
     parameters = {
         "f0_ghz":           tank["f0"] / 1e9,
@@ -243,19 +283,24 @@ def evaluate(folder, temperature_c, corner):
         "rp_ohm":           tank["rp"],
         "q":                tank["q"],
         "gate_coupling":    tank["gate_coupling"],
-        "idc_ma":           steady["idc"] * 1e3,
-        "alpha":            alpha,
-        "conduction_deg":   math.degrees(model.conduction_angle(theta, current_p)),
-        "rs_ohm":           rs,
-        "idc_iv_ma":        np.mean(current_p + current_n) * 1e3,
-        "gate_mid_v":       steady["gate_mid"],
-        "gate_swing_v":     steady["gate_swing"],
+        "rs_ohm":           core["rs"],
+        "vctrl_v":          point["gate_mid"],
+        "gate_swing_v":     point["gate_swing"],
+        "copy_ua":          point["copy"] * 1e6,
+        "rep_v":            point["rep"],
+        "idc_ma":           point["idc"] * 1e3,
+        "replica_ratio":    point["idc"] / point["copy"],
+        "alpha":            point["alpha"],
+        "conduction_deg":   math.degrees(model.conduction_angle(point["theta"], point["current_p"])),
         "noise_factor":     factor,
         "v0_model_v":       v0,
+        "psig_mw":          psig * 1e3,
         "v0_tran_v":        steady["v0"],
         "f_tran_ghz":       steady["frequency"] / 1e9,
+        "vctrl_tran_v":     steady["vctrl"],
+        "gate_swing_tran_v": steady["gate_swing"],
+        "idc_tran_ma":      steady["idc"] * 1e3,
         "power_mw":         steady["power"] * 1e3,
-        "psig_mw":          psig * 1e3,
         "iref_pin_v":       steady["iref_pin"],
         "out_mid_v":        steady["out_mid"],
     }
@@ -277,11 +322,11 @@ def evaluate(folder, temperature_c, corner):
 def main():
     try:
         missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP",
-                                     "SIGNOFF_CORNER") if not os.environ.get(name)]
+                                     "SIGNOFF_VDD", "SIGNOFF_CORNER") if not os.environ.get(name)]
         if missing:
             raise MeasurementError(f"{', '.join(missing)} not set")
         figures = evaluate(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]),
-                           os.environ["SIGNOFF_CORNER"])
+                           os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} came out as {value}")
@@ -289,7 +334,7 @@ def main():
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
-    print("The phase noise is an estimate from Leeson's equation with F from .noise at the steady gate bias.")
+    print("The phase noise is an estimate from Leeson's equation with F from .noise at the model's gate bias.")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -14,7 +14,7 @@ set appendwrite
 set wr_singlescale
 foreach drain_level 0.3 0.5 0.7 0.9 1.1 1.3 1.5 1.7 1.9 2.1
   alter vd dc = $drain_level
-  dc vg 0 2.2 0.01 vs 0 0.4 0.02
+  dc vg 0 2.2 0.01 vs 0 0.6 0.02
   wrdata unit_iv.txt -i(vd)
 end
 .endc
