@@ -52,6 +52,7 @@ def test_steady_figures_of_a_known_sine(tmp_path):
     assert steady["frequency"] == pytest.approx(FREQUENCY, rel=1e-4)
     assert steady["gate_mid"] == pytest.approx(0.82, abs=1e-3)
     assert steady["gate_swing"] == pytest.approx(0.25, rel=2e-3)
+    assert steady["coupling"] == pytest.approx(0.25 / AMPLITUDE, rel=2e-3)
     assert steady["idc"] == pytest.approx(4.22e-3, rel=1e-3)
     assert steady["power"] == pytest.approx(7.2e-3, rel=1e-6)
 
@@ -205,6 +206,43 @@ def test_copy_missing_or_garbled_fails(tmp_path):
     (tmp_path / "copy.txt").write_text("0 0.8 0\n1e-6 nan 1e-6 0.7\n")
     with pytest.raises(MeasurementError):
         model_bench.copy_curve(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Driven gate swing
+# ---------------------------------------------------------------------------
+
+def write_gate(folder, gate=0.25, cycles=12.5, harmonic=0.0):
+    time = np.arange(model_bench.GATE_START, model_bench.GATE_START + cycles / FREQUENCY, 2e-12)
+    phase = 2 * math.pi * FREQUENCY * time
+    tank = 0.8 * np.sin(phase) + harmonic * np.sin(3 * phase)
+    gate_p = 0.82 - gate * np.sin(phase + 0.01) + harmonic * np.sin(2 * phase)
+    gate_n = 0.82 + gate * np.sin(phase + 0.01) + harmonic * np.sin(2 * phase)
+    np.savetxt(folder / "gate.txt", np.column_stack([time, tank, time, gate_p, time, gate_n]))
+
+
+def test_gate_coupling_of_known_sines(tmp_path):
+    write_gate(tmp_path)
+    assert model_bench.measure_gate(tmp_path, FREQUENCY) == pytest.approx(0.25 / 0.8, rel=1e-3)
+
+
+def test_gate_coupling_takes_the_fundamental(tmp_path):
+    write_gate(tmp_path, gate=0.2, harmonic=0.03)
+    assert model_bench.measure_gate(tmp_path, FREQUENCY) == pytest.approx(0.2 / 0.8, rel=1e-3)
+
+
+def test_gate_run_short_of_cycles_fails(tmp_path):
+    write_gate(tmp_path, cycles=6)
+    with pytest.raises(MeasurementError):
+        model_bench.measure_gate(tmp_path, FREQUENCY)
+
+
+def test_gate_run_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_bench.measure_gate(tmp_path, FREQUENCY)
+    (tmp_path / "gate.txt").write_text("4e-9 0.1 4e-9 0.8\n")
+    with pytest.raises(MeasurementError):
+        model_bench.measure_gate(tmp_path, FREQUENCY)
 
 
 # ---------------------------------------------------------------------------

@@ -36,6 +36,11 @@ GATE_SWEEP   = np.round(np.arange(0, 2.2 + 1e-9, 0.01), 6)
 # copy.sp sweep of the current drawn from the rep pin
 COPY_POINTS  = 2401
 
+# gate.sp drive, written from 4 ns
+GATE_START   = 4e-9              # s
+GATE_CYCLES  = 12
+GATE_RUNS    = 2                 # driven runs, each at the last prediction
+
 
 # ---------------------------------------------------------------------------
 # Runs
@@ -169,8 +174,30 @@ def copy_curve(folder):
     return copy_at, (vctrl[-1] + 1e-3, vctrl[0] - 1e-3)
 
 
+def measure_gate(folder, frequency):
+    """Gate swing over the differential tank swing, from their fundamentals in the driven run."""
+    data = table(folder / "gate.txt", 6)
+    time = data[:, 0]
+    inside = (time >= GATE_START) & (time < GATE_START + GATE_CYCLES / frequency)
+    if np.count_nonzero(inside) < 20 * GATE_CYCLES or time[-1] < GATE_START + 0.99 * GATE_CYCLES / frequency:
+        raise MeasurementError(f"gate.txt does not hold {GATE_CYCLES} cycles from {GATE_START * 1e9:.0f} ns")
+    phasor = np.exp(-2j * math.pi * frequency * time[inside])
+
+    def fundamental(values):
+        return abs(2 * np.mean(values[inside] * phasor))
+
+    tank = fundamental(data[:, 1])
+    if tank <= 0:
+        raise MeasurementError("gate.txt: the tank is not driven")
+    return (fundamental(data[:, 3]) + fundamental(data[:, 5])) / (2 * tank)
+
+
 def measure_steady(folder):
-    """Amplitude, frequency, gate bias, pair current and power over the last whole cycles."""
+    """Amplitude, frequency, gate bias, pair current and power over the last whole cycles.
+
+    The model reads only v0 and power from here. The rest is printed beside
+    the model's own figures for comparison.
+    """
     plot = read_raw(folder / "steady.raw")
     time = plot.time
     end = time[-1]
@@ -182,6 +209,13 @@ def measure_steady(folder):
     def mean(values):
         return waveform.time_mean(time, values, t_from, t_to)
 
+    frequency = waveform.frequency(cycles)
+    grid = np.linspace(t_from, t_to, 40 * len(cycles), endpoint=False)
+    phasor = np.exp(-2j * math.pi * frequency * grid)
+
+    def fundamental(values):
+        return abs(2 * np.mean(np.interp(grid, time, values) * phasor))
+
     inside = (time >= t_from) & (time <= t_to)
     gate = plot.voltage("xdut.xcore.g_p")
     # the coil's halves feed tank_p through L1 and Rp1 and tank_n through L2 and Rp2
@@ -189,9 +223,10 @@ def measure_steady(folder):
                     - plot.vector("i(l.xdut.xind.l1)") - plot.vector("i(@r.xdut.xind.rp1[i])"))
     steady = {
         "v0":         waveform.mean_amplitude(cycles),
-        "frequency":  waveform.frequency(cycles),
+        "frequency":  frequency,
         "gate_mid":   mean(gate),
         "gate_swing": (gate[inside].max() - gate[inside].min()) / 2,
+        "coupling":   fundamental(gate) / fundamental(tank_p - tank_n),
         "vctrl":      mean(plot.voltage("xdut.xcore.vctrl")),
         "drain_mid":  mean(tank_p),
         "idc":        mean(pair_current),
@@ -255,15 +290,25 @@ def evaluate(folder, temperature_c, corner, vdd):
         "gate_max":       GATE_SWEEP[-1],
         "source_max":     SOURCE_SWEEP[-1],
     }
+    # The first solve takes the pair-off coupling, and each driven run then
+    # gives the coupling at the last prediction's amplitude and Vctrl.
+    couplings = [tank["gate_coupling"]]
     try:
         point = model.predict_amplitude(core, unit_current, copy_at, V0_RANGE)
+        for _ in range(GATE_RUNS):
+            runner.run("gate", ["gate.txt"],
+                       params={"v0_drive": point["v0"], "vctrl_drive": point["gate_mid"], "f_carrier": tank["f0"]},
+                       control={"t_stop": GATE_START + (GATE_CYCLES + 0.5) / tank["f0"]})
+            core["gate_coupling"] = measure_gate(folder, tank["f0"])
+            couplings.append(core["gate_coupling"])
+            point = model.predict_amplitude(core, unit_current, copy_at, V0_RANGE)
     except ValueError as error:
         raise MeasurementError(f"amplitude: {error}")
     v0 = point["v0"]
 
     # noise factor at the model's own gate bias
     noise_log = runner.run("noise", ["noise.txt"],
-                           params={"vctrl_steady": point["gate_mid"], "f_carrier": tank["f0"]})
+                           params={"vctrl_model": point["gate_mid"], "f_carrier": tank["f0"]})
     for name, text in (("noise", noise_log), ("resistor_noise", check_log)):
         if "Using SPARSE" not in text or "KLU" in text:
             raise MeasurementError(f"{name} did not run on the sparse solver")
@@ -282,7 +327,9 @@ def evaluate(folder, temperature_c, corner, vdd):
         "l_nh":             tank["l"] * 1e9,
         "rp_ohm":           tank["rp"],
         "q":                tank["q"],
-        "gate_coupling":    tank["gate_coupling"],
+        "coupling_tank":    couplings[0],
+        "gate_coupling":    couplings[-1],
+        "coupling_step_pct": 100 * abs(couplings[-1] - couplings[-2]) / couplings[-1],
         "rs_ohm":           core["rs"],
         "vctrl_v":          point["gate_mid"],
         "gate_swing_v":     point["gate_swing"],
@@ -299,6 +346,7 @@ def evaluate(folder, temperature_c, corner, vdd):
         "f_tran_ghz":       steady["frequency"] / 1e9,
         "vctrl_tran_v":     steady["vctrl"],
         "gate_swing_tran_v": steady["gate_swing"],
+        "coupling_tran":    steady["coupling"],
         "idc_tran_ma":      steady["idc"] * 1e3,
         "power_mw":         steady["power"] * 1e3,
         "iref_pin_v":       steady["iref_pin"],

@@ -4,7 +4,9 @@
 * The whole IP with the pair's gates held at 0 V through Vctrl, so that the
 * tank sees every load of the core, bank and buffer but no gain. A lone copy
 * of the inductor is swept beside it, so that the core's part and the
-* inductor's part of the admittance can be told apart.
+* inductor's part of the admittance can be told apart. k_gate is one gate's
+* swing over the differential tank swing; with the pair off it is the model's
+* first guess only, and gate.sp gives the coupling in oscillation.
 .include ../../spice/veslo.spice
 .include ../../spice/veslo_core.spice
 .include ../harness.spice
