@@ -261,6 +261,18 @@ def check_resistor_noise(folder, temperature):
 # Model
 # ---------------------------------------------------------------------------
 
+# Each parameter and the run that gives it. The steady-state transient gives
+# none of them, and is read only for the amplitude it is compared with and
+# for the power.
+#
+#   f0, C, L, Rp           tank.sp            whole IP, small signal, pair off
+#   gate coupling          gate.sp            whole IP, tank driven at the model's V0, Vctrl held
+#   unit drain current     unit_iv.sp         one pair unit, DC sweep
+#   copy, fold level       copy.sp            veslo_bias alone, DC sweep of the rep current
+#   Rs, 8 Rs               resistor_noise.sp  one rsil unit
+#   F                      noise.sp           whole IP, Vctrl held at the model's level
+#   Vctrl, Idc, alpha, V0  model.py           fixed point of the bias loop
+
 def evaluate(folder, temperature_c, corner, vdd):
     runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner)
     temperature = model.kelvin(temperature_c)
@@ -322,35 +334,35 @@ def evaluate(folder, temperature_c, corner, vdd):
     steady = measure_steady(folder)
 
     parameters = {
-        "f0_ghz":           tank["f0"] / 1e9,
-        "c_pf":             tank["c"] * 1e12,
-        "l_nh":             tank["l"] * 1e9,
-        "rp_ohm":           tank["rp"],
-        "q":                tank["q"],
-        "coupling_tank":    couplings[0],
-        "gate_coupling":    couplings[-1],
+        "f0_ghz":            tank["f0"] / 1e9,
+        "c_pf":              tank["c"] * 1e12,
+        "l_nh":              tank["l"] * 1e9,
+        "rp_ohm":            tank["rp"],
+        "q":                 tank["q"],
+        "coupling_tank":     couplings[0],
+        "gate_coupling":     couplings[-1],
         "coupling_step_pct": 100 * abs(couplings[-1] - couplings[-2]) / couplings[-1],
-        "rs_ohm":           core["rs"],
-        "vctrl_v":          point["gate_mid"],
-        "gate_swing_v":     point["gate_swing"],
-        "copy_ua":          point["copy"] * 1e6,
-        "rep_v":            point["rep"],
-        "idc_ma":           point["idc"] * 1e3,
-        "replica_ratio":    point["idc"] / point["copy"],
-        "alpha":            point["alpha"],
-        "conduction_deg":   math.degrees(model.conduction_angle(point["theta"], point["current_p"])),
-        "noise_factor":     factor,
-        "v0_model_v":       v0,
-        "psig_mw":          psig * 1e3,
-        "v0_tran_v":        steady["v0"],
-        "f_tran_ghz":       steady["frequency"] / 1e9,
-        "vctrl_tran_v":     steady["vctrl"],
+        "rs_ohm":            core["rs"],
+        "vctrl_v":           point["gate_mid"],
+        "gate_swing_v":      point["gate_swing"],
+        "copy_ua":           point["copy"] * 1e6,
+        "rep_v":             point["rep"],
+        "idc_ma":            point["idc"] * 1e3,
+        "replica_ratio":     point["idc"] / point["copy"],
+        "alpha":             point["alpha"],
+        "conduction_deg":    math.degrees(model.conduction_angle(point["theta"], point["current_p"])),
+        "noise_factor":      factor,
+        "v0_model_v":        v0,
+        "psig_mw":           psig * 1e3,
+        "v0_tran_v":         steady["v0"],
+        "f_tran_ghz":        steady["frequency"] / 1e9,
+        "vctrl_tran_v":      steady["vctrl"],
         "gate_swing_tran_v": steady["gate_swing"],
-        "coupling_tran":    steady["coupling"],
-        "idc_tran_ma":      steady["idc"] * 1e3,
-        "power_mw":         steady["power"] * 1e3,
-        "iref_pin_v":       steady["iref_pin"],
-        "out_mid_v":        steady["out_mid"],
+        "coupling_tran":     steady["coupling"],
+        "idc_tran_ma":       steady["idc"] * 1e3,
+        "power_mw":          steady["power"] * 1e3,
+        "iref_pin_v":        steady["iref_pin"],
+        "out_mid_v":         steady["out_mid"],
     }
     figures = {
         "pn_1m_dbc":   pn,

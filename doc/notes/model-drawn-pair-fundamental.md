@@ -2,7 +2,13 @@
 
 ## 1 Failure
 
-With its parameters from block runs alone, the model's amplitude comes out 1.8 % to 5.2 % below the transistors' at tt and ss_cold, the largest errors at 85 °C (model bench, drawn pair, runs listed in the datasheet's model table). Vctrl, Idc and the gate coupling each agree with the steady-state transient within 0.6 %, so the shortfall lies in α·Rp, that is in the pair's fundamental current against the tank's loss.
+With its parameters from block runs alone, the model's amplitude comes out below the transistors' at every point, by up to 5.2 %, and most at 85 °C. The table below gives, at each point, the model's V0, the transistors' V0 and amp_err_pct from the model bench with the drawn pair (`signoff sim signoff/veslo.toml model --corner C --samples 0 --at vdd=1.08,1.32 --at temp=-40,85`). Vctrl, Idc and the gate coupling each agree with the steady-state transient within 0.6 % at every one of these points, so the shortfall lies in α·Rp, that is in the pair's fundamental current against the tank's loss.
+
+| Corner | -40 °C, 1.08 V | -40 °C, 1.32 V | 85 °C, 1.08 V | 85 °C, 1.32 V |
+|---|---|---|---|---|
+| tt | 0.781 V, 0.795 V, 1.8 % | 0.811 V, 0.827 V, 1.9 % | 0.688 V, 0.717 V, 4.1 % | 0.752 V, 0.788 V, 4.5 % |
+| ss_cold | 0.697 V, 0.717 V, 2.8 % | 0.748 V, 0.771 V, 3.1 % | 0.547 V, 0.575 V, 4.7 % | 0.678 V, 0.715 V, 5.2 % |
+| ff_hot | 0.861 V, 0.863 V, 0.3 % | 0.879 V, 0.882 V, 0.4 % | 0.786 V, 0.812 V, 3.1 % | 0.831 V, 0.861 V, 3.5 % |
 
 ## 2 Cause
 

@@ -21,3 +21,29 @@ Rb at a tenth loads the tank through Cc and lowers Rp by about 10 % (270 ohm to 
 ## 3 Fix
 
 The planted fault is tests/faults/buffer_supply_on_tank.patch, which wires the buffer's supply pin to tank_p at the top level. The oscillator still runs, but the followers' 0.8 mA now flows through the coil, which the model reads as the pair's average current. With it the model bench gave 15.6 % at tt, 27 °C, 1.20 V, 16.6 % at ss_cold, 85 °C, 1.08 V and 18.1 % at ff_hot, -40 °C, 1.32 V, with the extracted pair, so model_agreement fails. The model's own average current from the swept unit (idc_iv_ma, 4.18 mA at tt) then disagrees with the coil's (idc_ma, 4.86 mA), which points at the cause.
+
+## 4 Failure with the predicting model
+
+The model now predicts the amplitude from block runs alone, and reads the steady-state transient only for the amplitude that it is compared with and for the power. It no longer takes the coil's average current as the pair's, so the buffer's current through the coil no longer reaches its prediction. The slip of section 3 was planted again in a scratch copy and run through the model bench (`signoff sim signoff/veslo.toml model --corner C --samples 0 --at vdd=V --at temp=T`, drawn pair) at the points below, and model_agreement held at every one.
+
+| Slip | Point | V0, model | V0, transistors | amp_err_pct | pn_1m |
+|---|---|---|---|---|---|
+| buffer supply on tank_p | tt, 85 °C, 1.32 V | 0.732 V | 0.762 V | 3.8 % | -121.9 dBc/Hz |
+| buffer supply on tank_p | ss_cold, 85 °C, 1.08 V | 0.529 V | 0.552 V | 4.1 % | -119.5 dBc/Hz |
+| buffer supply on tank_p | ff_hot, -40 °C, 1.32 V | 0.851 V | 0.850 V | 0.1 % | -124.7 dBc/Hz |
+
+## 5 Cause
+
+The slip loads the tank, and the model's tank and gate runs are made on the whole IP with the slip in place, so the prediction follows the transistors. A slip that a model row catches must lie where the model's block runs do not reach. The model holds the replica's drains at the fold's level and its current against the copy of the bias block alone, so a replica wired to another net at the core level is in the whole-IP transient but in none of the runs that the prediction takes.
+
+## 6 Fix
+
+The planted fault is now tests/faults/replica_drains_on_vdd.patch, which ties the pair's replica drains to vdd in veslo_core instead of the fold's rep net. The replica's current then never reaches the fold, the loop loses its feedback, and the start-up charge holds Vctrl at vdd. The model still predicts the designed amplitude, and the transistors run far above it. The table below gives the runs of the same bench with this slip.
+
+| Slip | Point | V0, model | V0, transistors | Vctrl, transistors | amp_err_pct |
+|---|---|---|---|---|---|
+| replica drains on vdd | tt, 85 °C, 1.32 V | 0.752 V | 1.795 V | 1.32 V | 58.1 % |
+| replica drains on vdd | ss_cold, 85 °C, 1.08 V | 0.548 V | 1.070 V | 1.08 V | 48.8 % |
+| replica drains on vdd | ff_hot, -40 °C, 1.32 V | 0.879 V | 2.302 V | 1.32 V | 61.8 % |
+
+The slip fails model_agreement by a factor of five or more at each corner that was run, with the design unchanged.
