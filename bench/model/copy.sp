@@ -2,10 +2,10 @@
 * copy.sp   Bias block alone, Vctrl against the replica current
 * ---------------------------------------------------------------------------
 * The replica's current is drawn from the rep pin as a swept DC source, and
-* Vctrl is left unloaded, as Rb loads it at DC. Vctrl falls through the
-* model's operating level where the replica current balances the copy, so
-* the balance current is read from the sweep at that level. Only the block's
-* pins are used.
+* Vctrl is left unloaded, since Rb draws no current from it at DC. Vctrl
+* falls through the model's operating level where the replica current
+* balances the copy, so the model reads the balance current from the sweep
+* at that level. Only the block's pins are used.
 
 .param i_ref   = 375u
 .param v_gate  = 0.8
