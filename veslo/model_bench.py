@@ -152,6 +152,12 @@ def unit_surface(folder):
     return unit_current
 
 
+def fundamental(time, values, frequency, start, stop, points):
+    """Peak of the component at frequency, over whole cycles from start to stop."""
+    grid = np.linspace(start, stop, points, endpoint=False)
+    return abs(2 * np.mean(np.interp(grid, time, values) * np.exp(-2j * math.pi * frequency * grid)))
+
+
 def copy_curve(folder):
     """Vctrl's range and, at any Vctrl in it, the copy that balances there and the fold's level."""
     data = table(folder / "copy.txt", 4)
@@ -178,18 +184,17 @@ def measure_gate(folder, frequency):
     """Gate swing over the differential tank swing, from their fundamentals in the driven run."""
     data = table(folder / "gate.txt", 6)
     time = data[:, 0]
-    inside = (time >= GATE_START) & (time < GATE_START + GATE_CYCLES / frequency)
-    if np.count_nonzero(inside) < 20 * GATE_CYCLES or time[-1] < GATE_START + 0.99 * GATE_CYCLES / frequency:
+    stop = GATE_START + GATE_CYCLES / frequency
+    if np.count_nonzero((time >= GATE_START) & (time < stop)) < 20 * GATE_CYCLES or time[-1] < 0.999 * stop:
         raise MeasurementError(f"gate.txt does not hold {GATE_CYCLES} cycles from {GATE_START * 1e9:.0f} ns")
-    phasor = np.exp(-2j * math.pi * frequency * time[inside])
 
-    def fundamental(values):
-        return abs(2 * np.mean(values[inside] * phasor))
+    def swing(values):
+        return fundamental(time, values, frequency, GATE_START, stop, 40 * GATE_CYCLES)
 
-    tank = fundamental(data[:, 1])
+    tank = swing(data[:, 1])
     if tank <= 0:
         raise MeasurementError("gate.txt: the tank is not driven")
-    return (fundamental(data[:, 3]) + fundamental(data[:, 5])) / (2 * tank)
+    return (swing(data[:, 3]) + swing(data[:, 5])) / (2 * tank)
 
 
 def measure_steady(folder):
@@ -210,11 +215,9 @@ def measure_steady(folder):
         return waveform.time_mean(time, values, t_from, t_to)
 
     frequency = waveform.frequency(cycles)
-    grid = np.linspace(t_from, t_to, 40 * len(cycles), endpoint=False)
-    phasor = np.exp(-2j * math.pi * frequency * grid)
 
-    def fundamental(values):
-        return abs(2 * np.mean(np.interp(grid, time, values) * phasor))
+    def swing(values):
+        return fundamental(time, values, frequency, t_from, t_to, 40 * len(cycles))
 
     inside = (time >= t_from) & (time <= t_to)
     gate = plot.voltage("xdut.xcore.g_p")
@@ -226,7 +229,7 @@ def measure_steady(folder):
         "frequency":  frequency,
         "gate_mid":   mean(gate),
         "gate_swing": (gate[inside].max() - gate[inside].min()) / 2,
-        "coupling":   fundamental(gate) / fundamental(tank_p - tank_n),
+        "coupling":   swing(gate) / swing(tank_p - tank_n),
         "vctrl":      mean(plot.voltage("xdut.xcore.vctrl")),
         "drain_mid":  mean(tank_p),
         "idc":        mean(pair_current),
