@@ -19,7 +19,7 @@ Xdut    vdd 0 en code0 code1 code2 code3 code4 iref out_p out_n      veslo
 Ikick   0       xdut.tank_p     pulse(0 {i_kick} {t_kick} 20p 20p 1n 1)
 
 * Cb starts at its disabled level
-.ic v(xdut.xcore.vctrl)=0 v(xdut.xcore.xbias.cbt)=0
+.ic v(xdut.xcore.vctrl)=0 v(xdut.xcore.xbias.cbt)=0 v(xdut.xcore.xbias.sum)=0
 
 * every MOS terminal for the stress figures, and the supply current
 .include ../build/netlist/osc_saves.spice

@@ -17,7 +17,7 @@ Xdut    vdd 0 en code0 code1 code2 code3 code4 iref out_p out_n      veslo
 
 Ikick   0       xdut.tank_p     pulse(0 50u {t_kick} 20p 20p 1n 1)
 
-.ic v(xdut.xcore.vctrl)=0 v(xdut.xcore.xbias.cbt)=0
+.ic v(xdut.xcore.vctrl)=0 v(xdut.xcore.xbias.cbt)=0 v(xdut.xcore.xbias.sum)=0
 .save v(xdut.tank_p) v(xdut.tank_n) v(step)
 
 .control
