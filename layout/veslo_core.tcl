@@ -320,44 +320,57 @@ proc veslo_bias {} {
     # gate and source. The parts of a device are placed apart for matching.
     set devices {
         MR   lv_pmos  640    1     64  2  iref   nref   vdd
-        MC   lv_pmos  715.5  1     72  2  vctrl  nref   vdd
-        MCT  lv_pmos  140    1     14  2  vctrl  ntat   vdd
-        MQF  lv_pmos  160    1     16  2  qa     nref   vdd
-        MQD  lv_pmos  40     1     4   2  ntat   ntat   vdd
-        MD2  lv_pmos  40     1     4   2  det    nref   vdd
         MB   lv_pmos  170.6  1     18  2  ibias  nref   vdd
-        MF1  lv_pmos  320    0.3   32  2  rep    rep    vdd
-        MF2  lv_pmos  320    0.3   32  2  fold   rep    vdd
+        MCF  lv_pmos  100    1     10  2  ncopy  nref   vdd
+        MAL  lv_pmos  160    1     16  2  vctrl  nref   vdd
+        MQF  lv_pmos  80     1     8   2  qa     nref   vdd
+        MQD  lv_pmos  20     1     2   2  ntat   ntat   vdd
+        MCT  lv_pmos  20     1     2   2  ncopy  ntat   vdd
+        MF1  lv_pmos  330    0.3   33  3  rep    rep    vdd
+        MF2  lv_pmos  110    0.3   11  2  sum    rep    vdd
+        MD1  lv_pmos  5      0.3   1   1  det    rep    vdd
         MEP  lv_pmos  2      0.13  1   1  enb    en     vdd
         MTP  lv_pmos  2      0.13  1   1  nref   enb    iref
         MPU  lv_pmos  2      0.13  1   1  nref   en     vdd
-        MS1  lv_pmos  1      0.13  1   1  stg    det    vdd
-        MS2  lv_pmos  1      0.13  1   1  stg    en     vdd
+        MI1  lv_pmos  2      0.13  1   1  db     det    vdd
+        MS1  lv_pmos  1      0.13  1   1  stg    en     vdd
+        MS2  lv_pmos  1      0.13  1   1  stg    db     vdd
+        MS5  lv_pmos  2      0.13  1   1  start  stg    vdd
         MST  lv_pmos  10     0.13  1   1  vctrl  stg    vdd
-        MF3  lv_nmos  20     0.5   4   2  fold   fold   vss
-        MF4  lv_nmos  20     0.5   4   2  vctrl  fold   vss
-        MD1  lv_nmos  5      0.5   1   1  det    fold   vss
-        MQ1  lv_nmos  20     0.5   2   1  qa     qa     vss
-        MQ2  lv_nmos  320    0.5   32  2  ntat   qa     qs
+        MHP  lv_pmos  10     0.13  1   1  sum    stg    ncopy
+        MND  lv_nmos  20     4     2   1  ncopy  ncopy  vss
+        MCS  lv_nmos  48.3   4     5   2  sum    ncopy  vss
+        MD2  lv_nmos  1      4     1   1  det    ncopy  vss
+        MA   lv_nmos  10     2     1   1  vctrl  sum    vss
+        MQ1  lv_nmos  10     0.5   1   1  qa     qa     vss
+        MQ2  lv_nmos  160    0.5   16  2  ntat   qa     qs
         MEN  lv_nmos  1      0.13  1   1  enb    en     vss
         MTN  lv_nmos  2      0.13  1   1  nref   en     iref
-        MS3  lv_nmos  1      0.13  1   1  stg    det    mid
+        MDR  lv_nmos  1      0.13  1   1  det    enb    vss
+        MI2  lv_nmos  1      0.13  1   1  db     det    vss
+        MS3  lv_nmos  1      0.13  1   1  stg    db     mid
         MS4  lv_nmos  1      0.13  1   1  mid    en     vss
+        MS6  lv_nmos  1      0.13  1   1  start  stg    vss
+        MHN  lv_nmos  10     0.13  1   1  sum    start  ncopy
         MCV  lv_nmos  2      0.13  1   1  vctrl  enb    vss
+        MCM  lv_nmos  2      0.13  1   1  sum    enb    vss
         MCP  hv_nmos  1      0.45  1   1  g_p    enb    vss
         MCN  hv_nmos  1      0.45  1   1  g_n    enb    vss
     }
 
-    # Rows from west to east, each name taking the next part of its device
+    # Rows from west to east, each name taking the next part of its device.
+    # Every mirror of nref and ntat is mirrored about the centre of the first
+    # row, the fold interleaves MF2 between the thirds of MF1, and MCS
+    # flanks MND.
     set rows {
-        vdd {MQD MCT MB MQF MD2 MC MR MR MC MD2 MQF MB MCT MQD}
-        vdd {MF1 MF2 MF2 MF1 MEP MTP MPU MS1 MS2 MST}
-        vss {MF3 MF4 MF4 MF3 MD1 MQ2 MQ1 MQ2 MEN MTN MS3 MS4 MCV MCP MCN}
+        vdd {MQD MCT MQF MB MCF MAL MR MR MAL MCF MB MQF MCT MQD}
+        vdd {MD1 MF1 MF2 MF1 MF2 MF1 MEP MTP MPU MI1 MS1 MS2 MS5 MST MHP}
+        vss {MD2 MCS MND MCS MA MQ2 MQ1 MQ2 MEN MTN MDR MI2 MS3 MS4 MS6 MHN MCV MCM MCP MCN}
     }
 
     # Spine of metal4 columns west of the rows, one per net
     set nets {vdd vss en iref vctrl rep g_p g_n ibias
-              nref ntat qa det fold enb stg mid qs}
+              nref ntat qa qs ncopy sum det db enb stg start mid}
     set column_pitch 1.4
     set row_start    [expr {[llength $nets] * $column_pitch + 2.0}]
 
@@ -517,8 +530,8 @@ proc veslo_bias {} {
     # Passives south of the rows: CREP, RQ, RZ, then CB
     set crep [magic::gencell_makecell sg13g2::cap_cmim w 26 l 26 doports 0]    ;# CREP of 1 pF
     set cb   [magic::gencell_makecell sg13g2::cap_cmim w 100 l 50 doports 0]   ;# half of Cb, MIM.g allows 5625 um2
-    set rq   [magic::gencell_makecell sg13g2::rppd w 2 l 30 bar 0 guard 0 vias 0 doports 0] ;# RQ of 4 kohm
-    set rz   [magic::gencell_makecell sg13g2::rppd w 1 l 30 bar 0 guard 0 vias 0 doports 0] ;# RZ of 8 kohm
+    set rq   [magic::gencell_makecell sg13g2::rppd w 1 l 30 bar 0 guard 0 vias 0 doports 0] ;# RQ of 8 kohm
+    set rz   [magic::gencell_makecell sg13g2::rppd w 1 l 28 bar 0 guard 0 vias 0 doports 0] ;# RZ of 7.5 kohm
 
     set yc [expr {$top - 55.0}]
     set x_crep [expr {$row_start + 6.0 + 13.6}]
@@ -533,15 +546,15 @@ proc veslo_bias {} {
     place $rq   RQ   $x_rq   $y_rq
     place $rz   RZ   $x_rz   $yc
     set extblock {}
-    foreach {x y half} [list $x_rq $y_rq 1.0 $x_rz $yc 0.5] {
-        lappend extblock [expr {$x - $half - 0.18}] [expr {$y - 15.61}] [expr {$x + $half + 0.18}] [expr {$y + 15.61}]
+    foreach {x y half length} [list $x_rq $y_rq 0.5 15.0 $x_rz $yc 0.5 14.0] {
+        lappend extblock [expr {$x - $half - 0.18}] [expr {$y - $length - 0.61}] [expr {$x + $half + 0.18}] [expr {$y + $length + 0.61}]
     }
     property MASKHINTS_EXTBLOCK $extblock
 
     # Metal5 straps from the spine onto the plates, TopMetal1 for a top plate
     foreach {net layer y x2} [list rep m5 [expr {$y_crep - 6.0}] [expr {$x_crep - 5.0}] \
                                    vdd m6 [expr {$y_crep + 6.0}] [expr {$x_crep + 5.0}] \
-                                   vss m5 [expr {$yc - 35.0}]    [expr {$x_cb - 40.0}]] {
+                                   sum m5 [expr {$yc - 35.0}]    [expr {$x_cb - 40.0}]] {
         set xs [dict get $column $net]
         set end [expr {$layer eq "m5" ? $x2 : $xs + 4.0}]
         rect m5 [expr {$xs - 0.4}] [expr {$y - 1.0}] $end [expr {$y + 1.0}]
@@ -553,9 +566,9 @@ proc veslo_bias {} {
     }
 
     # Resistor heads: metal3 straps to the spine, RZ's low end to Cb's top plate
-    foreach {x y sign half net} [list $x_rq $y_rq 1 1.0 qs  $x_rq $y_rq -1 1.0 vss  $x_rz $yc 1 0.5 vctrl] {
-        set y1 [expr {$y + $sign * 15.2}]
-        set y2 [expr {$y + $sign * 16.6}]
+    foreach {x y sign half length net} [list $x_rq $y_rq 1 0.5 15.0 qs  $x_rq $y_rq -1 0.5 15.0 vss  $x_rz $yc 1 0.5 14.0 vctrl] {
+        set y1 [expr {$y + $sign * ($length + 0.2)}]
+        set y2 [expr {$y + $sign * ($length + 1.6)}]
         rect m1 [expr {$x - $half + 0.02}] $y1 [expr {$x + $half - 0.02}] $y2
         rect m1 [expr {$x - 0.5}] [expr {$y2 - $sign * 1.0}] [expr {$x + 0.5}] $y2
         stack via2 [expr {$x - 0.5}] [expr {$y2 - $sign * 1.0}] [expr {$x + 0.5}] $y2
@@ -564,14 +577,14 @@ proc veslo_bias {} {
         rect m3 [expr {$xs - 0.4}] [expr {$ym - 0.5}] [expr {$x + 0.5}] [expr {$ym + 0.5}]
         dict lappend reach $net $ym via3
     }
-    set y1 [expr {$yc - 15.2}]
-    set y2 [expr {$yc - 18.0}]
+    set y1 [expr {$yc - 14.2}]
+    set y2 [expr {$yc - 17.0}]
     rect m1 [expr {$x_rz - 0.48}] $y1 [expr {$x_rz + 0.48}] $y2
     rect m1 [expr {$x_rz - 1.0}] [expr {$y2 + 2.0}] [expr {$x_rz + 1.0}] $y2
     stack via5 [expr {$x_rz - 1.0}] [expr {$y2 + 2.0}] [expr {$x_rz + 1.0}] $y2
     rect m6 [expr {$x_rz - 1.5}] [expr {$y2 + 2.5}] [expr {$x_cb - 35.0}] [expr {$y2 - 0.5}]
 
-    # Both halves of Cb joined, top plates and bottom plates
+    # Both halves of Cb joined, top plates to RZ and bottom plates to sum
     rect m6 [expr {$x_cb - 45.0}] [expr {$yc - 40.0}] [expr {$x_cb - 35.0}] [expr {$yc + 40.0}]
     rect m6 [expr {$x_cb - 49.8}] [expr {$yc - 1.0}] [expr {$x_cb + 49.8}] [expr {$yc + 1.0}]
     rect m5 [expr {$x_cb - 45.0}] [expr {$yc - 2.0}] [expr {$x_cb - 35.0}] [expr {$yc + 2.0}]
