@@ -19,3 +19,7 @@ The proportional-to-temperature part falls by 27 % from tt to ss_cold. At 27 °C
 ## 3 Fix
 
 The window of ±8 % about 1.46 was set before the proportional-to-temperature part was sized, and ignored that the row's corners are also its temperature ends. The row now holds the copy to its design value at each corner within about ±3 %: 1.28 to 1.62, which spans about 1.33 at ss_cold (-40 °C, RQ at wcs) to 1.55 at ff_hot (85 °C, RQ at bcs).
+
+## 4 Summing node
+
+With the summing node the row holds the replica current that the loop holds, over Iref, rather than the copy into Vctrl. Its design value is 1.493 at tt, 1.440 at ss_cold and 1.562 at ff_hot, on the schematic and on the extracted layout alike, and the row's window of 1.39 to 1.61 again leaves about 3 % at each end.

@@ -17,3 +17,7 @@ The part is the gate-source difference of MQ1 and MQ2 at a current ratio, across
 ## 3 Fix
 
 No resistor of the kit avoids it, so the share is traded against the corner spread. The part is now about a quarter of the copy (MCT beside the flat MC) and the whole copy rises about 0.07 % per kelvin. The copy bench of the drawn block (bench/bias_copy.sp) gives 1.459 at tt and 27 °C, 1.327 at ss_cold and -40 °C, and 1.546 at ff_hot and 85 °C, on the extracted layout, where the temperature and the resistor corner move it together. The remaining hot droop at tt and the corner spread of the amplitude are recorded in the design note on the amplitude window.
+
+## 4 Summing node
+
+The part still makes a quarter of the copy. MQD, MQ1, MQ2 and MQF are now half the size, with RQ at 8 kohm, and MCT, equal to MQD, feeds the copy diode MND beside the flat MCF. The held replica current rises by 7.4 % from -40 °C to 85 °C at tt and 1.08 V (1.449 to 1.557) in the copy bench on the schematic.

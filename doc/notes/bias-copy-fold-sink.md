@@ -13,3 +13,7 @@ With the narrower fold, vdd - 0.45 V on rep gives only 59 uA at ss_cold. MD1 the
 ## 3 Fix
 
 The bench holds two instances. The second has the same fold and its iref pin held at vdd, so its mirrors carry no current, and the copy is the difference of the two Vctrl currents. Each rep pin has 550 uA drawn from it, the replica current at which the loop balances, so that the start-up charge is released at every corner. The bench prints the drop across MF1 (0.475 V at tt) and MF4's sink (601 uA at tt). It gives 1.459 at tt on the extracted layout, 0.1 % from the ammeters, with no transient fallback.
+
+## 4 Summing node
+
+The summing node removed MF3 and MF4, and the copy no longer reaches Vctrl (design note on the copy headroom). The bench now sweeps the current drawn from rep through the balance point of one instance and prints the held replica current over Iref, so it needs neither the second instance nor a fixed rep current.

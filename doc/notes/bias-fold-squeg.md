@@ -19,3 +19,7 @@ At ff and -40 °C the pair is deepest in class-C and m is highest (design review
 ## 3 Fix
 
 The fold keeps the first cut's sizes. Its NMOS mirror is then the largest mismatch term of the loop, so the ten fixed seeds of amp_mid_mismatch are the check on the replica ratio, and the mismatch share of the amplitude window is taken from their spread.
+
+## 4 Summing node
+
+The fold now sources the replica current straight into the summing node, and its NMOS mirror MF3 and MF4 is gone. MF1 keeps the first cut's 0.3 um at 330 um, and MF2 is a third of it, so the gate capacitance on rep is 440 um by 0.3 um against the first cut's 640 um by 0.3 um. The osc run at ff_hot, -40 °C, 1.32 V on the schematic settles at 0.934 V in 83 ns. The copy's mirror MND and MCS is drawn 4 um long, and the ten fixed seeds of amp_mid_mismatch stay the check on the replica ratio.

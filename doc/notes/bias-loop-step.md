@@ -33,3 +33,7 @@ With the pair widened to 24 units per side and Rs unbypassed, the step bench at 
 | 25 ohm | 5 kohm | 12 kohm | 10 pF | 20.1 % |
 | 25 ohm | 3 kohm | 8 kohm | 10 pF | 18.6 % |
 | 25 ohm | 5 kohm | 8 kohm | 15 pF | 13.5 % |
+
+## 5 Miller integrator
+
+Cb is now the Miller capacitor of a gain stage, with RZ in series, and the loop's settings were chosen again (design note on the Miller integrator). The step bench on the schematic gives 3.1 % at tt, 1.6 % at ss_cold and 8.4 % at ff_hot.

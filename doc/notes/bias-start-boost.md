@@ -11,3 +11,7 @@ The detector's first comparison used a pull-up from nref against a device on the
 ## 3 Fix
 
 The boost is removed. The start-up charge of the first cut brings Vctrl to the replica's diode level and stops, and the wider pair starts from there. The signoff run of 2026-12-22 gives t_start of at most 125.9 ns over every corner and grid point (ss_cold, 85 °C, 1.08 V). The start at code 31 when hot is shown by the band rows at ff_hot and by the crossings run at ff, 85 °C, 1.32 V with cap wcs.
+
+## 4 Summing node
+
+With Cb as a Miller capacitor the start-up charge also holds the summing node at ncopy while it runs, and it is released without a latch at 0.44 of the held replica current (design note on the start-up release).
