@@ -18,7 +18,7 @@ Drawing MR and its mirrors at 1 um kept 94 % of the copy at the low corner but n
 
 ## 3 Fix
 
-The copy no longer drives Vctrl. The copy of n Iref is now an NMOS sink, MCS, mirrored from the diode MND, and it meets the folded replica current from MF2 at a summing node, sum. An NMOS gain stage, MA with the load MAL, takes sum to Vctrl, and Cb with RZ is its Miller capacitor. MA runs at about the current density of MND, so it holds sum at the level of ncopy, the drain of MCS's diode, at every supply, corner and temperature, and Vctrl is free to rise to vdd less the drop across MAL.
+The copy no longer drives Vctrl. The copy of n Iref is now an NMOS sink, MCS, mirrored from the diode MND, and it meets the folded replica current from MF2 at a summing node, sum. An NMOS gain stage, MA with the load MAL, takes sum to Vctrl, and Cb with RZ is its Miller capacitor. MA runs at about the current density of MND, so it holds sum at the level of ncopy, the drain of MCS's diode, at every supply, corner and temperature, and Vctrl is free to rise to vdd less the drop across MAL. A first scratch DC sweep with MA at half the current density of MND put sum 76 mV to 99 mV below ncopy with Vctrl at vdd - 0.15 V, so MA is sized with MND, 10 um by 2 um at 94 uA against 20 um by 4 um at about 77 uA.
 
 The copy bench of the block, run on the schematic with `signoff sim signoff/veslo_bias.toml bias_copy --schematic`, gives the figures below. The reach is Vctrl's distance from vdd at which sum has fallen 50 mV below ncopy, and the offset is sum less ncopy with Vctrl at vdd - 0.15 V.
 
