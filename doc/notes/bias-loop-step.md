@@ -36,4 +36,4 @@ With the pair widened to 24 units per side and Rs unbypassed, the step bench at 
 
 ## 5 Miller integrator
 
-Cb is now the Miller capacitor of a gain stage, with RZ in series, and the loop's settings were chosen again (design note on the Miller integrator). The step bench on the schematic gives 3.1 % at tt, 1.6 % at ss_cold and 8.4 % at ff_hot.
+Cb is now the Miller capacitor of a gain stage, with RZ in series, and the loop's settings were chosen again (design note on the Miller integrator). The step bench gives 3.1 % at tt, 1.6 % at ss_cold and 8.4 % at ff_hot with every block from its schematic, and 6.4 %, 1.5 % and 11.7 % with the pair from its extracted layout (`signoff sim signoff/veslo.toml step`, one run per corner).
