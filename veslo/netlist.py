@@ -14,7 +14,7 @@ KIT_MOS = {
     "sg13_hv_nmos": "hv",
     "sg13_hv_pmos": "hv",
 }
-KIT_OTHER = {"cap_cmim", "rppd", "rsil", "rhigh"}
+KIT_OTHER = {"cap_cmim", "rppd", "rsil", "rhigh", "isolbox"}
 TERMINALS = "dgsb"
 
 

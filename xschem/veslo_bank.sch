@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} -240 -360 0 0 {name=l6 sig_type=std_logic lab=a0}
 C {sg13g2_pr/sg13_hv_nmos.sym} -220 -300 0 0 {name=MS0
 l=0.45u
 w=75u
-ng=30
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -136,8 +136,8 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 40 -50 40 -70 {lab=vdd}
-C {devices/lab_pin.sym} 40 -70 1 0 {name=l21 sig_type=std_logic lab=vdd}
+N 40 -50 40 -70 {lab=gate_supply}
+C {devices/lab_pin.sym} 40 -70 1 0 {name=l21 sig_type=std_logic lab=gate_supply}
 N 40 -20 60 -20 {lab=vdd}
 C {devices/lab_pin.sym} 60 -20 2 0 {name=l22 sig_type=std_logic lab=vdd}
 N 40 110 40 130 {lab=vss}
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 320 -360 0 0 {name=l28 sig_type=std_logic lab=a1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 -300 0 0 {name=MS1[1:0]
 l=0.45u
 w=75u
-ng=30
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -250,8 +250,8 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 600 -50 600 -70 {lab=vdd}
-C {devices/lab_pin.sym} 600 -70 1 0 {name=l43 sig_type=std_logic lab=vdd}
+N 600 -50 600 -70 {lab=gate_supply}
+C {devices/lab_pin.sym} 600 -70 1 0 {name=l43 sig_type=std_logic lab=gate_supply}
 N 600 -20 620 -20 {lab=vdd}
 C {devices/lab_pin.sym} 620 -20 2 0 {name=l44 sig_type=std_logic lab=vdd}
 N 600 110 600 130 {lab=vss}
@@ -279,7 +279,7 @@ C {devices/lab_pin.sym} 880 -360 0 0 {name=l50 sig_type=std_logic lab=a2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=MS2[3:0]
 l=0.45u
 w=75u
-ng=30
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -364,8 +364,8 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 1160 -50 1160 -70 {lab=vdd}
-C {devices/lab_pin.sym} 1160 -70 1 0 {name=l65 sig_type=std_logic lab=vdd}
+N 1160 -50 1160 -70 {lab=gate_supply}
+C {devices/lab_pin.sym} 1160 -70 1 0 {name=l65 sig_type=std_logic lab=gate_supply}
 N 1160 -20 1180 -20 {lab=vdd}
 C {devices/lab_pin.sym} 1180 -20 2 0 {name=l66 sig_type=std_logic lab=vdd}
 N 1160 110 1160 130 {lab=vss}
@@ -393,7 +393,7 @@ C {devices/lab_pin.sym} 1440 -360 0 0 {name=l72 sig_type=std_logic lab=a3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 -300 0 0 {name=MS3[7:0]
 l=0.45u
 w=75u
-ng=30
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -478,8 +478,8 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 1720 -50 1720 -70 {lab=vdd}
-C {devices/lab_pin.sym} 1720 -70 1 0 {name=l87 sig_type=std_logic lab=vdd}
+N 1720 -50 1720 -70 {lab=gate_supply}
+C {devices/lab_pin.sym} 1720 -70 1 0 {name=l87 sig_type=std_logic lab=gate_supply}
 N 1720 -20 1740 -20 {lab=vdd}
 C {devices/lab_pin.sym} 1740 -20 2 0 {name=l88 sig_type=std_logic lab=vdd}
 N 1720 110 1720 130 {lab=vss}
@@ -507,7 +507,7 @@ C {devices/lab_pin.sym} 2000 -360 0 0 {name=l94 sig_type=std_logic lab=a4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -300 0 0 {name=MS4[15:0]
 l=0.45u
 w=75u
-ng=30
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -592,8 +592,8 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 2280 -50 2280 -70 {lab=vdd}
-C {devices/lab_pin.sym} 2280 -70 1 0 {name=l109 sig_type=std_logic lab=vdd}
+N 2280 -50 2280 -70 {lab=gate_supply}
+C {devices/lab_pin.sym} 2280 -70 1 0 {name=l109 sig_type=std_logic lab=gate_supply}
 N 2280 -20 2300 -20 {lab=vdd}
 C {devices/lab_pin.sym} 2300 -20 2 0 {name=l110 sig_type=std_logic lab=vdd}
 N 2280 110 2280 130 {lab=vss}
@@ -632,3 +632,220 @@ T {8 x 82 fF, binary step} 1510 -200 0 0 0.2 0.2 {}
 T {16 x 75 um, ratio 3.7 at ss_cold} 2060 -320 0 0 0.2 0.2 {}
 T {16 x 82 fF, binary step} 2070 -440 0 0 0.2 0.2 {}
 T {16 x 82 fF, binary step} 2070 -200 0 0 0.2 0.2 {}
+T {Gate supply} 2700 -580 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 -460 0 0 {name=MR1
+l=0.3u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 2780 -490 2780 -510 {lab=vdd}
+C {devices/lab_pin.sym} 2780 -510 1 0 {name=l115 sig_type=std_logic lab=vdd}
+N 2780 -460 2800 -460 {lab=vdd}
+C {devices/lab_pin.sym} 2800 -460 2 0 {name=l116 sig_type=std_logic lab=vdd}
+N 2740 -460 2720 -460 {lab=control}
+C {devices/lab_pin.sym} 2720 -460 0 0 {name=l117 sig_type=std_logic lab=control}
+N 2780 -430 2780 -410 {lab=gate_supply}
+C {devices/lab_pin.sym} 2780 -410 3 0 {name=l118 sig_type=std_logic lab=gate_supply}
+T {pass, 10 mV drop at 1.08 V} 2810 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -460 0 0 {name=MR3
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 2980 -490 2980 -510 {lab=vdd}
+C {devices/lab_pin.sym} 2980 -510 1 0 {name=l119 sig_type=std_logic lab=vdd}
+N 2980 -460 3000 -460 {lab=vdd}
+C {devices/lab_pin.sym} 3000 -460 2 0 {name=l120 sig_type=std_logic lab=vdd}
+N 2940 -460 2920 -460 {lab=sense}
+C {devices/lab_pin.sym} 2920 -460 0 0 {name=l121 sig_type=std_logic lab=sense}
+N 2980 -430 2980 -410 {lab=sense}
+C {devices/lab_pin.sym} 2980 -410 3 0 {name=l122 sig_type=std_logic lab=sense}
+T {long 1:1 mirror of the sense current} 3010 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -460 0 0 {name=MR4
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 3180 -490 3180 -510 {lab=vdd}
+C {devices/lab_pin.sym} 3180 -510 1 0 {name=l123 sig_type=std_logic lab=vdd}
+N 3180 -460 3200 -460 {lab=vdd}
+C {devices/lab_pin.sym} 3200 -460 2 0 {name=l124 sig_type=std_logic lab=vdd}
+N 3140 -460 3120 -460 {lab=sense}
+C {devices/lab_pin.sym} 3120 -460 0 0 {name=l125 sig_type=std_logic lab=sense}
+N 3180 -430 3180 -410 {lab=control}
+C {devices/lab_pin.sym} 3180 -410 3 0 {name=l126 sig_type=std_logic lab=control}
+T {long 1:1 mirror of the sense current} 3210 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2960 -260 0 0 {name=MR2
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 2980 -290 2980 -310 {lab=sense}
+C {devices/lab_pin.sym} 2980 -310 1 0 {name=l127 sig_type=std_logic lab=sense}
+N 2940 -260 2920 -260 {lab=gate_supply}
+C {devices/lab_pin.sym} 2920 -260 0 0 {name=l128 sig_type=std_logic lab=gate_supply}
+N 2980 -230 2980 -210 {lab=vss}
+C {devices/lab_pin.sym} 2980 -210 3 0 {name=l129 sig_type=std_logic lab=vss}
+N 2980 -260 3000 -260 {lab=vss}
+C {devices/lab_pin.sym} 3000 -260 2 0 {name=l130 sig_type=std_logic lab=vss}
+T {hv sense near its zero-TC current, sets the level} 3010 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3160 -260 0 0 {name=MR6
+l=12u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 3180 -290 3180 -310 {lab=control}
+C {devices/lab_pin.sym} 3180 -310 1 0 {name=l131 sig_type=std_logic lab=control}
+N 3140 -260 3120 -260 {lab=reference}
+C {devices/lab_pin.sym} 3120 -260 0 0 {name=l132 sig_type=std_logic lab=reference}
+N 3180 -230 3180 -210 {lab=vss}
+C {devices/lab_pin.sym} 3180 -210 3 0 {name=l133 sig_type=std_logic lab=vss}
+N 3180 -260 3200 -260 {lab=vss}
+C {devices/lab_pin.sym} 3200 -260 2 0 {name=l134 sig_type=std_logic lab=vss}
+T {1 unit, a third of the chain current} 3210 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -260 0 0 {name=MR5[2:0]
+l=12u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 3380 -290 3380 -310 {lab=reference}
+C {devices/lab_pin.sym} 3380 -310 1 0 {name=l135 sig_type=std_logic lab=reference}
+N 3340 -260 3320 -260 {lab=reference}
+C {devices/lab_pin.sym} 3320 -260 0 0 {name=l136 sig_type=std_logic lab=reference}
+N 3380 -230 3380 -210 {lab=vss}
+C {devices/lab_pin.sym} 3380 -210 3 0 {name=l137 sig_type=std_logic lab=vss}
+N 3380 -260 3400 -260 {lab=vss}
+C {devices/lab_pin.sym} 3400 -260 2 0 {name=l138 sig_type=std_logic lab=vss}
+T {3 units, long so the drain level hardly counts} 3410 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3560 -460 0 0 {name=RR0
+w=0.5u
+l=74u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 3560 -490 3560 -510 {lab=gate_supply}
+C {devices/lab_pin.sym} 3560 -510 1 0 {name=l139 sig_type=std_logic lab=gate_supply}
+N 3560 -430 3560 -410 {lab=chain1}
+C {devices/lab_pin.sym} 3560 -410 3 0 {name=l140 sig_type=std_logic lab=chain1}
+C {sg13g2_pr/rppd.sym} 3680 -460 0 0 {name=RR1
+w=0.5u
+l=74u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 3680 -490 3680 -510 {lab=chain1}
+C {devices/lab_pin.sym} 3680 -510 1 0 {name=l141 sig_type=std_logic lab=chain1}
+N 3680 -430 3680 -410 {lab=chain2}
+C {devices/lab_pin.sym} 3680 -410 3 0 {name=l142 sig_type=std_logic lab=chain2}
+C {sg13g2_pr/rppd.sym} 3800 -460 0 0 {name=RR2
+w=0.5u
+l=74u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 3800 -490 3800 -510 {lab=chain2}
+C {devices/lab_pin.sym} 3800 -510 1 0 {name=l143 sig_type=std_logic lab=chain2}
+N 3800 -430 3800 -410 {lab=chain3}
+C {devices/lab_pin.sym} 3800 -410 3 0 {name=l144 sig_type=std_logic lab=chain3}
+C {sg13g2_pr/rppd.sym} 3920 -460 0 0 {name=RR3
+w=0.5u
+l=74u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 3920 -490 3920 -510 {lab=chain3}
+C {devices/lab_pin.sym} 3920 -510 1 0 {name=l145 sig_type=std_logic lab=chain3}
+N 3920 -430 3920 -410 {lab=reference}
+C {devices/lab_pin.sym} 3920 -410 3 0 {name=l146 sig_type=std_logic lab=reference}
+T {4 x 74 um, 3.6 uA at 1.09 V, places ss at 1.09 V} 3540 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 -60 0 0 {name=MR7
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 2780 -90 2780 -110 {lab=vdd}
+C {devices/lab_pin.sym} 2780 -110 1 0 {name=l147 sig_type=std_logic lab=vdd}
+N 2780 -60 2800 -60 {lab=vdd}
+C {devices/lab_pin.sym} 2800 -60 2 0 {name=l148 sig_type=std_logic lab=vdd}
+N 2740 -60 2720 -60 {lab=gate_supply}
+C {devices/lab_pin.sym} 2720 -60 0 0 {name=l149 sig_type=std_logic lab=gate_supply}
+N 2780 -30 2780 -10 {lab=start}
+C {devices/lab_pin.sym} 2780 -10 3 0 {name=l150 sig_type=std_logic lab=start}
+T {weak, leaks little with 0.24 V on it} 2810 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 60 0 0 {name=MR8
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 2780 30 2780 10 {lab=start}
+C {devices/lab_pin.sym} 2780 10 1 0 {name=l151 sig_type=std_logic lab=start}
+N 2740 60 2720 60 {lab=gate_supply}
+C {devices/lab_pin.sym} 2720 60 0 0 {name=l152 sig_type=std_logic lab=gate_supply}
+N 2780 90 2780 110 {lab=vss}
+C {devices/lab_pin.sym} 2780 110 3 0 {name=l153 sig_type=std_logic lab=vss}
+N 2780 60 2800 60 {lab=vss}
+C {devices/lab_pin.sym} 2800 60 2 0 {name=l154 sig_type=std_logic lab=vss}
+T {minimum, holds start low} 2810 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 60 0 0 {name=MR9
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 2980 30 2980 10 {lab=control}
+C {devices/lab_pin.sym} 2980 10 1 0 {name=l155 sig_type=std_logic lab=control}
+N 2940 60 2920 60 {lab=start}
+C {devices/lab_pin.sym} 2920 60 0 0 {name=l156 sig_type=std_logic lab=start}
+N 2980 90 2980 110 {lab=vss}
+C {devices/lab_pin.sym} 2980 110 3 0 {name=l157 sig_type=std_logic lab=vss}
+N 2980 60 3000 60 {lab=vss}
+C {devices/lab_pin.sym} 3000 60 2 0 {name=l158 sig_type=std_logic lab=vss}
+T {minimum, turns the pass on from a dead supply} 3010 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3160 -60 0 0 {name=CR1
+model=cap_cmim
+w=10u
+l=10u
+m=1
+spiceprefix=X}
+N 3160 -90 3160 -110 {lab=control}
+C {devices/lab_pin.sym} 3160 -110 1 0 {name=l159 sig_type=std_logic lab=control}
+N 3160 -30 3160 -10 {lab=gate_supply}
+C {devices/lab_pin.sym} 3160 -10 3 0 {name=l160 sig_type=std_logic lab=gate_supply}
+T {150 fF Miller cap, damps the loop at code 0} 3190 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3400 -60 0 0 {name=CR2
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X}
+N 3400 -90 3400 -110 {lab=gate_supply}
+C {devices/lab_pin.sym} 3400 -110 1 0 {name=l161 sig_type=std_logic lab=gate_supply}
+N 3400 -30 3400 -10 {lab=vss}
+C {devices/lab_pin.sym} 3400 -10 3 0 {name=l162 sig_type=std_logic lab=vss}
+T {0.6 pF, holds the supply at RF} 3430 -100 0 0 0.2 0.2 {}
+T {The on-switch gates take gate_supply instead of vdd. The loop holds it where the hv sense current equals a third of the chain current, near 1.09 V at ss and 1.02 V at ff, so that Ron does not fall as vdd rises. Below that level the pass is fully on and gate_supply follows vdd.} 2700 200 0 0 0.2 0.2 {}

@@ -7,19 +7,22 @@ veslo_buf design bench
 * ---------------------------------------------------------------------------
 * Corner
 * ---------------------------------------------------------------------------
-* Swap these lines by hand for the other corners and the stress case.
-*   corner    mos      cap      res      vsupply  temp
-*   tt        mos_tt   cap_typ  res_typ  1.20     27
-*   ss_cold   mos_ss   cap_wcs  res_wcs  1.08     -40
-*   ff_hot    mos_ff   cap_bcs  res_bcs  1.32     85
+* Set for ss_cold at 85 C and 1.08 V with the tank at the low edge of the
+* amplitude window, where the output is least. Swap these lines by hand for
+* the other corners and the stress case.
+*   corner    mos      cap      res      dio     vsupply  temp
+*   tt        mos_tt   cap_typ  res_typ  dio_tt  1.20     27
+*   ss_cold   mos_ss   cap_wcs  res_wcs  dio_ss  1.08     -40 or 85
+*   ff_hot    mos_ff   cap_bcs  res_bcs  dio_ff  1.32     85
 * vtank is 0.6375 or 0.75 V peak differential, and 1.4 V at 1.32 V for stress.
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.lib cornerRES.lib res_typ
-.temp 27
-.param vsupply = 1.20
-.param vtank   = 0.75
+.lib cornerMOSlv.lib mos_ss
+.lib cornerMOShv.lib mos_ss
+.lib cornerCAP.lib cap_wcs
+.lib cornerRES.lib res_wcs
+.lib cornerDIO.lib dio_ss
+.temp 85
+.param vsupply = 1.08
+.param vtank   = 0.6375
 
 .param freq    = 2.4e9
 .param ifeed   = 100u
