@@ -611,19 +611,19 @@ proc veslo_bank {} {
     set spine_pitch 1.6
     set spine_half  0.15
     set centre      [expr {$width / 2.0}]
-    set strip_first [expr {$centre - 12.45}]
-    set strip_pitch 0.83
 
-    # Rows of one unit each, heights from the row's base
+    # Rows of one unit each, heights from the row's base. The switch lies
+    # on its side, its six fingers along x and its seven strips stacked at
+    # strip_pitch about the row's middle.
     set pitch       8.7
     set tap_low     0.2
     set tap_high    1.0
-    set bus_b       1.875
-    set device      3.815
-    set strip_top   0.26
-    set strip_end   -0.45
-    set gate_bar    5.19
-    set bus_a       6.0
+    set tap_half    7.2
+    set device      4.35
+    set strip_pitch 0.83
+    set strip_via   1.2
+    set gate_bar    [expr {$device + 2.0}]
+    set gate_x      [expr {$centre - 6.3}]
     set bus_half    0.2
     set plate_top   3.475
 
@@ -638,21 +638,40 @@ proc veslo_bank {} {
     set driver_p    -86.5
     set driver_n    [expr {$driver_p - 3.63}]
     set driver_gap  [expr {$driver_p - 2.065}]
+    set supply_line [expr {$driver_p + 1.15}]
 
     # Kit devices
     set switch [magic::gencell_makecell sg13g2::sg13_hv_nmos \
-        w 2.5 l 0.45 nf 30 topc 1 botc 0 conn_gates 1 viagate 0 \
-        viasrc 0 viadrn 0 diffcov 30 guard 0 doports 0]               ;# one 75 um unit a MIM unit, ratio over 3.1
+        w 12.5 l 0.45 nf 6 topc 1 botc 0 conn_gates 1 viagate 0 \
+        viasrc 0 viadrn 0 diffcov 30 guard 0 doports 0]               ;# 75 um unit in six 12.5 um fingers, ratio over 3.1
     set mim    [magic::gencell_makecell sg13g2::cap_cmim \
         w $unit l $unit doports 0]                                   ;# unit of 82 fF, binary steps
     set fixed  [magic::gencell_makecell sg13g2::cap_cmim \
-        w $fixed_side l $fixed_side doports 0]                       ;# fixed half, 294 fF at 13.95 um
+        w $fixed_side l $fixed_side doports 0]                       ;# fixed half, centres code 16
     set rppd   [magic::gencell_makecell sg13g2::rppd \
         w 0.5 l 70 bar 0 guard 0 vias 0 doports 0]                   ;# 30 kohm, code-0 loss far below the tank's
     set pmos   [magic::gencell_makecell sg13g2::sg13_lv_pmos \
         w 2 l 0.13 nf 1 guard 0 doports 0]                           ;# minimum, drives a virtual ground
     set nmos   [magic::gencell_makecell sg13g2::sg13_lv_nmos \
         w 1 l 0.13 nf 1 guard 0 doports 0]                           ;# minimum, drives a virtual ground
+    set chain  [magic::gencell_makecell sg13g2::rppd \
+        w 0.5 l 50 bar 0 guard 0 vias 0 doports 0]                   ;# six in series, 3.6 uA at 1.08 V
+    set pass   [magic::gencell_makecell sg13g2::sg13_lv_pmos \
+        w 8 l 0.3 nf 1 topc 0 botc 1 guard 0 doports 0]              ;# 10 mV drop at 1.08 V
+    set mirror [magic::gencell_makecell sg13g2::sg13_lv_pmos \
+        w 2 l 4 nf 1 topc 0 botc 1 guard 0 doports 0]                ;# long 1:1 copy of the sense current
+    set start_p [magic::gencell_makecell sg13g2::sg13_lv_pmos \
+        w 0.5 l 2 nf 1 topc 0 botc 1 guard 0 doports 0]              ;# weak, leaks little
+    set start_n [magic::gencell_makecell sg13g2::sg13_lv_nmos \
+        w 0.5 l 0.5 nf 1 topc 1 botc 0 guard 0 doports 0]            ;# small, a pull-down only
+    set sense  [magic::gencell_makecell sg13g2::sg13_hv_nmos \
+        w 0.5 l 4 nf 1 topc 1 botc 0 guard 0 doports 0]              ;# near its zero-TC current at 1.08 V
+    set long   [magic::gencell_makecell sg13g2::sg13_lv_nmos \
+        w 1 l 12 nf 1 topc 1 botc 0 guard 0 doports 0]               ;# 3:1 mirror, long so the drain level hardly counts
+    set miller [magic::gencell_makecell sg13g2::cap_cmim \
+        w 10 l 10 doports 0]                                         ;# damps the loop at code 0
+    set hold   [magic::gencell_makecell sg13g2::cap_cmim \
+        w 20 l 20 doports 0]                                         ;# holds the supply at RF
 
     cellname create veslo_bank
     load veslo_bank
@@ -684,59 +703,67 @@ proc veslo_bank {} {
         set base [expr {$r * $pitch}]
         set top_row($bit) $r
         set y_mid [expr {$base + $pitch / 2.0}]
-        set ya [expr {$base + $bus_a}]
-        set yb [expr {$base + $bus_b}]
+        set y_dev [expr {$base + $device}]
 
         # MIMs, top plates on a and b, bottom plates in the tank columns
         place $mim CP${bit}_$k $xp $y_mid
         place $mim CN${bit}_$k $xn $y_mid
-        place $switch MS${bit}_$k $centre [expr {$base + $device}]
+        place $switch MS${bit}_$k $centre $y_dev 270
 
-        # Drain and source strips, alternating per row so that a and b
-        # carry the odd strip count equally within every bit above the LSB.
-        # Metal2 leaves each strip at its outer end only, and the contacts
-        # cover 30 % of the finger, because full strips doubled on metal2 put
-        # 10 fF between a and b in every unit.
-        for {set i 0} {$i < 31} {incr i} {
-            set x [expr {$strip_first + $i * $strip_pitch}]
-            if {($i + $r) % 2 == 1} {
-                set y [expr {$base + $device + $strip_top}]
-                rect via1 [expr {$x - 0.15}] [expr {$y - 0.38}] [expr {$x + 0.15}] $y
-                rect m2 [expr {$x - 0.15}] [expr {$y - 0.38}] [expr {$x + 0.15}] [expr {$ya + $bus_half}]
-                rect via2 [expr {$x - 0.15}] [expr {$ya - $bus_half}] [expr {$x + 0.15}] [expr {$ya + $bus_half}]
+        # Strips to a and b, alternating per row so that a and b carry the
+        # outer strips equally within every bit above the LSB. Each strip
+        # rises to metal2 at one via only, a strips on the west bar and b
+        # strips on the east bar, so that a and b metal never face along
+        # the strips.
+        set a_low  1e9
+        set a_high -1e9
+        set b_low  1e9
+        set b_high -1e9
+        for {set i 0} {$i < 7} {incr i} {
+            set y [expr {$y_dev + ($i - 3) * $strip_pitch}]
+            if {($i + $r) % 2 == 0} {
+                set x [expr {$centre - $strip_via}]
+                set a_low [expr {min($a_low, $y)}]
+                set a_high [expr {max($a_high, $y)}]
             } else {
-                set y [expr {$base + $device + $strip_end}]
-                rect via1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.38}]
-                rect m2 [expr {$x - 0.15}] [expr {$yb - $bus_half}] [expr {$x + 0.15}] [expr {$y + 0.38}]
-                rect via2 [expr {$x - 0.15}] [expr {$yb - $bus_half}] [expr {$x + 0.15}] [expr {$yb + $bus_half}]
+                set x [expr {$centre + $strip_via}]
+                set b_low [expr {min($b_low, $y)}]
+                set b_high [expr {max($b_high, $y)}]
             }
+            rect via1 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
         }
+        set xw [expr {$centre - $strip_via}]
+        set xe [expr {$centre + $strip_via}]
+        rect m2 [expr {$xw - 0.15}] [expr {$a_low - 0.13}] [expr {$xw + 0.15}] [expr {$a_high + 0.13}]
+        rect m2 [expr {$xe - 0.15}] [expr {$b_low - 0.13}] [expr {$xe + 0.15}] [expr {$b_high + 0.13}]
+        rect via2 [expr {$xw - 0.15}] [expr {$y_dev - 0.15}] [expr {$xw + 0.15}] [expr {$y_dev + 0.15}]
+        rect via2 [expr {$xe - 0.15}] [expr {$y_dev - 0.15}] [expr {$xe + 0.15}] [expr {$y_dev + 0.15}]
 
-        # Buses a and b, each onto its stack beside the plates
-        rect m3 [expr {$xa($bit) - 0.5}] [expr {$ya - $bus_half}] [expr {$centre + 12.65}] [expr {$ya + $bus_half}]
-        rect m3 [expr {$centre - 12.65}] [expr {$yb - $bus_half}] [expr {$xb($bit) + 0.5}] [expr {$yb + $bus_half}]
-        foreach x [list $xa($bit) $xb($bit)] y [list $ya $yb] {
+        # Buses a and b, west and east from the bars onto their stacks
+        rect m3 [expr {$xa($bit) - 0.5}] [expr {$y_dev - $bus_half}] [expr {$xw + 0.15}] [expr {$y_dev + $bus_half}]
+        rect m3 [expr {$xe - 0.15}] [expr {$y_dev - $bus_half}] [expr {$xb($bit) + 0.5}] [expr {$y_dev + $bus_half}]
+        foreach x [list $xa($bit) $xb($bit)] {
             foreach via {via3 via4 via5} {
-                rect $via [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+                rect $via [expr {$x - 0.5}] [expr {$y_dev - 0.5}] [expr {$x + 0.5}] [expr {$y_dev + 0.5}]
             }
         }
 
         # TopMetal1 straps from the top plates over the stacks
         set edge [expr {$xp + $plate_top - 0.5}]
-        rect m6 $edge [expr {$ya - 1.0}] [expr {$xa($bit) + 1.0}] [expr {$ya + 1.0}]
+        rect m6 $edge [expr {$y_dev - 1.0}] [expr {$xa($bit) + 1.0}] [expr {$y_dev + 1.0}]
         set edge [expr {$xn - $plate_top + 0.5}]
-        rect m6 [expr {$xb($bit) - 1.0}] [expr {$base + 0.875}] $edge [expr {$base + 2.875}]
+        rect m6 [expr {$xb($bit) - 1.0}] [expr {$y_dev - 1.0}] $edge [expr {$y_dev + 1.0}]
 
-        # Gate bar out to its bit's spine
+        # Gate contact column out to its bit's spine
         rect m1 [expr {$xg($bit) - 0.2}] [expr {$base + $gate_bar - 0.08}] \
-            [expr {$centre - 12.35}] [expr {$base + $gate_bar + 0.08}]
+            $gate_x [expr {$base + $gate_bar + 0.08}]
         rect via1 [expr {$xg($bit) - 0.2}] [expr {$base + $gate_bar - 0.2}] \
             [expr {$xg($bit) + 0.2}] [expr {$base + $gate_bar + 0.2}]
 
         # Substrate tap of the row, tied to the vss spine
-        rect hvpsd [expr {$centre - 12.8}] [expr {$base + $tap_low}] [expr {$centre + 12.8}] [expr {$base + $tap_high}]
-        rect hvpsc [expr {$centre - 12.6}] [expr {$base + $tap_low + 0.1}] [expr {$centre + 12.6}] [expr {$base + $tap_high - 0.1}]
-        rect m1 [expr {$centre - 12.6}] [expr {$base + $tap_low + 0.1}] $vss_high [expr {$base + $tap_high - 0.1}]
+        rect hvpsd [expr {$centre - $tap_half}] [expr {$base + $tap_low}] [expr {$centre + $tap_half}] [expr {$base + $tap_high}]
+        rect hvpsc [expr {$centre - $tap_half + 0.2}] [expr {$base + $tap_low + 0.1}] [expr {$centre + $tap_half - 0.2}] [expr {$base + $tap_high - 0.1}]
+        rect m1 [expr {$centre - $tap_half + 0.2}] [expr {$base + $tap_low + 0.1}] $vss_high [expr {$base + $tap_high - 0.1}]
     }
 
     # Tank columns, the bottom plates merged over the whole row stack
@@ -755,7 +782,7 @@ proc veslo_bank {} {
         set first [expr {((1 << $bit) - 1) * $pitch}]
         set last [expr {$top_row($bit) * $pitch}]
         set y_bias [expr {$bias_top - $bit * $line_pitch}]
-        foreach side {a b} name {RP RN} bus [list $bus_a $bus_b] {
+        foreach side {a b} name {RP RN} {
             set x_spine [set x${side}($bit)]
             if {$bit < 3} {
                 set x $x_spine
@@ -773,8 +800,8 @@ proc veslo_bank {} {
             rect m1 [expr {$x - 0.3}] [expr {$y_top - 0.08}] [expr {$x + 0.3}] [expr {$y_top + 0.9}]
             stack via3 [expr {$x - 0.3}] [expr {$y_top + 0.3}] [expr {$x + 0.3}] [expr {$y_top + 0.9}]
             rect m4 $x [expr {$y_top + 0.3}] $x_spine [expr {$y_top + 0.9}]
-            set spine_low [expr {$bit < 3 ? $y_top + 0.3 : $first + $bus - 0.5}]
-            set spine_high [expr {max($last + $bus + 0.5, $y_top + 0.9)}]
+            set spine_low [expr {$bit < 3 ? $y_top + 0.3 : $first + $device - 0.5}]
+            set spine_high [expr {max($last + $device + 0.5, $y_top + 0.9)}]
             rect m4 [expr {$x_spine - $spine_half}] $spine_low [expr {$x_spine + $spine_half}] $spine_high
 
             # Lower end to the bias line, for bits 3 and 4 over a metal4 track
@@ -794,10 +821,46 @@ proc veslo_bank {} {
         rect m3 [expr {$xa($bit) - 0.3}] [expr {$y_bias - 0.2}] [expr {$xb($bit) + 0.3}] [expr {$y_bias + 0.2}]
     }
 
+    # Gate supply chain: six rppd of 50 um on their sides below the
+    # drivers, joined end to end so that both of its ends come out east
+    set reg_top   [expr {$driver_n - 5.0}]
+    set res_pitch 1.6
+    set res_head  25.28
+    set west_end  [expr {$centre - $res_head}]
+    set east_end  [expr {$centre + $res_head}]
+    set lane_sense     53.0
+    set lane_start     54.0
+    set lane_control   55.0
+    set lane_reference 56.0
+    set lane_supply    57.0
+    for {set k 0} {$k < 6} {incr k} {
+        set y [expr {$reg_top - $k * $res_pitch}]
+        place $chain RR$k $centre $y 90
+        lappend extblock [expr {$centre - 25.61}] [expr {$y - 0.43}] [expr {$centre + 25.61}] [expr {$y + 0.43}]
+    }
+    foreach k {0 2 4} {
+        set y0 [expr {$reg_top - $k * $res_pitch}]
+        set y1 [expr {$y0 - $res_pitch}]
+        rect m1 [expr {$west_end - 0.18}] [expr {$y1 - 0.23}] [expr {$west_end + 0.18}] [expr {$y0 + 0.23}]
+    }
+    foreach k {1 3} {
+        set y0 [expr {$reg_top - $k * $res_pitch}]
+        set y1 [expr {$y0 - $res_pitch}]
+        rect m1 [expr {$east_end - 0.18}] [expr {$y1 - 0.23}] [expr {$east_end + 0.18}] [expr {$y0 + 0.23}]
+    }
+    set y_first $reg_top
+    set y_last  [expr {$reg_top - 5 * $res_pitch}]
+    rect m1 [expr {$east_end - 0.18}] [expr {$y_first - 0.23}] [expr {$lane_supply + 0.3}] [expr {$y_first + 0.23}]
+    rect via1 $lane_supply [expr {$y_first - 0.15}] [expr {$lane_supply + 0.3}] [expr {$y_first + 0.15}]
+    rect m1 [expr {$east_end - 0.18}] [expr {$y_last - 0.23}] [expr {$lane_reference + 0.3}] [expr {$y_last + 0.23}]
+    rect via1 $lane_reference [expr {$y_last - 0.15}] [expr {$lane_reference + 0.3}] [expr {$y_last + 0.15}]
+
     # Magic writes no EXTBlock over rppd, so it goes in as a mask hint
     property MASKHINTS_EXTBLOCK $extblock
 
-    # Drivers, two inverters a bit: code to bias, bias to gate
+    # Drivers, two inverters a bit: code to bias, bias to gate. The second
+    # inverter's source takes the gate supply on a metal3 line instead of
+    # the vdd rail.
     for {set j 0} {$j < 10} {incr j} {
         set c [expr {$driver_x + $j * $driver_step}]
         set yp $driver_p
@@ -807,7 +870,12 @@ proc veslo_bank {} {
 
         # Sources to the rails, drains joined on the east leg
         rect m1 [expr {$c - 0.9}] [expr {$yp + 0.5}] [expr {$c - 0.125}] [expr {$yp + 0.93}]
-        rect m1 [expr {$c - 0.9}] [expr {$yp + 0.5}] [expr {$c - 0.6}] [expr {$yp + 1.8}]
+        if {$j % 2 == 0} {
+            rect m1 [expr {$c - 0.9}] [expr {$yp + 0.5}] [expr {$c - 0.6}] [expr {$yp + 1.8}]
+        } else {
+            rect m1 [expr {$c - 0.9}] [expr {$yp + 0.5}] [expr {$c - 0.6}] [expr {$supply_line + 0.25}]
+            stack via2 [expr {$c - 0.9}] [expr {$supply_line - 0.25}] [expr {$c - 0.6}] [expr {$supply_line + 0.25}]
+        }
         rect m1 [expr {$c - 0.9}] [expr {$yn - 0.43}] [expr {$c - 0.125}] $yn
         rect m1 [expr {$c - 0.9}] [expr {$yn - 1.3}] [expr {$c - 0.6}] $yn
         rect m1 [expr {$c + 0.125}] [expr {$yp - 0.93}] [expr {$c + 0.9}] [expr {$yp - 0.5}]
@@ -842,6 +910,7 @@ proc veslo_bank {} {
     rect psd $rail_west [expr {$driver_n - 2.0}] [expr {$rail_east + 0.2}] [expr {$driver_n - 1.2}]
     rect psc [expr {$rail_west + 0.2}] [expr {$driver_n - 1.9}] [expr {$rail_east}] [expr {$driver_n - 1.3}]
     rect m1 $rail_west [expr {$driver_n - 1.9}] $vss_high [expr {$driver_n - 1.3}]
+    rect m3 [expr {$rail_west - 2.0}] [expr {$supply_line - 0.2}] [expr {$lane_supply + 0.3}] [expr {$supply_line + 0.2}]
 
     # Bias lines down to the first inverter, gate spines to the second
     foreach bit {0 1 2 3 4} {
@@ -859,6 +928,148 @@ proc veslo_bank {} {
         rect via3 [expr {$x2 - 0.3}] [expr {$y_jog - 0.2}] [expr {$x2 + 0.3}] [expr {$y_jog + 0.2}]
         rect m4 [expr {$x2 - 0.3}] [expr {$driver_gap - 0.3}] [expr {$x2 + 0.3}] [expr {$y_jog + 0.2}]
     }
+
+    # ---------------------------------------------------------------------
+    # Gate supply
+    # ---------------------------------------------------------------------
+    # The regulator lies below the chain: pmos row in its well, nmos row,
+    # then the two MIMs. Each net runs on metal3 tracks above, between and
+    # below the rows, and the tracks of one net meet on a metal2 lane east
+    # of the devices.
+    set top_supply  [expr {$reg_top - 9.77}]
+    set top_control [expr {$reg_top - 10.57}]
+    set top_start   [expr {$reg_top - 11.37}]
+    set ntap        [expr {$reg_top - 12.47}]
+    set pmos_top    [expr {$reg_top - 13.67}]
+    set mid_control   [expr {$reg_top - 23.67}]
+    set mid_sense     [expr {$reg_top - 24.47}]
+    set mid_supply    [expr {$reg_top - 25.27}]
+    set mid_start     [expr {$reg_top - 26.07}]
+    set mid_reference [expr {$reg_top - 26.87}]
+    set nmos_small  [expr {$reg_top - 28.37}]
+    set nmos_sense  [expr {$reg_top - 28.47}]
+    set nmos_long   [expr {$reg_top - 34.21}]
+    set low_sense   [expr {$reg_top - 29.87}]
+    set low_start   [expr {$reg_top - 30.67}]
+    set low_control [expr {$reg_top - 31.47}]
+    set vss_bus     [expr {$reg_top - 41.87}]
+    set long_x      {15.0 17.6 20.2 22.8}
+
+    # Devices
+    place $pass   MR1 3.5  [expr {$pmos_top - 4.095}]
+    place $start_p MR7 7.5 [expr {$pmos_top - 0.345}]
+    place $mirror MR3 19.5 [expr {$pmos_top - 1.095}]
+    place $mirror MR4 26.0 [expr {$pmos_top - 1.095}]
+    place $start_n MR8 2.5 $nmos_small
+    place $start_n MR9 5.0 $nmos_small
+    place $sense  MR2 10.5 $nmos_sense
+    foreach x $long_x name {MR6 MR5_0 MR5_1 MR5_2} {
+        place $long $name $x $nmos_long 90
+    }
+    place $miller CR1 35.0 [expr {$reg_top - 49.87}]
+    place $hold   CR2 12.0 [expr {$reg_top - 55.37}]
+
+    # Well, its tap and the vdd lane from the driver rail
+    rect nwell 0.5 [expr {$reg_top - 23.07}] 30.0 [expr {$ntap + 0.8}]
+    rect nsd 1.0 [expr {$ntap - 0.4}] 29.5 [expr {$ntap + 0.4}]
+    rect nsc 1.2 [expr {$ntap - 0.3}] 29.3 [expr {$ntap + 0.3}]
+    rect m1 1.2 [expr {$ntap - 0.3}] 29.3 [expr {$ntap + 0.3}]
+    rect m1 15.85 [expr {$driver_p + 1.8}] $rail_west [expr {$driver_p + 2.4}]
+    rect via1 15.9 [expr {$driver_p + 1.95}] 16.2 [expr {$driver_p + 2.25}]
+    rect m2 15.9 [expr {$ntap - 0.25}] 16.2 [expr {$driver_p + 2.25}]
+    rect via1 15.9 [expr {$ntap - 0.25}] 16.2 [expr {$ntap + 0.25}]
+
+    # Pmos sources up to the tap
+    foreach x {3.03 6.16 17.16 23.66} {
+        rect m1 $x [expr {$pmos_top - 0.3}] [expr {$x + 0.3}] [expr {$ntap + 0.3}]
+    }
+
+    # Pmos drains up to the top tracks, the sense diode's drain onto its gate
+    foreach x {3.74 8.59 28.09} y [list $top_supply $top_start $top_control] drop {1.0 0.3 1.0} {
+        rect m2 $x [expr {$pmos_top - $drop}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+        rect via2 [expr {$x - 0.05}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    }
+    rect m2 6.21 [expr {$pmos_top - 0.3}] 6.41 [expr {$pmos_top + 0.4}]
+    rect m2 21.2 [expr {$pmos_top - 2.365}] 21.79 [expr {$pmos_top - 1.9}]
+
+    # Gates down to the middle tracks
+    foreach x {3.5 7.5 19.5 26.0} y_pad [list [expr {$pmos_top - 8.08}] [expr {$pmos_top - 0.6}] \
+        [expr {$pmos_top - 2.1}] [expr {$pmos_top - 2.1}]] y [list $mid_control $mid_supply $mid_sense $mid_sense] {
+        rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $y_pad
+        rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+
+    # Nmos gates up to the middle tracks
+    foreach x {2.5 5.0 10.5} y [list $mid_supply $mid_start $mid_supply] {
+        rect m2 [expr {$x - 0.14}] [expr {$y - 0.15}] [expr {$x + 0.14}] [expr {$nmos_small + 0.4}]
+        rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+
+    # Nmos drains down to the low tracks, sources to the vss bus
+    foreach x {12.59 2.84 5.34} y [list $low_sense $low_start $low_control] {
+        rect m2 $x [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$nmos_small - 0.05}]
+        rect via2 [expr {$x - 0.05}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    }
+    foreach x {8.21 1.96 4.46} {
+        rect m2 $x [expr {$vss_bus - 0.15}] [expr {$x + 0.2}] [expr {$nmos_small - 0.05}]
+        rect via1 [expr {$x - 0.05}] [expr {$vss_bus - 0.15}] [expr {$x + 0.25}] [expr {$vss_bus + 0.15}]
+    }
+
+    # Long mirror: gates joined across, MR5 drains onto their gates, sources
+    # down to the bus
+    set long_top    [expr {$nmos_long + 6.19}]
+    set long_bottom [expr {$nmos_long - 6.19}]
+    rect m2 [expr {[lindex $long_x 0] + 0.48}] [expr {$nmos_long - 0.15}] \
+        [expr {[lindex $long_x end] + 0.77}] [expr {$nmos_long + 0.15}]
+    foreach x $long_x y [list $mid_control $mid_reference $mid_reference $mid_reference] {
+        rect m2 [expr {$x - 0.4}] [expr {$long_top - 0.1}] [expr {$x - 0.1}] [expr {$y + 0.15}]
+        rect via2 [expr {$x - 0.4}] [expr {$y - 0.15}] [expr {$x - 0.1}] [expr {$y + 0.15}]
+        rect m2 [expr {$x - 0.5}] [expr {$vss_bus - 0.15}] [expr {$x + 0.3}] [expr {$long_bottom + 0.1}]
+        rect via1 [expr {$x - 0.5}] [expr {$vss_bus - 0.15}] [expr {$x + 0.3}] [expr {$vss_bus + 0.15}]
+    }
+    foreach x [lrange $long_x 1 end] {
+        rect m2 [expr {$x + 0.3}] [expr {$long_top - 0.6}] [expr {$x + 0.77}] [expr {$long_top + 0.1}]
+    }
+
+    # Tracks, each out to its net's lane
+    foreach y [list $top_supply $top_control $top_start \
+                    $mid_control $mid_sense $mid_supply $mid_start $mid_reference \
+                    $low_sense $low_start $low_control] \
+            x0 {3.69 28.04 8.54 3.35 19.35 2.35 4.85 17.2 12.54 2.79 5.29} \
+            lane [list $lane_supply $lane_control $lane_start \
+                       $lane_control $lane_sense $lane_supply $lane_start $lane_reference \
+                       $lane_sense $lane_start $lane_control] {
+        rect m3 $x0 [expr {$y - 0.2}] [expr {$lane + 0.3}] [expr {$y + 0.2}]
+        rect via2 $lane [expr {$y - 0.15}] [expr {$lane + 0.3}] [expr {$y + 0.15}]
+    }
+
+    # Lanes
+    rect m2 $lane_sense [expr {$low_sense - 0.15}] [expr {$lane_sense + 0.3}] [expr {$mid_sense + 0.15}]
+    rect m2 $lane_start [expr {$low_start - 0.15}] [expr {$lane_start + 0.3}] [expr {$top_start + 0.15}]
+    rect m2 $lane_control [expr {$reg_top - 47.37}] [expr {$lane_control + 0.3}] [expr {$top_control + 0.15}]
+    rect m2 $lane_reference [expr {$mid_reference - 0.15}] [expr {$lane_reference + 0.3}] [expr {$y_last + 0.15}]
+    rect m2 $lane_supply [expr {$reg_top - 60.37}] [expr {$lane_supply + 0.3}] [expr {$supply_line + 0.15}]
+    rect via2 $lane_supply [expr {$supply_line - 0.15}] [expr {$lane_supply + 0.3}] [expr {$supply_line + 0.15}]
+
+    # Vss bus and its lane from the vss spine
+    rect psd 1.0 [expr {$vss_bus - 0.6}] 46.9 [expr {$vss_bus + 0.6}]
+    rect psc 1.2 [expr {$vss_bus - 0.4}] 46.7 [expr {$vss_bus + 0.4}]
+    rect m1 1.0 [expr {$vss_bus - 0.5}] 46.9 [expr {$vss_bus + 0.5}]
+    rect m2 $vss_low [expr {$vss_bus - 0.15}] $vss_high [expr {$driver_n - 1.45}]
+    rect via1 $vss_low [expr {$driver_n - 1.85}] $vss_high [expr {$driver_n - 1.45}]
+    rect via1 $vss_low [expr {$vss_bus - 0.15}] $vss_high [expr {$vss_bus + 0.15}]
+
+    # MIMs: the hold MIM's bottom plate to the bus and its top plate to the
+    # supply lane, the Miller MIM's bottom plate to the supply lane and its
+    # top plate to the control lane
+    rect m5 10.0 [expr {$vss_bus + 0.4}] 11.5 [expr {$reg_top - 45.37}]
+    stack via4 10.1 [expr {$vss_bus - 0.4}] 11.4 [expr {$vss_bus + 0.4}]
+    rect m6 21.3 [expr {$reg_top - 60.87}] [expr {$lane_supply + 1.0}] [expr {$reg_top - 58.87}]
+    stack via5 [expr {$lane_supply - 0.35}] [expr {$reg_top - 60.37}] [expr {$lane_supply + 0.65}] [expr {$reg_top - 59.37}]
+    rect m5 40.5 [expr {$reg_top - 50.47}] [expr {$lane_supply + 0.65}] [expr {$reg_top - 49.27}]
+    stack via4 [expr {$lane_supply - 0.35}] [expr {$reg_top - 50.37}] [expr {$lane_supply + 0.65}] [expr {$reg_top - 49.37}]
+    rect m6 39.3 [expr {$reg_top - 47.87}] [expr {$lane_control + 1.0}] [expr {$reg_top - 45.87}]
+    stack via5 [expr {$lane_control - 0.35}] [expr {$reg_top - 47.37}] [expr {$lane_control + 0.65}] [expr {$reg_top - 46.37}]
 
     # Fixed MIMs above the rows, CFp on tank_p and CFn on tank_n
     set fixed_plate [expr {$fixed_side / 2.0 + 0.6}]

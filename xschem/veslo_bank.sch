@@ -731,7 +731,7 @@ C {devices/lab_pin.sym} 3400 -260 2 0 {name=l138 sig_type=std_logic lab=vss}
 T {3 units, long so the drain level hardly counts} 3410 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3560 -460 0 0 {name=RR0
 w=0.5u
-l=74u
+l=50u
 model=rppd
 body=vss
 spiceprefix=X
@@ -743,7 +743,7 @@ N 3560 -430 3560 -410 {lab=chain1}
 C {devices/lab_pin.sym} 3560 -410 3 0 {name=l140 sig_type=std_logic lab=chain1}
 C {sg13g2_pr/rppd.sym} 3680 -460 0 0 {name=RR1
 w=0.5u
-l=74u
+l=50u
 model=rppd
 body=vss
 spiceprefix=X
@@ -755,7 +755,7 @@ N 3680 -430 3680 -410 {lab=chain2}
 C {devices/lab_pin.sym} 3680 -410 3 0 {name=l142 sig_type=std_logic lab=chain2}
 C {sg13g2_pr/rppd.sym} 3800 -460 0 0 {name=RR2
 w=0.5u
-l=74u
+l=50u
 model=rppd
 body=vss
 spiceprefix=X
@@ -767,7 +767,7 @@ N 3800 -430 3800 -410 {lab=chain3}
 C {devices/lab_pin.sym} 3800 -410 3 0 {name=l144 sig_type=std_logic lab=chain3}
 C {sg13g2_pr/rppd.sym} 3920 -460 0 0 {name=RR3
 w=0.5u
-l=74u
+l=50u
 model=rppd
 body=vss
 spiceprefix=X
@@ -775,12 +775,36 @@ b=0
 m=1}
 N 3920 -490 3920 -510 {lab=chain3}
 C {devices/lab_pin.sym} 3920 -510 1 0 {name=l145 sig_type=std_logic lab=chain3}
-N 3920 -430 3920 -410 {lab=reference}
-C {devices/lab_pin.sym} 3920 -410 3 0 {name=l146 sig_type=std_logic lab=reference}
-T {4 x 74 um, 3.6 uA at 1.09 V, places ss at 1.09 V} 3540 -560 0 0 0.2 0.2 {}
+N 3920 -430 3920 -410 {lab=chain4}
+C {devices/lab_pin.sym} 3920 -410 3 0 {name=l146 sig_type=std_logic lab=chain4}
+C {sg13g2_pr/rppd.sym} 4040 -460 0 0 {name=RR4
+w=0.5u
+l=50u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 4040 -490 4040 -510 {lab=chain4}
+C {devices/lab_pin.sym} 4040 -510 1 0 {name=l163 sig_type=std_logic lab=chain4}
+N 4040 -430 4040 -410 {lab=chain5}
+C {devices/lab_pin.sym} 4040 -410 3 0 {name=l164 sig_type=std_logic lab=chain5}
+C {sg13g2_pr/rppd.sym} 4160 -460 0 0 {name=RR5
+w=0.5u
+l=50u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 4160 -490 4160 -510 {lab=chain5}
+C {devices/lab_pin.sym} 4160 -510 1 0 {name=l165 sig_type=std_logic lab=chain5}
+N 4160 -430 4160 -410 {lab=reference}
+C {devices/lab_pin.sym} 4160 -410 3 0 {name=l166 sig_type=std_logic lab=reference}
+T {6 x 50 um, 3.6 uA at 1.08 V, which places ss near 1.08 V} 3540 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2760 -60 0 0 {name=MR7
 l=2u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -796,7 +820,7 @@ C {devices/lab_pin.sym} 2780 -10 3 0 {name=l150 sig_type=std_logic lab=start}
 T {weak, leaks little with 0.24 V on it} 2810 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 60 0 0 {name=MR8
 l=0.5u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -809,10 +833,10 @@ N 2780 90 2780 110 {lab=vss}
 C {devices/lab_pin.sym} 2780 110 3 0 {name=l153 sig_type=std_logic lab=vss}
 N 2780 60 2800 60 {lab=vss}
 C {devices/lab_pin.sym} 2800 60 2 0 {name=l154 sig_type=std_logic lab=vss}
-T {minimum, holds start low} 2810 20 0 0 0.2 0.2 {}
+T {small, holds start low} 2810 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2960 60 0 0 {name=MR9
 l=0.5u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -825,7 +849,7 @@ N 2980 90 2980 110 {lab=vss}
 C {devices/lab_pin.sym} 2980 110 3 0 {name=l157 sig_type=std_logic lab=vss}
 N 2980 60 3000 60 {lab=vss}
 C {devices/lab_pin.sym} 3000 60 2 0 {name=l158 sig_type=std_logic lab=vss}
-T {minimum, turns the pass on from a dead supply} 3010 20 0 0 0.2 0.2 {}
+T {small, turns the pass on from a dead supply} 3010 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3160 -60 0 0 {name=CR1
 model=cap_cmim
 w=10u
