@@ -608,28 +608,28 @@ N 2280 30 2320 30 {lab=gate4}
 C {devices/lab_pin.sym} 2320 30 2 0 {name=l114 sig_type=std_logic lab=gate4}
 T {Sizing} -760 200 0 0 0.25 0.25 {}
 T {Unit MIM 7.35 x 7.35 um, 82 fF per side, repeated 2^k times so the steps stay binary. It sets a 30 fF step.} -760 240 0 0 0.25 0.25 {}
-T {Unit switch 75 um in 2.5 um fingers at 0.45 um, one instance per unit. 2.5 um fingers give the best Ron x Coff at ss_cold.} -760 270 0 0 0.25 0.25 {}
-T {The switch is narrow for its MIM so that the on/off ratio is 3.7 or more at ss_cold and 3.3 at ff_hot, leaving room for the layout. The bit Q is then 23 at ss_cold.} -760 300 0 0 0.25 0.25 {}
+T {Unit switch 75 um in six 12.5 um fingers at 0.45 um, one instance per unit. An even finger count keeps Coff low, and six fingers fit a unit row on their side.} -760 270 0 0 0.25 0.25 {}
+T {The switch is narrow for its MIM so that the on/off ratio is 3.9 at ss_cold and 3.5 at ff_hot, leaving room for the layout. The bits' Q at code 31 is then 17 at ss_cold.} -760 300 0 0 0.25 0.25 {}
 T {Bias rppd 0.5 x 70 um, about 30 kOhm, so the code-0 loss is far below the tank's.} -760 330 0 0 0.25 0.25 {}
 T {Fixed MIM is two antiparallel halves so each tank side carries one bottom plate. It takes what the pair and wiring leave of 2.11 pF at code 16.} -760 360 0 0 0.25 0.25 {}
 T {MIM bottom plates face the tanks, keeping their parasitic off a and b.} -760 390 0 0 0.25 0.25 {}
 T {Polarity} -760 440 0 0 0.25 0.25 {}
-T {An off bit holds a and b at vdd with the gate at vss. An on bit holds them at vss with the gate at vdd.} -760 480 0 0 0.25 0.25 {}
-T {MP1 and MN1 drive bias, the complement of the code. MP2 and MN2 drive the gate from bias.} -760 510 0 0 0.25 0.25 {}
+T {An off bit holds a and b at vdd with the gate at vss. An on bit holds them at vss with the gate at gate_supply.} -760 480 0 0 0.25 0.25 {}
+T {MP1 and MN1 drive bias, the complement of the code. MP2 and MN2 drive the gate from bias, MP2 from gate_supply.} -760 510 0 0 0.25 0.25 {}
 T {The drivers are minimum size because gate and bias are differential virtual grounds.} -760 540 0 0 0.25 0.25 {}
-T {1 x 75 um, ratio 3.7 at ss_cold} -180 -320 0 0 0.2 0.2 {}
+T {1 x 75 um, ratio 3.9 at ss_cold} -180 -320 0 0 0.2 0.2 {}
 T {1 x 82 fF, binary step} -170 -440 0 0 0.2 0.2 {}
 T {1 x 82 fF, binary step} -170 -200 0 0 0.2 0.2 {}
-T {2 x 75 um, ratio 3.7 at ss_cold} 380 -320 0 0 0.2 0.2 {}
+T {2 x 75 um, ratio 3.9 at ss_cold} 380 -320 0 0 0.2 0.2 {}
 T {2 x 82 fF, binary step} 390 -440 0 0 0.2 0.2 {}
 T {2 x 82 fF, binary step} 390 -200 0 0 0.2 0.2 {}
-T {4 x 75 um, ratio 3.7 at ss_cold} 940 -320 0 0 0.2 0.2 {}
+T {4 x 75 um, ratio 3.9 at ss_cold} 940 -320 0 0 0.2 0.2 {}
 T {4 x 82 fF, binary step} 950 -440 0 0 0.2 0.2 {}
 T {4 x 82 fF, binary step} 950 -200 0 0 0.2 0.2 {}
-T {8 x 75 um, ratio 3.7 at ss_cold} 1500 -320 0 0 0.2 0.2 {}
+T {8 x 75 um, ratio 3.9 at ss_cold} 1500 -320 0 0 0.2 0.2 {}
 T {8 x 82 fF, binary step} 1510 -440 0 0 0.2 0.2 {}
 T {8 x 82 fF, binary step} 1510 -200 0 0 0.2 0.2 {}
-T {16 x 75 um, ratio 3.7 at ss_cold} 2060 -320 0 0 0.2 0.2 {}
+T {16 x 75 um, ratio 3.9 at ss_cold} 2060 -320 0 0 0.2 0.2 {}
 T {16 x 82 fF, binary step} 2070 -440 0 0 0.2 0.2 {}
 T {16 x 82 fF, binary step} 2070 -200 0 0 0.2 0.2 {}
 T {Gate supply} 2700 -580 0 0 0.4 0.4 {}
@@ -872,4 +872,4 @@ C {devices/lab_pin.sym} 3400 -110 1 0 {name=l161 sig_type=std_logic lab=gate_sup
 N 3400 -30 3400 -10 {lab=vss}
 C {devices/lab_pin.sym} 3400 -10 3 0 {name=l162 sig_type=std_logic lab=vss}
 T {0.6 pF, holds the supply at RF} 3430 -100 0 0 0.2 0.2 {}
-T {The on-switch gates take gate_supply instead of vdd. The loop holds it where the hv sense current equals a third of the chain current, near 1.09 V at ss and 1.02 V at ff, so that Ron does not fall as vdd rises. Below that level the pass is fully on and gate_supply follows vdd.} 2700 200 0 0 0.2 0.2 {}
+T {The on-switch gates take gate_supply instead of vdd. The loop holds it where the hv sense current equals a third of the chain current, near 1.08 V at ss and 1.02 V at ff, so that Ron does not fall as vdd rises. Below that level the pass is fully on and gate_supply follows vdd.} 2700 200 0 0 0.2 0.2 {}

@@ -133,6 +133,11 @@ let f_code16_ghz = 1e-9/(2*pi*sqrt(ltank*(c_code16_ff*1e-15 + crest)))
 let f_code31_ghz = 1e-9/(2*pi*sqrt(ltank*(c_code31_ff*1e-15 + crest)))
 print f_code0_ghz f_code16_ghz f_code31_ghz
 
+* Gate supply on the MSB's gates at the set supply
+op
+let gate_supply_v = v(xbit4.gate_supply)
+print gate_supply_v
+
 * ---------------------------------------------------------------------------
 * Stress at 1.32 V with 0.7 V per side
 * ---------------------------------------------------------------------------
@@ -144,6 +149,7 @@ foreach c code0 code31
     save x{$c}.a{$k} x{$c}.b{$k} x{$c}.gate{$k} x{$c}.bias{$k}
   end
 end
+save xcode31.gate_supply
 tran 1p 5n 0 2p
 
 * Switch terminal pairs: drain a, source b, bulk vss
@@ -212,6 +218,10 @@ foreach c code0 code31
   end
 end
 print hv_vgs_max hv_vgd_max hv_vgb_max hv_vds_max hv_vdb_max hv_vsb_max lv_max_v
+
+* Gate supply at 1.32 V, held near its 1.08 V level
+let gate_supply_stress_v = vecmax(v(xcode31.gate_supply))
+print gate_supply_stress_v
 
 * Off switches at code 0: gate against the lower of a and b, which must
 * stay well below threshold

@@ -15,3 +15,7 @@ The wcs corner raises the MIM capacitance by 10 % while the follower's gate capa
 ## 3 Fix
 
 The ratio is set to 0.826 at tt, with C1 and C2 at 10.6 µm × 10.6 µm (170 fF) and 60 µm followers. The ratio is then 0.839 at ss_cold and 0.812 at ff_hot. The output at ff_hot, the lowest corner, is 421 mV peak differential from 0.6375 V on the tank.
+
+## 4 Later change
+
+The followers now sit in isolated p-wells with their bodies on their sources, which bootstraps more of their gate capacitance and raised the coupling with the same 10.6 µm C1 and C2 to 0.848 at ss_cold, 85 °C (design note 'Buffer gain at the low edge of the amplitude window').

@@ -20,3 +20,7 @@ The ratio is 1 + CP/Cx, where Cx is what a or b sees in the off state, and the a
 ## 3 Fix
 
 The switch is drawn without the generator's metal2 (viasrc 0, viadrn 0). Each strip leaves the finger on metal2 from one via1 at its outer end, drains upward over the gate bar and sources downward. The contacts cover 30 % of the finger (diffcov 30), which halves the strips' facing length again and leaves the bit's Q unchanged (33.0 at ff_hot, 23.1 at ss_cold). The gate spines run under the a channel and the vss spine under the b channel, the MSB's stacks sit nearest the switches, and the buses and spines are drawn narrow. RP3, RN3, RP4 and RN4 lie in the channel beside their own rows, so a3, a4, b3 and b4 carry no spine down the lower bits. The ratio at ff_hot is 3.12, which leaves 0.7 % of margin.
+
+## 4 Later change
+
+The bank was redrawn with six fingers of 12.5 µm per unit (design note 'Bank switch fingers'). Each unit lies on its side, its seven strips stacked in the row and contacted over the middle 30 % of their length. The a strips rise at one via each onto a metal2 bar west of the unit's middle and the b strips onto a bar east of it, and the a and b buses leave those bars west and east on metal3 at the same height, so that no a and b metal faces along the strips. `signoff run signoff/veslo_bank.toml` of 2026-12-22 on the redrawn bank gives a ratio of 3.26 at ff_hot, 3.43 at tt and 3.60 at ss_cold, and 68.5 fF of extracted wiring on each tank node.
