@@ -616,14 +616,15 @@ proc veslo_bank {} {
     # on its side, its six fingers along x and its seven strips stacked at
     # strip_pitch about the row's middle.
     set pitch       8.7
+    set finger      13.0
     set tap_low     0.2
     set tap_high    1.0
-    set tap_half    7.2
+    set tap_half    [expr {$finger / 2.0 + 0.95}]
     set device      4.35
     set strip_pitch 0.83
     set strip_via   1.2
     set gate_bar    [expr {$device + 2.0}]
-    set gate_x      [expr {$centre - 6.3}]
+    set gate_x      [expr {$centre - $finger / 2.0 - 0.05}]
     set bus_half    0.2
     set plate_top   3.475
 
@@ -642,8 +643,8 @@ proc veslo_bank {} {
 
     # Kit devices
     set switch [magic::gencell_makecell sg13g2::sg13_hv_nmos \
-        w 12.5 l 0.45 nf 6 topc 1 botc 0 conn_gates 1 viagate 0 \
-        viasrc 0 viadrn 0 diffcov 30 guard 0 doports 0]               ;# 75 um unit in six 12.5 um fingers, ratio over 3.1
+        w $finger l 0.45 nf 6 topc 1 botc 0 conn_gates 1 viagate 0 \
+        viasrc 0 viadrn 0 diffcov 30 guard 0 doports 0]               ;# 78 um unit in six 13 um fingers, ratio over 3.1
     set mim    [magic::gencell_makecell sg13g2::cap_cmim \
         w $unit l $unit doports 0]                                   ;# unit of 82 fF, binary steps
     set fixed  [magic::gencell_makecell sg13g2::cap_cmim \

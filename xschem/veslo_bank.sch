@@ -50,7 +50,7 @@ N -200 -360 -240 -360 {lab=a0}
 C {devices/lab_pin.sym} -240 -360 0 0 {name=l6 sig_type=std_logic lab=a0}
 C {sg13g2_pr/sg13_hv_nmos.sym} -220 -300 0 0 {name=MS0
 l=0.45u
-w=75u
+w=78u
 ng=6
 m=1
 model=sg13_hv_nmos
@@ -164,7 +164,7 @@ N 360 -360 320 -360 {lab=a1}
 C {devices/lab_pin.sym} 320 -360 0 0 {name=l28 sig_type=std_logic lab=a1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 -300 0 0 {name=MS1[1:0]
 l=0.45u
-w=75u
+w=78u
 ng=6
 m=1
 model=sg13_hv_nmos
@@ -278,7 +278,7 @@ N 920 -360 880 -360 {lab=a2}
 C {devices/lab_pin.sym} 880 -360 0 0 {name=l50 sig_type=std_logic lab=a2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=MS2[3:0]
 l=0.45u
-w=75u
+w=78u
 ng=6
 m=1
 model=sg13_hv_nmos
@@ -392,7 +392,7 @@ N 1480 -360 1440 -360 {lab=a3}
 C {devices/lab_pin.sym} 1440 -360 0 0 {name=l72 sig_type=std_logic lab=a3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 -300 0 0 {name=MS3[7:0]
 l=0.45u
-w=75u
+w=78u
 ng=6
 m=1
 model=sg13_hv_nmos
@@ -506,7 +506,7 @@ N 2040 -360 2000 -360 {lab=a4}
 C {devices/lab_pin.sym} 2000 -360 0 0 {name=l94 sig_type=std_logic lab=a4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -300 0 0 {name=MS4[15:0]
 l=0.45u
-w=75u
+w=78u
 ng=6
 m=1
 model=sg13_hv_nmos
@@ -608,8 +608,8 @@ N 2280 30 2320 30 {lab=gate4}
 C {devices/lab_pin.sym} 2320 30 2 0 {name=l114 sig_type=std_logic lab=gate4}
 T {Sizing} -760 200 0 0 0.25 0.25 {}
 T {Unit MIM 7.35 x 7.35 um, 82 fF per side, repeated 2^k times so the steps stay binary. It sets a 30 fF step.} -760 240 0 0 0.25 0.25 {}
-T {Unit switch 75 um in six 12.5 um fingers at 0.45 um, one instance per unit. An even finger count keeps Coff low, and six fingers fit a unit row on their side.} -760 270 0 0 0.25 0.25 {}
-T {The switch is narrow for its MIM so that the on/off ratio is 3.9 at ss_cold and 3.5 at ff_hot, leaving room for the layout. The bits' Q at code 31 is then 17 at ss_cold.} -760 300 0 0 0.25 0.25 {}
+T {Unit switch 78 um in six 13 um fingers at 0.45 um, one instance per unit. An even finger count keeps Coff low, and six fingers fit a unit row on their side.} -760 270 0 0 0.25 0.25 {}
+T {The switch is as wide as the on/off ratio allows once the layout's wiring is added, 3.18 at ff_hot when drawn. The bits' Q at code 31 is then 17 at ss_cold.} -760 300 0 0 0.25 0.25 {}
 T {Bias rppd 0.5 x 70 um, about 30 kOhm, so the code-0 loss is far below the tank's.} -760 330 0 0 0.25 0.25 {}
 T {Fixed MIM is two antiparallel halves so each tank side carries one bottom plate. It takes what the pair and wiring leave of 2.11 pF at code 16.} -760 360 0 0 0.25 0.25 {}
 T {MIM bottom plates face the tanks, keeping their parasitic off a and b.} -760 390 0 0 0.25 0.25 {}
@@ -617,19 +617,19 @@ T {Polarity} -760 440 0 0 0.25 0.25 {}
 T {An off bit holds a and b at vdd with the gate at vss. An on bit holds them at vss with the gate at gate_supply.} -760 480 0 0 0.25 0.25 {}
 T {MP1 and MN1 drive bias, the complement of the code. MP2 and MN2 drive the gate from bias, MP2 from gate_supply.} -760 510 0 0 0.25 0.25 {}
 T {The drivers are minimum size because gate and bias are differential virtual grounds.} -760 540 0 0 0.25 0.25 {}
-T {1 x 75 um, ratio 3.9 at ss_cold} -180 -320 0 0 0.2 0.2 {}
+T {1 x 78 um, ratio 3.8 at ss_cold} -180 -320 0 0 0.2 0.2 {}
 T {1 x 82 fF, binary step} -170 -440 0 0 0.2 0.2 {}
 T {1 x 82 fF, binary step} -170 -200 0 0 0.2 0.2 {}
-T {2 x 75 um, ratio 3.9 at ss_cold} 380 -320 0 0 0.2 0.2 {}
+T {2 x 78 um, ratio 3.8 at ss_cold} 380 -320 0 0 0.2 0.2 {}
 T {2 x 82 fF, binary step} 390 -440 0 0 0.2 0.2 {}
 T {2 x 82 fF, binary step} 390 -200 0 0 0.2 0.2 {}
-T {4 x 75 um, ratio 3.9 at ss_cold} 940 -320 0 0 0.2 0.2 {}
+T {4 x 78 um, ratio 3.8 at ss_cold} 940 -320 0 0 0.2 0.2 {}
 T {4 x 82 fF, binary step} 950 -440 0 0 0.2 0.2 {}
 T {4 x 82 fF, binary step} 950 -200 0 0 0.2 0.2 {}
-T {8 x 75 um, ratio 3.9 at ss_cold} 1500 -320 0 0 0.2 0.2 {}
+T {8 x 78 um, ratio 3.8 at ss_cold} 1500 -320 0 0 0.2 0.2 {}
 T {8 x 82 fF, binary step} 1510 -440 0 0 0.2 0.2 {}
 T {8 x 82 fF, binary step} 1510 -200 0 0 0.2 0.2 {}
-T {16 x 75 um, ratio 3.9 at ss_cold} 2060 -320 0 0 0.2 0.2 {}
+T {16 x 78 um, ratio 3.8 at ss_cold} 2060 -320 0 0 0.2 0.2 {}
 T {16 x 82 fF, binary step} 2070 -440 0 0 0.2 0.2 {}
 T {16 x 82 fF, binary step} 2070 -200 0 0 0.2 0.2 {}
 T {Gate supply} 2700 -580 0 0 0.4 0.4 {}

@@ -30,4 +30,4 @@ bench/design/buf.sp now runs at ss_cold, 85 °C and 1.08 V with 0.6375 V on the 
 | ff_hot, 85 °C, 1.32 V | 0.6375 V | 442 mV | 0.823 | 0.726 V | 0.994 V |
 | ss_cold, -40 °C, 1.32 V | 1.4 V | 804 mV | 0.834 | 0.911 V | 1.518 V |
 
-@WHOLEIP@
+On the whole IP, the osc bench at ss_cold, 85 °C, 1.08 V (`signoff sim signoff/veslo.toml osc --corner ss_cold --samples 0 --at vdd=1.08 --at temp=85`, pair from its extracted layout, 2026-12-22) gives buf_mv of 390.7 mV from a tank of 0.549 V, a gain of 0.712, so buf_out there still follows the short tank amplitude of amp_mid. With the tank at 0.6375 V the same gain gives 454 mV.
