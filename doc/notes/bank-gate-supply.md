@@ -27,11 +27,11 @@ The model bench on this design (`signoff sim signoff/veslo.toml model --corner C
 
 | Corner, temperature | Rp at 1.08 V | Rp at 1.32 V | Rp(1.32 V) / Rp(1.08 V) − 1 | gate_supply at 1.08 V and 1.32 V |
 |---|---|---|---|---|
-| ss_cold, 85 °C | 234.3 Ω | 235.8 Ω | +0.67 % | 1.072 V, 1.083 V |
-| ss_cold, -40 °C | 247.8 Ω | 251.1 Ω | +1.32 % | 1.077 V, 1.100 V |
-| tt, 85 °C | 252.2 Ω | 252.8 Ω | +0.23 % | 1.047 V, 1.050 V |
-| tt, -40 °C | 266.3 Ω | 267.1 Ω | +0.29 % | 1.058 V, 1.063 V |
-| ff_hot, 85 °C | 269.2 Ω | 269.8 Ω | +0.20 % | 1.015 V, 1.017 V |
-| ff_hot, -40 °C | 282.0 Ω | 282.7 Ω | +0.23 % | 1.021 V, 1.024 V |
+| ss_cold, 85 °C | 235.9 Ω | 237.5 Ω | +0.65 % | 1.072 V, 1.083 V |
+| ss_cold, -40 °C | 249.1 Ω | 252.3 Ω | +1.28 % | 1.077 V, 1.100 V |
+| tt, 85 °C | 253.6 Ω | 254.2 Ω | +0.23 % | 1.047 V, 1.050 V |
+| tt, -40 °C | 267.3 Ω | 268.1 Ω | +0.29 % | 1.058 V, 1.063 V |
+| ff_hot, 85 °C | 270.5 Ω | 271.0 Ω | +0.20 % | 1.015 V, 1.017 V |
+| ff_hot, -40 °C | 282.9 Ω | 283.5 Ω | +0.23 % | 1.021 V, 1.024 V |
 
-The fix holds Rp at high supply near its 1.08 V value rather than raising it at 1.08 V, so the amplitude at 1.32 V falls (0.638 V against 0.715 V in the model's steady-state run at ss_cold, 85 °C) and the one at 1.08 V does not rise. Rp at 1.08 V is 1 % lower than before at ss_cold and 85 °C, from the six-finger switches (design note 'Bank switch fingers') and the pass device's 8 mV drop. In the same transient at ss_cold and 85 °C the loop settled within about 1 µs of a supply or code step, so a code change moves the frequency for that long.
+The fix holds Rp at high supply near its 1.08 V value rather than raising it at 1.08 V, so the amplitude at 1.32 V falls (0.645 V against 0.715 V in the model's steady-state run at ss_cold, 85 °C) and the one at 1.08 V does not rise. Rp at 1.08 V is 0.3 % lower than before at ss_cold and 85 °C: the six-finger switches and the pass device's 8 mV drop cost 1 %, and the wider units of 78 µm win most of it back (design note 'Bank switch fingers'). In the same transient at ss_cold and 85 °C the loop settled within about 1 µs of a supply or code step, so a code change moves the frequency for that long.

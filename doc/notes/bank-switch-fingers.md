@@ -2,13 +2,14 @@
 
 ## 1 Failure
 
-Magic extracts every finger as its own transistor, and the 31 unit switches in 30 fingers of 2.5 µm gave 930 of the bank's 950. The first cut with fewer fingers drew each unit in three fingers of 25 µm. The bank_bit bench on the schematic (`signoff sim signoff/veslo_bank.toml bank_bit --schematic`) then gave the MSB's on/off ratio and Q below, against 3.1 or more.
+Magic extracts every finger as its own transistor, and the 31 unit switches in 30 fingers of 2.5 µm gave 930 of the bank's 950. The first cut with fewer fingers drew each unit in three fingers of 25 µm. The bank_bit bench on the schematic (`signoff sim signoff/veslo_bank.toml bank_bit --schematic`, 2026-12-22) then gave the MSB's on/off ratio and Q below, against 3.1 or more, with the later choices for comparison.
 
 | Unit switch | Ratio, ff_hot | Ratio, ss_cold | Q, ff_hot | Q, ss_cold |
 |---|---|---|---|---|
 | 30 fingers of 2.5 µm | 3.64 | 4.05 | 33.3 | 23.2 |
 | 3 fingers of 25 µm | 3.20 | 3.53 | 20.7 | 16.5 |
 | 6 fingers of 12.5 µm | 3.54 | 3.95 | 20.2 | 16.9 |
+| 6 fingers of 13 µm, unit of 78 µm | 3.44 | 3.83 | 21.0 | 17.5 |
 
 ## 2 Cause
 
@@ -16,4 +17,4 @@ Two effects of the kit's model add up. With an odd finger count each terminal of
 
 ## 3 Fix
 
-Each unit is six fingers of 12.5 µm, drawn on its side so that it fits a unit row of 8.7 µm, with the outer strips on a in even rows and on b in odd rows. The drawn bank has 186 hv fingers and 217 transistors in all, and its MSB ratio is 3.26 to 3.60 over the corners (design note 'Bank MSB ratio lost to the switch wiring'). The wider fingers cost Rp in the model bench's tank deck, run alone at code 16 and 1.08 V: 234.3 Ω against 237.1 Ω at ss_cold and 85 °C, and 247.8 Ω against 258.4 Ω at ss_cold and -40 °C, both with the gate supply. The bits' Q at code 31 from bench/design/bank.sp is 16.9 at ss_cold, above the 15 that the bank needs.
+Each unit is six fingers, drawn on its side so that it fits a unit row of 8.7 µm, with the outer strips on a in even rows and on b in odd rows. The wider fingers cost Rp in the model bench's tank deck, run alone at code 16 and 1.08 V with the gate supply: 234.3 Ω against 237.1 Ω at ss_cold and 85 °C, and 247.8 Ω against 258.4 Ω at ss_cold and -40 °C, for units of 75 µm. The drawn ratio left room for wider units, so each unit is now 78 µm in six fingers of 13 µm, which gives back most of it (235.9 Ω and 249.1 Ω at the same points, in the model bench of 2026-12-22). The drawn bank has 186 hv fingers and 217 transistors in all, and its MSB ratio is 3.18 at ff_hot, 3.35 at tt and 3.51 at ss_cold (design note 'Bank MSB ratio lost to the switch wiring'). The bits' Q at code 31 from bench/design/bank.sp is 17.5 at ss_cold, above the 15 that the bank needs.

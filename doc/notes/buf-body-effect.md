@@ -2,7 +2,7 @@
 
 ## 1 Failure
 
-The signoff run of 2026-12-22 (runs/2026-12-22-model) gave buf_out of 379.8 mV at ss_cold, 85 °C, 1.08 V, against 400 mV, with 0.561 V on the tank, a gain of 0.677. With the tank at 0.6375 V, the low edge of the amplitude window, bench/design/buf.sp gave 432 mV at the same point, so the row would still be missed there by a buffer load of 40 fF per side.
+The signoff run of 2026-12-22 (runs/2026-12-22-model) gave buf_out of 379.8 mV at ss_cold, 85 °C, 1.08 V, against 400 mV, with 0.561 V on the tank, a gain of 0.677. With the tank at 0.6375 V, the low edge of the amplitude window, bench/design/buf.sp gave 432 mV at the same point with 30 fF per side, and the whole IP loads each output with 40 fF, so the row would be missed there even once the amplitude reaches the window.
 
 ## 2 Cause
 
@@ -30,4 +30,4 @@ bench/design/buf.sp now runs at ss_cold, 85 °C and 1.08 V with 0.6375 V on the 
 | ff_hot, 85 °C, 1.32 V | 0.6375 V | 442 mV | 0.823 | 0.726 V | 0.994 V |
 | ss_cold, -40 °C, 1.32 V | 1.4 V | 804 mV | 0.834 | 0.911 V | 1.518 V |
 
-On the whole IP, the osc bench at ss_cold, 85 °C, 1.08 V (`signoff sim signoff/veslo.toml osc --corner ss_cold --samples 0 --at vdd=1.08 --at temp=85`, pair from its extracted layout, 2026-12-22) gives buf_mv of 390.7 mV from a tank of 0.549 V, a gain of 0.712, so buf_out there still follows the short tank amplitude of amp_mid. With the tank at 0.6375 V the same gain gives 454 mV.
+On the whole IP, the osc bench at ss_cold, 85 °C, 1.08 V (`signoff sim signoff/veslo.toml osc --corner ss_cold --samples 0 --at vdd=1.08 --at temp=85`, pair from its extracted layout, 2026-12-22) gives buf_mv of 396.1 mV from a tank of 0.557 V, a gain of 0.711, so buf_out there still follows the short tank amplitude of amp_mid. With the tank at 0.6375 V the same gain gives 453 mV.

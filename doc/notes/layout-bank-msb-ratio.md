@@ -23,4 +23,4 @@ The switch is drawn without the generator's metal2 (viasrc 0, viadrn 0). Each st
 
 ## 4 Later change
 
-The bank was redrawn with six fingers of 12.5 µm per unit (design note 'Bank switch fingers'). Each unit lies on its side, its seven strips stacked in the row and contacted over the middle 30 % of their length. The a strips rise at one via each onto a metal2 bar west of the unit's middle and the b strips onto a bar east of it, and the a and b buses leave those bars west and east on metal3 at the same height, so that no a and b metal faces along the strips. `signoff run signoff/veslo_bank.toml` of 2026-12-22 on the redrawn bank gives a ratio of 3.26 at ff_hot, 3.43 at tt and 3.60 at ss_cold, and 68.5 fF of extracted wiring on each tank node.
+The bank was redrawn with six fingers of 13 µm per unit of 78 µm (design note 'Bank switch fingers'). Each unit lies on its side, its seven strips stacked in the row and contacted over the middle 30 % of their length. The a strips rise at one via each onto a metal2 bar west of the unit's middle and the b strips onto a bar east of it, and the a and b buses leave those bars west and east on metal3 at the same height, so that no a and b metal faces along the strips. `signoff run signoff/veslo_bank.toml` of 2026-12-22 on the redrawn bank gives a ratio of 3.18 at ff_hot, 3.35 at tt and 3.51 at ss_cold, and 68.5 fF of extracted wiring on each tank node. The same layout with units of 75 µm gave 3.26, 3.43 and 3.60.
