@@ -50,8 +50,8 @@ N -200 -360 -240 -360 {lab=a0}
 C {devices/lab_pin.sym} -240 -360 0 0 {name=l6 sig_type=std_logic lab=a0}
 C {sg13g2_pr/sg13_hv_nmos.sym} -220 -300 0 0 {name=MS0
 l=0.45u
-w=75u
-ng=30
+w=78u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -136,8 +136,8 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 40 -50 40 -70 {lab=vdd}
-C {devices/lab_pin.sym} 40 -70 1 0 {name=l21 sig_type=std_logic lab=vdd}
+N 40 -50 40 -70 {lab=gate_supply}
+C {devices/lab_pin.sym} 40 -70 1 0 {name=l21 sig_type=std_logic lab=gate_supply}
 N 40 -20 60 -20 {lab=vdd}
 C {devices/lab_pin.sym} 60 -20 2 0 {name=l22 sig_type=std_logic lab=vdd}
 N 40 110 40 130 {lab=vss}
@@ -164,8 +164,8 @@ N 360 -360 320 -360 {lab=a1}
 C {devices/lab_pin.sym} 320 -360 0 0 {name=l28 sig_type=std_logic lab=a1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 -300 0 0 {name=MS1[1:0]
 l=0.45u
-w=75u
-ng=30
+w=78u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -250,8 +250,8 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 600 -50 600 -70 {lab=vdd}
-C {devices/lab_pin.sym} 600 -70 1 0 {name=l43 sig_type=std_logic lab=vdd}
+N 600 -50 600 -70 {lab=gate_supply}
+C {devices/lab_pin.sym} 600 -70 1 0 {name=l43 sig_type=std_logic lab=gate_supply}
 N 600 -20 620 -20 {lab=vdd}
 C {devices/lab_pin.sym} 620 -20 2 0 {name=l44 sig_type=std_logic lab=vdd}
 N 600 110 600 130 {lab=vss}
@@ -278,8 +278,8 @@ N 920 -360 880 -360 {lab=a2}
 C {devices/lab_pin.sym} 880 -360 0 0 {name=l50 sig_type=std_logic lab=a2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=MS2[3:0]
 l=0.45u
-w=75u
-ng=30
+w=78u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -364,8 +364,8 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 1160 -50 1160 -70 {lab=vdd}
-C {devices/lab_pin.sym} 1160 -70 1 0 {name=l65 sig_type=std_logic lab=vdd}
+N 1160 -50 1160 -70 {lab=gate_supply}
+C {devices/lab_pin.sym} 1160 -70 1 0 {name=l65 sig_type=std_logic lab=gate_supply}
 N 1160 -20 1180 -20 {lab=vdd}
 C {devices/lab_pin.sym} 1180 -20 2 0 {name=l66 sig_type=std_logic lab=vdd}
 N 1160 110 1160 130 {lab=vss}
@@ -392,8 +392,8 @@ N 1480 -360 1440 -360 {lab=a3}
 C {devices/lab_pin.sym} 1440 -360 0 0 {name=l72 sig_type=std_logic lab=a3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 -300 0 0 {name=MS3[7:0]
 l=0.45u
-w=75u
-ng=30
+w=78u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -478,8 +478,8 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 1720 -50 1720 -70 {lab=vdd}
-C {devices/lab_pin.sym} 1720 -70 1 0 {name=l87 sig_type=std_logic lab=vdd}
+N 1720 -50 1720 -70 {lab=gate_supply}
+C {devices/lab_pin.sym} 1720 -70 1 0 {name=l87 sig_type=std_logic lab=gate_supply}
 N 1720 -20 1740 -20 {lab=vdd}
 C {devices/lab_pin.sym} 1740 -20 2 0 {name=l88 sig_type=std_logic lab=vdd}
 N 1720 110 1720 130 {lab=vss}
@@ -506,8 +506,8 @@ N 2040 -360 2000 -360 {lab=a4}
 C {devices/lab_pin.sym} 2000 -360 0 0 {name=l94 sig_type=std_logic lab=a4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -300 0 0 {name=MS4[15:0]
 l=0.45u
-w=75u
-ng=30
+w=78u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -592,8 +592,8 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 2280 -50 2280 -70 {lab=vdd}
-C {devices/lab_pin.sym} 2280 -70 1 0 {name=l109 sig_type=std_logic lab=vdd}
+N 2280 -50 2280 -70 {lab=gate_supply}
+C {devices/lab_pin.sym} 2280 -70 1 0 {name=l109 sig_type=std_logic lab=gate_supply}
 N 2280 -20 2300 -20 {lab=vdd}
 C {devices/lab_pin.sym} 2300 -20 2 0 {name=l110 sig_type=std_logic lab=vdd}
 N 2280 110 2280 130 {lab=vss}
@@ -608,27 +608,268 @@ N 2280 30 2320 30 {lab=gate4}
 C {devices/lab_pin.sym} 2320 30 2 0 {name=l114 sig_type=std_logic lab=gate4}
 T {Sizing} -760 200 0 0 0.25 0.25 {}
 T {Unit MIM 7.35 x 7.35 um, 82 fF per side, repeated 2^k times so the steps stay binary. It sets a 30 fF step.} -760 240 0 0 0.25 0.25 {}
-T {Unit switch 75 um in 2.5 um fingers at 0.45 um, one instance per unit. 2.5 um fingers give the best Ron x Coff at ss_cold.} -760 270 0 0 0.25 0.25 {}
-T {The switch is narrow for its MIM so that the on/off ratio is 3.7 or more at ss_cold and 3.3 at ff_hot, leaving room for the layout. The bit Q is then 23 at ss_cold.} -760 300 0 0 0.25 0.25 {}
+T {Unit switch 78 um in six 13 um fingers at 0.45 um, one instance per unit. An even finger count keeps Coff low, and six fingers fit a unit row on their side.} -760 270 0 0 0.25 0.25 {}
+T {The switch is as wide as the on/off ratio allows once the layout's wiring is added, 3.18 at ff_hot when drawn. The bits' Q at code 31 is then 17 at ss_cold.} -760 300 0 0 0.25 0.25 {}
 T {Bias rppd 0.5 x 70 um, about 30 kOhm, so the code-0 loss is far below the tank's.} -760 330 0 0 0.25 0.25 {}
 T {Fixed MIM is two antiparallel halves so each tank side carries one bottom plate. It takes what the pair and wiring leave of 2.11 pF at code 16.} -760 360 0 0 0.25 0.25 {}
 T {MIM bottom plates face the tanks, keeping their parasitic off a and b.} -760 390 0 0 0.25 0.25 {}
 T {Polarity} -760 440 0 0 0.25 0.25 {}
-T {An off bit holds a and b at vdd with the gate at vss. An on bit holds them at vss with the gate at vdd.} -760 480 0 0 0.25 0.25 {}
-T {MP1 and MN1 drive bias, the complement of the code. MP2 and MN2 drive the gate from bias.} -760 510 0 0 0.25 0.25 {}
+T {An off bit holds a and b at vdd with the gate at vss. An on bit holds them at vss with the gate at gate_supply.} -760 480 0 0 0.25 0.25 {}
+T {MP1 and MN1 drive bias, the complement of the code. MP2 and MN2 drive the gate from bias, MP2 from gate_supply.} -760 510 0 0 0.25 0.25 {}
 T {The drivers are minimum size because gate and bias are differential virtual grounds.} -760 540 0 0 0.25 0.25 {}
-T {1 x 75 um, ratio 3.7 at ss_cold} -180 -320 0 0 0.2 0.2 {}
+T {1 x 78 um, ratio 3.8 at ss_cold} -180 -320 0 0 0.2 0.2 {}
 T {1 x 82 fF, binary step} -170 -440 0 0 0.2 0.2 {}
 T {1 x 82 fF, binary step} -170 -200 0 0 0.2 0.2 {}
-T {2 x 75 um, ratio 3.7 at ss_cold} 380 -320 0 0 0.2 0.2 {}
+T {2 x 78 um, ratio 3.8 at ss_cold} 380 -320 0 0 0.2 0.2 {}
 T {2 x 82 fF, binary step} 390 -440 0 0 0.2 0.2 {}
 T {2 x 82 fF, binary step} 390 -200 0 0 0.2 0.2 {}
-T {4 x 75 um, ratio 3.7 at ss_cold} 940 -320 0 0 0.2 0.2 {}
+T {4 x 78 um, ratio 3.8 at ss_cold} 940 -320 0 0 0.2 0.2 {}
 T {4 x 82 fF, binary step} 950 -440 0 0 0.2 0.2 {}
 T {4 x 82 fF, binary step} 950 -200 0 0 0.2 0.2 {}
-T {8 x 75 um, ratio 3.7 at ss_cold} 1500 -320 0 0 0.2 0.2 {}
+T {8 x 78 um, ratio 3.8 at ss_cold} 1500 -320 0 0 0.2 0.2 {}
 T {8 x 82 fF, binary step} 1510 -440 0 0 0.2 0.2 {}
 T {8 x 82 fF, binary step} 1510 -200 0 0 0.2 0.2 {}
-T {16 x 75 um, ratio 3.7 at ss_cold} 2060 -320 0 0 0.2 0.2 {}
+T {16 x 78 um, ratio 3.8 at ss_cold} 2060 -320 0 0 0.2 0.2 {}
 T {16 x 82 fF, binary step} 2070 -440 0 0 0.2 0.2 {}
 T {16 x 82 fF, binary step} 2070 -200 0 0 0.2 0.2 {}
+T {Gate supply} 2700 -580 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 -460 0 0 {name=MR1
+l=0.3u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 2780 -490 2780 -510 {lab=vdd}
+C {devices/lab_pin.sym} 2780 -510 1 0 {name=l115 sig_type=std_logic lab=vdd}
+N 2780 -460 2800 -460 {lab=vdd}
+C {devices/lab_pin.sym} 2800 -460 2 0 {name=l116 sig_type=std_logic lab=vdd}
+N 2740 -460 2720 -460 {lab=control}
+C {devices/lab_pin.sym} 2720 -460 0 0 {name=l117 sig_type=std_logic lab=control}
+N 2780 -430 2780 -410 {lab=gate_supply}
+C {devices/lab_pin.sym} 2780 -410 3 0 {name=l118 sig_type=std_logic lab=gate_supply}
+T {pass, 10 mV drop at 1.08 V} 2810 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -460 0 0 {name=MR3
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 2980 -490 2980 -510 {lab=vdd}
+C {devices/lab_pin.sym} 2980 -510 1 0 {name=l119 sig_type=std_logic lab=vdd}
+N 2980 -460 3000 -460 {lab=vdd}
+C {devices/lab_pin.sym} 3000 -460 2 0 {name=l120 sig_type=std_logic lab=vdd}
+N 2940 -460 2920 -460 {lab=sense}
+C {devices/lab_pin.sym} 2920 -460 0 0 {name=l121 sig_type=std_logic lab=sense}
+N 2980 -430 2980 -410 {lab=sense}
+C {devices/lab_pin.sym} 2980 -410 3 0 {name=l122 sig_type=std_logic lab=sense}
+T {long 1:1 mirror of the sense current} 3010 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -460 0 0 {name=MR4
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 3180 -490 3180 -510 {lab=vdd}
+C {devices/lab_pin.sym} 3180 -510 1 0 {name=l123 sig_type=std_logic lab=vdd}
+N 3180 -460 3200 -460 {lab=vdd}
+C {devices/lab_pin.sym} 3200 -460 2 0 {name=l124 sig_type=std_logic lab=vdd}
+N 3140 -460 3120 -460 {lab=sense}
+C {devices/lab_pin.sym} 3120 -460 0 0 {name=l125 sig_type=std_logic lab=sense}
+N 3180 -430 3180 -410 {lab=control}
+C {devices/lab_pin.sym} 3180 -410 3 0 {name=l126 sig_type=std_logic lab=control}
+T {long 1:1 mirror of the sense current} 3210 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2960 -260 0 0 {name=MR2
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 2980 -290 2980 -310 {lab=sense}
+C {devices/lab_pin.sym} 2980 -310 1 0 {name=l127 sig_type=std_logic lab=sense}
+N 2940 -260 2920 -260 {lab=gate_supply}
+C {devices/lab_pin.sym} 2920 -260 0 0 {name=l128 sig_type=std_logic lab=gate_supply}
+N 2980 -230 2980 -210 {lab=vss}
+C {devices/lab_pin.sym} 2980 -210 3 0 {name=l129 sig_type=std_logic lab=vss}
+N 2980 -260 3000 -260 {lab=vss}
+C {devices/lab_pin.sym} 3000 -260 2 0 {name=l130 sig_type=std_logic lab=vss}
+T {hv sense near its zero-TC current, sets the level} 3010 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3160 -260 0 0 {name=MR6
+l=12u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 3180 -290 3180 -310 {lab=control}
+C {devices/lab_pin.sym} 3180 -310 1 0 {name=l131 sig_type=std_logic lab=control}
+N 3140 -260 3120 -260 {lab=reference}
+C {devices/lab_pin.sym} 3120 -260 0 0 {name=l132 sig_type=std_logic lab=reference}
+N 3180 -230 3180 -210 {lab=vss}
+C {devices/lab_pin.sym} 3180 -210 3 0 {name=l133 sig_type=std_logic lab=vss}
+N 3180 -260 3200 -260 {lab=vss}
+C {devices/lab_pin.sym} 3200 -260 2 0 {name=l134 sig_type=std_logic lab=vss}
+T {1 unit, a third of the chain current} 3210 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -260 0 0 {name=MR5[2:0]
+l=12u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 3380 -290 3380 -310 {lab=reference}
+C {devices/lab_pin.sym} 3380 -310 1 0 {name=l135 sig_type=std_logic lab=reference}
+N 3340 -260 3320 -260 {lab=reference}
+C {devices/lab_pin.sym} 3320 -260 0 0 {name=l136 sig_type=std_logic lab=reference}
+N 3380 -230 3380 -210 {lab=vss}
+C {devices/lab_pin.sym} 3380 -210 3 0 {name=l137 sig_type=std_logic lab=vss}
+N 3380 -260 3400 -260 {lab=vss}
+C {devices/lab_pin.sym} 3400 -260 2 0 {name=l138 sig_type=std_logic lab=vss}
+T {3 units, long so the drain level hardly counts} 3410 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3560 -460 0 0 {name=RR0
+w=0.5u
+l=50u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 3560 -490 3560 -510 {lab=gate_supply}
+C {devices/lab_pin.sym} 3560 -510 1 0 {name=l139 sig_type=std_logic lab=gate_supply}
+N 3560 -430 3560 -410 {lab=chain1}
+C {devices/lab_pin.sym} 3560 -410 3 0 {name=l140 sig_type=std_logic lab=chain1}
+C {sg13g2_pr/rppd.sym} 3680 -460 0 0 {name=RR1
+w=0.5u
+l=50u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 3680 -490 3680 -510 {lab=chain1}
+C {devices/lab_pin.sym} 3680 -510 1 0 {name=l141 sig_type=std_logic lab=chain1}
+N 3680 -430 3680 -410 {lab=chain2}
+C {devices/lab_pin.sym} 3680 -410 3 0 {name=l142 sig_type=std_logic lab=chain2}
+C {sg13g2_pr/rppd.sym} 3800 -460 0 0 {name=RR2
+w=0.5u
+l=50u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 3800 -490 3800 -510 {lab=chain2}
+C {devices/lab_pin.sym} 3800 -510 1 0 {name=l143 sig_type=std_logic lab=chain2}
+N 3800 -430 3800 -410 {lab=chain3}
+C {devices/lab_pin.sym} 3800 -410 3 0 {name=l144 sig_type=std_logic lab=chain3}
+C {sg13g2_pr/rppd.sym} 3920 -460 0 0 {name=RR3
+w=0.5u
+l=50u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 3920 -490 3920 -510 {lab=chain3}
+C {devices/lab_pin.sym} 3920 -510 1 0 {name=l145 sig_type=std_logic lab=chain3}
+N 3920 -430 3920 -410 {lab=chain4}
+C {devices/lab_pin.sym} 3920 -410 3 0 {name=l146 sig_type=std_logic lab=chain4}
+C {sg13g2_pr/rppd.sym} 4040 -460 0 0 {name=RR4
+w=0.5u
+l=50u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 4040 -490 4040 -510 {lab=chain4}
+C {devices/lab_pin.sym} 4040 -510 1 0 {name=l163 sig_type=std_logic lab=chain4}
+N 4040 -430 4040 -410 {lab=chain5}
+C {devices/lab_pin.sym} 4040 -410 3 0 {name=l164 sig_type=std_logic lab=chain5}
+C {sg13g2_pr/rppd.sym} 4160 -460 0 0 {name=RR5
+w=0.5u
+l=50u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 4160 -490 4160 -510 {lab=chain5}
+C {devices/lab_pin.sym} 4160 -510 1 0 {name=l165 sig_type=std_logic lab=chain5}
+N 4160 -430 4160 -410 {lab=reference}
+C {devices/lab_pin.sym} 4160 -410 3 0 {name=l166 sig_type=std_logic lab=reference}
+T {6 x 50 um, 3.6 uA at 1.08 V, which places ss near 1.08 V} 3540 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 -60 0 0 {name=MR7
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 2780 -90 2780 -110 {lab=vdd}
+C {devices/lab_pin.sym} 2780 -110 1 0 {name=l147 sig_type=std_logic lab=vdd}
+N 2780 -60 2800 -60 {lab=vdd}
+C {devices/lab_pin.sym} 2800 -60 2 0 {name=l148 sig_type=std_logic lab=vdd}
+N 2740 -60 2720 -60 {lab=gate_supply}
+C {devices/lab_pin.sym} 2720 -60 0 0 {name=l149 sig_type=std_logic lab=gate_supply}
+N 2780 -30 2780 -10 {lab=start}
+C {devices/lab_pin.sym} 2780 -10 3 0 {name=l150 sig_type=std_logic lab=start}
+T {weak, leaks little with 0.24 V on it} 2810 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 60 0 0 {name=MR8
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 2780 30 2780 10 {lab=start}
+C {devices/lab_pin.sym} 2780 10 1 0 {name=l151 sig_type=std_logic lab=start}
+N 2740 60 2720 60 {lab=gate_supply}
+C {devices/lab_pin.sym} 2720 60 0 0 {name=l152 sig_type=std_logic lab=gate_supply}
+N 2780 90 2780 110 {lab=vss}
+C {devices/lab_pin.sym} 2780 110 3 0 {name=l153 sig_type=std_logic lab=vss}
+N 2780 60 2800 60 {lab=vss}
+C {devices/lab_pin.sym} 2800 60 2 0 {name=l154 sig_type=std_logic lab=vss}
+T {small, holds start low} 2810 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 60 0 0 {name=MR9
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 2980 30 2980 10 {lab=control}
+C {devices/lab_pin.sym} 2980 10 1 0 {name=l155 sig_type=std_logic lab=control}
+N 2940 60 2920 60 {lab=start}
+C {devices/lab_pin.sym} 2920 60 0 0 {name=l156 sig_type=std_logic lab=start}
+N 2980 90 2980 110 {lab=vss}
+C {devices/lab_pin.sym} 2980 110 3 0 {name=l157 sig_type=std_logic lab=vss}
+N 2980 60 3000 60 {lab=vss}
+C {devices/lab_pin.sym} 3000 60 2 0 {name=l158 sig_type=std_logic lab=vss}
+T {small, turns the pass on from a dead supply} 3010 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3160 -60 0 0 {name=CR1
+model=cap_cmim
+w=10u
+l=10u
+m=1
+spiceprefix=X}
+N 3160 -90 3160 -110 {lab=control}
+C {devices/lab_pin.sym} 3160 -110 1 0 {name=l159 sig_type=std_logic lab=control}
+N 3160 -30 3160 -10 {lab=gate_supply}
+C {devices/lab_pin.sym} 3160 -10 3 0 {name=l160 sig_type=std_logic lab=gate_supply}
+T {150 fF Miller cap, damps the loop at code 0} 3190 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3400 -60 0 0 {name=CR2
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X}
+N 3400 -90 3400 -110 {lab=gate_supply}
+C {devices/lab_pin.sym} 3400 -110 1 0 {name=l161 sig_type=std_logic lab=gate_supply}
+N 3400 -30 3400 -10 {lab=vss}
+C {devices/lab_pin.sym} 3400 -10 3 0 {name=l162 sig_type=std_logic lab=vss}
+T {0.6 pF, holds the supply at RF} 3430 -100 0 0 0.2 0.2 {}
+T {The on-switch gates take gate_supply instead of vdd. The loop holds it where the hv sense current equals a third of the chain current, near 1.08 V at ss and 1.02 V at ff, so that Ron does not fall as vdd rises. Below that level the pass is fully on and gate_supply follows vdd.} 2700 200 0 0 0.2 0.2 {}
