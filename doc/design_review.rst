@@ -113,8 +113,9 @@ still to be built or a row is still missed, signoff/pending says so.
      - Over-commits the amplitude window
      - A replica of three units per side on the pair's gates. The fold
        grown sixteen and four times squegged at ff and -40 °C, so it keeps
-       the first cut's sizes (design note on the fold), and its mismatch is
-       judged by the seeds.
+       the first cut's sizes (design note on the fold). Its NMOS mirror was
+       later removed with the summing node (R15), and the copy's NMOS
+       mirror is drawn 4 µm long. The mismatch is judged by the seeds.
      - amp_mid_mismatch on its ten fixed seeds, with their spread in the
        README.
    * - R12
@@ -148,7 +149,52 @@ still to be built or a row is still missed, signoff/pending says so.
        collapses and the replica leaves saturation.
      - Blocks amp_mid through the replica ratio
      - The replica current is folded by an lv PMOS diode from vdd, whose
-       source-gate drop holds the replica drains, and returned by an NMOS
-       mirror that sinks it from Vctrl. The fold's current is in the power
-       budget.
+       source-gate drop holds the replica drains. A third of it is sourced
+       into the loop's summing node (R15). The fold's current is in the
+       power budget.
      - amp_mid over the grid. The design note on the replica drain hold.
+   * - R15
+     - ss_cold, 85 °C, 1.08 V. The copy of Iref drove Vctrl directly, so
+       with Vctrl near 0.94 V the copy PMOS had 0.14 V across it against
+       its diode's 0.5 V, and the pair's current fell 7.5 % from 1.32 V
+       to 1.08 V. With the amplitude moving faster than the current, the
+       supply alone moved the amplitude by about 20 % there.
+     - Blocks amp_mid
+     - The copy and the folded replica current meet at a summing node held
+       at the copy diode's level by an NMOS gain stage, whose output is
+       Vctrl, with Cb and RZ as its Miller capacitor. Vctrl reaches within
+       0.15 V of vdd at that point with the copy's drain within 50 mV of
+       its diode's (design note on the copy headroom).
+     - The copy_headroom row of the bias block's own configuration (ss_cold,
+       85 °C). amp_mid over the grid. loop_step at every corner. t_start
+       over the grid with Cb precharged. The hold bench at the six corner
+       ends.
+   * - R16
+     - ss_cold, 85 °C, 1.08 V, code 16. The bank's on switches took their
+       gate drive from vdd, so Rp fell 7.2 % from 1.32 V to 1.08 V, and
+       by 2.3 % to 5.0 % at the other corner ends. Wider switches alone
+       would need about four times the width, which breaks the MSB's
+       on/off ratio.
+     - Blocks amp_mid
+     - The on-switch gates take a regulated gate supply inside the bank,
+       held near its 1.08 V level, so Rp moves by at most 1.3 % between
+       1.08 V and 1.32 V at every corner end (design note on the bank loss
+       against supply).
+     - rp_ohm of the model bench at every corner and grid point. band_high
+       and band_low at every corner with 10 MHz of margin. The bank's own
+       configuration, bank_msb_ratio.
+   * - R17
+     - Every point of model_agreement. The model read the amplitude, the
+       gate swing, the drain level and the pair's current from the same
+       whole-IP transient that it was compared with, so the row compared
+       the transistors largely with themselves.
+     - Voids model_agreement
+     - The model solves V0 = alpha(V0) Idc Rp as a fixed point from block
+       runs alone: the tank's admittance, the gate coupling from a driven
+       run, one pair unit's I-V, and the replica current that the bias
+       block holds from a run of that block alone. The whole-IP transient
+       is read only for the comparison.
+     - model_agreement at every corner and grid point. The pytest cases of
+       the solve (a known fixed point, a case with no solution). The
+       planted fault with the replica drains on vdd, which model_agreement
+       must catch.

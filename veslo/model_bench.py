@@ -226,6 +226,8 @@ def measure_steady(folder):
                     - plot.vector("i(l.xdut.xind.l1)") - plot.vector("i(@r.xdut.xind.rp1[i])"))
     steady = {
         "v0":         waveform.mean_amplitude(cycles),
+        "v0_drift":   (waveform.mean_amplitude(cycles[-1:]) - waveform.mean_amplitude(cycles[:1]))
+                      / waveform.mean_amplitude(cycles),
         "frequency":  frequency,
         "gate_mid":   mean(gate),
         "gate_swing": (gate[inside].max() - gate[inside].min()) / 2,
@@ -358,6 +360,7 @@ def evaluate(folder, temperature_c, corner, vdd):
         "v0_model_v":        v0,
         "psig_mw":           psig * 1e3,
         "v0_tran_v":         steady["v0"],
+        "v0_tran_drift_pct": 100 * steady["v0_drift"],
         "f_tran_ghz":        steady["frequency"] / 1e9,
         "vctrl_tran_v":      steady["vctrl"],
         "gate_swing_tran_v": steady["gate_swing"],
