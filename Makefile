@@ -19,7 +19,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 build/netlist/osc_saves.spice: bench/osc.sp $(NETLISTS) spice/veslo.spice spice/veslo_core.spice spice/veslo_ind.spice veslo/saves.py veslo/netlist.py
 	python3 -m veslo.saves $@ bench/osc.sp $(NETLISTS) spice/veslo_ind.spice
 
-sim: netlist
+# The osc bench reads the pair's extracted layout, so the GDS is built first
+sim: netlist layout
 	signoff sim signoff/veslo.toml osc --corner tt --samples 0 --at vdd=1.2 --at temp=27
 
 test: netlist layout

@@ -74,17 +74,19 @@ The table below names the source and the contents of each block.
        units per side on the same gates over 8 Rs, Cc of 2 pF, Rb of 5 kΩ
    * - veslo_bias
      - xschem/veslo_bias.sch, drawn
-     - Iref diode and its copy of 1.49 into Vctrl (a quarter of it rising
-       with temperature), replica fold, Cb of 15 pF with RZ of 8 kΩ,
+     - Iref diode and its NMOS copy of 1.37 (a quarter of it rising with
+       temperature), replica fold into a summing node, gain stage driving
+       Vctrl with Cb of 15 pF and RZ of 7.5 kΩ as its Miller capacitor,
        start-up charge, clamps, buffer bias
    * - veslo_bank
      - xschem/veslo_bank.sch, drawn
-     - 0.52 pF fixed MIM and five binary bits of 82 fF unit MIMs with 75 µm
-       sg13_hv unit switches
+     - 0.52 pF fixed MIM and five binary bits of 82 fF unit MIMs with 78 µm
+       sg13_hv unit switches, whose gates are driven from a regulated gate
+       supply near 1.05 V
    * - veslo_buf
      - xschem/veslo_buf.sch
      - 170 fF MIM coupling, fixed gate bias from ibias, sg13_lv followers
-       with 0.4 mA sinks
+       in isolated p-wells tied to their sources, with 0.58 mA sinks
    * - veslo_ind
      - spice/veslo_ind.spice
      - the external coil's model, two coupled halves with series and
@@ -345,19 +347,30 @@ and point. It gives the following.
 - f0 = 1/(2π√(LC)), with C the tank's differential capacitance at mid code
   from a small-signal run of the whole IP with the pair's gates held at 0 V,
   and L from a small-signal run of the coil alone.
-- The amplitude V0 = α·Idc·Rp. Rp is the tank's loss resistance from the
-  same small-signal runs. Idc is the pair's average current, read through the
-  coil in a 150 ns steady-state transient of the whole IP. α is the pair's
-  differential fundamental over its average current, computed over one cycle
-  from a DC sweep of one pair unit over its gate, drain and source voltages,
-  driven with the gate swing and the gate midpoint (Vctrl) of the same
-  transient, with the shared source node solved through Rs at each instant.
+- The amplitude as the bias loop's fixed point, V0 = α(V0)·Idc(V0)·Rp. Rp is
+  the tank's loss resistance from the same small-signal runs. The model
+  scans V0 from 0.05 V to 1.25 V and takes the first point where α·Idc·Rp
+  falls through V0, and fails where it finds none. At each V0 the gates
+  swing by k·V0, with the gate coupling k from a run of the whole IP with
+  the tank driven at the model's V0 and f0 and Vctrl held at the model's
+  level. Vctrl is the level at which the replica's average current over the
+  cycle, from a DC sweep of one pair unit over its gate, drain and source
+  voltages, with its drains at the fold's level and its source through
+  8·Rs, equals the replica current that the bias block holds. That current
+  and the fold's level come from a run of veslo_bias alone, in which a
+  swept current is drawn from its rep pin. Idc and α = I1/Idc are the
+  pair's average current and differential fundamental over the cycle at
+  that Vctrl, from the same unit sweep, with the drains swinging about vdd
+  and the shared source node solved through Rs at each instant. The pair
+  draws about 8.2 times the replica's current, because its drains swing
+  while the replica's sit at the fold's level. A 150 ns steady-state
+  transient of the whole IP is read only for the comparison and the power.
 - The phase noise from Leeson's equation,
   L(Δf) = 10·log10((2·F·k·T/Psig)·(1 + (f0/(2·Q·Δf))²)), with
   Psig = V0²/(2·Rp) and Q = 2π·f0·C·Rp. F is the tank's whole noise
   current density over that of its loss alone, 4kT/Rp, from .noise of the
-  whole IP with Vctrl held at its steady level, so that the gates sit at the
-  midpoint of their swing. The .noise run uses the sparse solver, and the
+  whole IP with Vctrl held at the model's level, so that the gates sit at
+  the midpoint of their swing. The .noise run uses the sparse solver, and the
   bench checks in each run that the kit's rppd and rsil resistors and the
   coil's loss resistors give their thermal noise.
 

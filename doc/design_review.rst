@@ -198,3 +198,11 @@ still to be built or a row is still missed, signoff/pending says so.
        the solve (a known fixed point, a case with no solution). The
        planted fault with the replica drains on vdd, which model_agreement
        must catch.
+   * - R20
+     - A clean clone with an empty HOME. make sim exited 1 within a second,
+       because the osc bench reads the pair's GDS from build/layout/ and the
+       sim target built only the netlists.
+     - Breaks the README's first command
+     - The sim target builds the layout before it runs the osc bench.
+     - make sim and make test on a clean clone with an empty HOME before an
+       issue is closed.

@@ -23,3 +23,5 @@ The window of ±8 % about 1.46 was set before the proportional-to-temperature pa
 ## 4 Summing node
 
 With the summing node the row holds the replica current that the loop holds, over Iref, rather than the copy into Vctrl. Its design value is 1.493 at tt, 1.440 at ss_cold and 1.562 at ff_hot, on the schematic and on the extracted layout alike, and the row's window of 1.39 to 1.61 again leaves about 3 % at each end.
+
+The copy sink MCS was then narrowed from 48.3 µm to 44.9 µm to centre the amplitude window (design note on the amplitude window). The row's design value is now 1.368 at tt, 1.314 at ss_cold and 1.435 at ff_hot (bias_copy bench on the drawn block, 2026-12-22), and its window moved with it to 1.29 to 1.50, the same width relative to the design value.

@@ -44,3 +44,25 @@ The table above emulated the proportional-to-temperature part with a slope on th
 | 3 | as 2 with the copy at 1 um | 0.630 V, ss, 85 °C, 1.08 V | 0.855 V, ff, -40 °C, 1.32 V |
 
 Attempts 1 to 3 are scratch osc runs on the schematic netlists. Rs was then raised to 30 ohm and the copy to 1.49 so that m stays below 1.0 at ff and -40 °C. The signoff run of 2026-12-22 on the drawn pair gives 0.561 V at ss_cold, 85 °C, 1.08 V and 0.851 V at ff_hot, 85 °C, 1.32 V (README, section 3), so amp_mid stays open. The larger Rs lifts Vctrl by about 25 mV, to 0.94 V at the slow and hot point, and leaves the copy MC only 0.14 V at 1.08 V, where it loses current steeply (design note on the copy headroom). Rs therefore trades m at ff and -40 °C against the copy's headroom at ss and 85 °C. What is left is to take the copy's headroom out of the trade, for example by integrating on a node below Vctrl and level-shifting it to Rb, and a part of the copy that tracks the process, which a resistor-defined current cannot give. A wider pair flattens the spread little: a scratch run with 32 units per side gained about 2 %.
+
+## 4 Class-AB operation and the loop off Vctrl
+
+The signoff run of 2026-12-22 on the drawn pair (runs/2026-12-22-model, model_points.csv) shows where the amplitude went at the slow and hot end. At ss_cold and 85 °C, from 1.32 V to 1.08 V, the pair's current fell from 4.17 mA to 3.86 mA (-7.5 %, the copy MC with 0.14 V across it), Rp fell from 253.5 Ω to 236.6 Ω (-7 %, the bank's hv switches with only 1.08 V of gate drive), and alpha fell from 0.655 to 0.616. The supply alone moved the amplitude by 20 % there.
+
+The same run gives a conduction angle of 220° to 310° at every point, so the pair works in class AB, not class C. That follows from the choices above. With Rs unbypassed and no tail source, m stays at 1.0 or below only while Vctrl sits above the hv threshold, and a pair biased above threshold conducts for more than half of each cycle. Its alpha then lies near the range from 2/π (0.64, each side carrying a square half-cycle of current) to π/4 (0.79, each side carrying a half sine), and the run gives 0.616 to 0.739. A deeper class C would raise alpha but would need Vctrl below threshold, where m rises above 1.0 (design review R12). m is therefore kept at or below 1.0, and the three other terms were worked on.
+
+- The copy of Iref no longer drives Vctrl. It meets the folded replica current at a summing node held at the copy diode's level, and Cb with RZ is the Miller capacitor of a gain stage whose output is Vctrl (design note on the copy headroom). The held replica current now moves by -1.3 % to -2.7 % from 1.08 V to 1.32 V (design note on the fold's supply drift).
+- The bank's on switches take a regulated gate supply, so Rp moves by at most 1.3 % between 1.08 V and 1.32 V at every corner end (design note on the bank loss against supply).
+- The copy ratio n was then re-centred.
+
+Three further attempts were made at centring the window with at least 3 % of margin at both ends (0.6566 V to 0.8366 V). Each is a scratch osc run on 2026-12-22 of the merged design, with the pair from its extracted layout and the bias block and bank from their schematics, at the points given. n is set by the width of the copy sink MCS and is given as the replica current held at tt and 27 °C over Iref (bias_copy bench).
+
+| Attempt | n | Points run | Least amplitude | Greatest amplitude |
+|---|---|---|---|---|
+| 4 | 1.49 (MCS 48.3 µm) | every corner and grid point | 0.723 V, ss_cold, 85 °C, 1.08 V | 0.927 V, ff_hot, -40 °C, 1.08 V |
+| 5 | 1.40 (MCS 45.9 µm) | the two ends of attempt 4 | 0.675 V, ss_cold, 85 °C, 1.08 V | 0.867 V, ff_hot, -40 °C, 1.08 V |
+| 6 | 1.37 (MCS 44.9 µm) | every corner and grid point | 0.654 V, ss_cold, 85 °C, 1.08 V | 0.843 V, ff_hot, -40 °C, 1.08 V |
+
+The amplitude moved by about 1.35 times the change of n at both ends, so n scales the window and leaves its spread, a ratio of 1.28 to 1.29, greater than the 1.274 that 3 % of margin at both ends allows and less than the window's own 1.353. Attempt 6 is the design, with about 2.5 % of margin at each end. The spread is now process and temperature. Rp alone runs from 236 Ω at ss_cold and 85 °C to 283 Ω at ff_hot and -40 °C (model bench), a ratio of 1.20, because Rp is Q·ωL with Q flat, the MIM corner moves f0, and the bank's and pair's loss grow when hot. A larger proportional-to-temperature part of the copy was tried in scratch DC runs of the bias copy bench on the schematic, with MCT raised from 20 µm to 30 µm and 40 µm and MCF lowered to keep the total at tt. Relative to tt at 27 °C, the half-again larger part moved the copy at ss_cold and -40 °C by -3.3 % and at ff_hot and -40 °C by only -0.5 %, and left ss_cold at 85 °C unchanged, because the resistor corner takes back what the temperature gives at the slow end. It lowers a point near the bottom of the window more than the top, so it was not taken.
+
+At ss_cold and 85 °C the amplitude still rises slowly at the end of the 400 ns osc run, by about 0.4 % per 25 ns, with the bias loop's slow mode near RZ·Cb (112 ns). Its least and greatest cycle amplitude over the last 30 ns agree within 0.4 %. Run to 1.2 µs at that point on the same netlists, the envelope rose from 0.6563 V at 400 ns to a settled 0.6647 V, towards the centre of the window (design review, R18). At ff_hot and -40 °C the run has settled. A loop that settles inside the run, and a settle check in the benches, stand in signoff/pending.
