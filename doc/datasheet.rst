@@ -23,12 +23,14 @@ schematic, and the 2 nH centre-tapped tank coil stays outside the IP.
 
 The main features are listed below.
 
-- 2.13 GHz to 2.85 GHz over code and corners, with 2.36 GHz to 2.52 GHz
+- 2.13 GHz to 2.82 GHz over code and corners, with 2.36 GHz to 2.52 GHz
   covered at every corner.
-- Phase noise of -123.7 dBc/Hz at 1 MHz at typical, an estimate from the
-  model, and -120.4 dBc/Hz or better over corners, supply and temperature.
-- 8.43 mW at typical from one supply of 1.08 V to 1.32 V.
-- Start-up within 126 ns of en at every corner, supply and temperature.
+- Tank amplitude of 0.654 V to 0.843 V peak differential over corners,
+  supply and temperature, 0.764 V at typical.
+- Phase noise of -123.2 dBc/Hz at 1 MHz at typical, an estimate from the
+  model, and -121.4 dBc/Hz or better over corners, supply and temperature.
+- 8.04 mW at typical from one supply of 1.08 V to 1.32 V.
+- Start-up within 141 ns of en at every corner, supply and temperature.
 
 2 Block diagram
 ===============
@@ -121,7 +123,8 @@ at which the IP was simulated.
      - input
      - 0 V
      - vdd
-     - high enables the IP, low leaves only leakage
+     - high enables the IP; low stops the core, the bias block and the
+       buffer (section 7)
    * - code0 to code4
      - input
      - 0 V
@@ -136,8 +139,8 @@ at which the IP was simulated.
        level while enabled, over corners and grid
    * - out_p, out_n
      - output
-     - 0.28 V
-     - 0.38 V
+     - 0.29 V
+     - 0.39 V
      - buffer outputs into 30 fF each; the range is their common level,
        and the swing is given in section 5
 
@@ -182,11 +185,11 @@ The table below gives every row of the specification and the IP's own rows.
 Minimum and maximum are taken over the three corners and over the supply and
 temperature points that the row names, and for amp_mid_mismatch over the ten
 mismatch samples. Typical is tt at 1.20 V and 27 °C. Every figure comes from
-`signoff run signoff/veslo.toml` of 2026-12-22, recorded in
-runs/2026-12-22-model. The source column says whether a figure comes from
-the transistors, with the pair's extracted layout and the bias block and the
-bank as schematics (extracted pair), or from the model. Rows marked as
-missed are listed in section 9.
+`signoff run signoff/veslo.toml` as run by .ci/run on a clean clone on
+2026-12-22, recorded in runs/2026-12-22-ci. The source column says whether a
+figure comes from the transistors, with the pair's extracted layout and the
+bias block and the bank as schematics (extracted pair), or from the model.
+Section 9 lists the rows that are missed and the items that are open.
 
 .. list-table::
    :header-rows: 1
@@ -201,137 +204,140 @@ missed are listed in section 9.
      - Source
    * - Frequency, mid code (f_mid_typ)
      - tt
-     - 2.433 GHz
-     - 2.433 GHz
-     - 2.433 GHz
+     - 2.424 GHz
+     - 2.424 GHz
+     - 2.424 GHz
      - 2.38 GHz to 2.50 GHz
      - extracted pair
    * - Frequency, mid code (f_mid)
      - 3 corners
-     - 2.359 GHz
-     - 2.433 GHz
-     - 2.513 GHz
+     - 2.352 GHz
+     - 2.424 GHz
+     - 2.503 GHz
      - 2.28 GHz to 2.60 GHz
      - extracted pair
    * - Frequency, code 0 (band_high)
      - 3 corners
-     - 2.722 GHz
-     - 2.783 GHz
-     - 2.849 GHz
+     - 2.697 GHz
+     - 2.759 GHz
+     - 2.824 GHz
      - 2.52 GHz or more
      - extracted pair
    * - Frequency, code 31 (band_low)
      - 3 corners
-     - 2.126 GHz
+     - 2.127 GHz
      - 2.203 GHz
-     - 2.288 GHz
+     - 2.286 GHz
      - 2.36 GHz or less
      - extracted pair
    * - Phase noise at 1 MHz, mid code (pn_1m)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
-     - -125.8 dBc/Hz
-     - -123.7 dBc/Hz
-     - -120.4 dBc/Hz
+     - -125.3 dBc/Hz
+     - -123.2 dBc/Hz
+     - -121.4 dBc/Hz
      - -112 dBc/Hz or less
      - model, estimate
    * - Phase noise at 1 MHz, stretch (pn_1m_stretch)
      - tt
-     - -123.7 dBc/Hz
-     - -123.7 dBc/Hz
-     - -123.7 dBc/Hz
+     - -123.2 dBc/Hz
+     - -123.2 dBc/Hz
+     - -123.2 dBc/Hz
      - -118 dBc/Hz or less
      - model, estimate
    * - Model amplitude error (model_agreement)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
-     - 0.1 %
-     - 2.1 %
-     - 3.1 %
+     - 1.4 %
+     - 4.6 %
+     - 8.1 %
      - 10 % or less
      - model against extracted pair
    * - Tank amplitude, peak differential, mid code (amp_mid)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
-     - 0.561 V
-     - 0.779 V
-     - 0.873 V
+     - 0.654 V
+     - 0.764 V
+     - 0.843 V
      - 0.6375 V to 0.8625 V
-     - extracted pair, missed
+     - extracted pair
    * - Tank amplitude with mismatch (amp_mid_mismatch)
      - tt, 10 fixed seeds
-     - 0.757 V
-     - 0.781 V (mean)
-     - 0.801 V
+     - 0.742 V
+     - 0.763 V (mean)
+     - 0.778 V
      - 0.6375 V to 0.8625 V
      - extracted pair
    * - Overshoot after a +10 % Iref step (loop_step)
      - 3 corners
-     - 0.81 %
-     - 1.17 %
-     - 1.53 %
+     - 0.92 %
+     - 4.33 %
+     - 10.48 %
      - 20 % or less
      - extracted pair
    * - Start-up time from en (t_start)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
-     - 61.0 ns
-     - 87.6 ns
-     - 125.9 ns
+     - 64.2 ns
+     - 92.2 ns
+     - 140.9 ns
      - 200 ns or less
      - extracted pair
    * - Least sg13_lv margin to 1.6 V (stress_lv)
      - 3 corners, 1.32 V, -40 °C and 85 °C, start-up included
-     - 0.094 V
+     - 0.211 V
      -
-     - 0.205 V
+     - 0.237 V
      - 0 V or more
      - extracted pair
    * - Least sg13_hv margin to 3.0 V (stress_hv)
      - 3 corners, 1.32 V, -40 °C and 85 °C, start-up included
-     - 1.088 V
+     - 1.136 V
      -
-     - 1.335 V
+     - 1.354 V
      - 0 V or more
      - extracted pair
    * - Least sg13_hv drain and source to bulk margin to 1.6 V (stress_hv_card, own stretch)
      - 3 corners, 1.32 V, -40 °C and 85 °C, start-up included
-     - -0.312 V
+     - -0.264 V
      -
-     - -0.065 V
+     - -0.046 V
      - 0 V or more
      - extracted pair, missed
    * - Buffer output, peak differential, 30 fF per side (buf_out)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
-     - 379.8 mV
-     - 506.5 mV
-     - 540.3 mV
+     - 457.1 mV
+     - 516.6 mV
+     - 536.2 mV
      - 400 mV or more
-     - extracted pair, missed
+     - extracted pair
    * - Supply power, steady oscillation (power)
      - tt
-     - 8.43 mW
-     - 8.43 mW
-     - 8.43 mW
+     - 8.04 mW
+     - 8.04 mW
+     - 8.04 mW
      - 11 mW or less
      - extracted pair
    * - Supply pushing, mid code, vdd ± 50 mV (pushing, stretch)
      - 3 corners
-     - 37.6 MHz/V
-     - 38.1 MHz/V
-     - 47.0 MHz/V
+     - 29.4 MHz/V
+     - 29.4 MHz/V
+     - 38.0 MHz/V
      - 15 MHz/V or less
      - extracted pair, missed
    * - Supply current with en low (idle_current, own)
      - 3 corners, 1.32 V, -40 °C and 85 °C
-     - 0.014 µA
+     - 5.9 µA
      -
-     - 23.4 µA
+     - 12.3 µA
      - 50 µA or less
      - extracted pair
 
+The typical figures of amp_mid, t_start and buf_out come from the osc run at
+tt, 1.20 V and 27 °C, which the rows themselves do not name. The amplitude
+keeps 2.5 % of margin to the window at its low end and 2.3 % at its high end.
 The osc runs at the other rows' points give more figures for the
 integrator. Over every corner, supply and temperature point the mid-code
-frequency runs from 2.347 GHz (ss_cold, 85 °C, 1.08 V) to 2.520 GHz (ff_hot,
--40 °C, 1.32 V), and the supply power from 7.00 mW (ss_cold, -40 °C,
-1.08 V) to 9.90 mW (ff_hot, 85 °C, 1.32 V). Over the same points the
-buffer's common output level is 0.28 V to 0.38 V, and the iref pin sits at
+frequency runs from 2.343 GHz (ss_cold, 85 °C, 1.08 V) to 2.510 GHz (ff_hot,
+-40 °C, 1.32 V), and the supply power from 6.90 mW (ss_cold, -40 °C,
+1.08 V) to 9.24 mW (ff_hot, 85 °C, 1.32 V). Over the same points the
+buffer's common output level is 0.29 V to 0.39 V, and the iref pin sits at
 0.56 V to 0.94 V (model bench, steady-state transient).
 
 6 Model, phase noise and figure of merit
@@ -380,154 +386,188 @@ the flicker noise that is up-converted close to the carrier, and the coil is
 a model.
 
 The table below gives the parameters at each point, from the model bench of
-the same run. model_agreement holds the amplitude error to 10 %. f0 comes out
-about 2 % above the transistors' frequency (2.483 GHz against 2.433 GHz at
-tt), because the pair's capacitance is taken with the pair off.
+the same run, with k the gate coupling and Vctrl the model's own level.
+model_agreement holds the amplitude error to 10 %. The transistors' amplitude
+here is that of the model bench's 150 ns steady-state transient, which still
+falls by 0.35 % to 0.69 % over its last 20 ns and so reads 1.4 % to 6.0 %
+above the osc bench's 400 ns run at the same point (section 9). Against the
+osc bench's amplitude, which no row compares, the model's V0 lies within
+0.5 % to 3.2 %. f0 comes out about 2 % above
+the transistors' frequency (2.476 GHz against 2.424 GHz at tt), because the
+pair's capacitance is taken with the pair off.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 9 9 8 7 8 7 10 10 10
+   :widths: 20 8 8 7 7 7 8 8 7 9 9 8
 
    * - Corner and point
      - f0 (GHz)
      - C (pF)
      - Rp (Ω)
      - Q
+     - k
+     - Vctrl (V)
      - Idc (mA)
      - α
      - V0, model (V)
      - V0, transistors (V)
      - Error (%)
    * - tt, 27 °C, 1.20 V
-     - 2.483
-     - 2.049
-     - 270
-     - 8.63
-     - 4.14
-     - 0.693
-     - 0.775
-     - 0.792
-     - 2.1
+     - 2.476
+     - 2.060
+     - 261
+     - 8.36
+     - 0.317
+     - 0.832
+     - 4.21
+     - 0.681
+     - 0.747
+     - 0.783
+     - 4.6
    * - tt, -40 °C, 1.08 V
-     - 2.483
-     - 2.050
-     - 273
-     - 8.73
-     - 4.00
-     - 0.721
-     - 0.788
-     - 0.795
-     - 0.9
+     - 2.476
+     - 2.062
+     - 267
+     - 8.57
+     - 0.319
+     - 0.802
+     - 4.10
+     - 0.716
+     - 0.784
+     - 0.811
+     - 3.2
    * - tt, -40 °C, 1.32 V
-     - 2.489
-     - 2.039
-     - 282
-     - 8.99
-     - 3.98
-     - 0.729
-     - 0.819
-     - 0.827
-     - 1.0
-   * - tt, 85 °C, 1.08 V
-     - 2.477
-     - 2.059
-     - 255
-     - 8.17
-     - 4.22
-     - 0.651
-     - 0.701
-     - 0.717
-     - 2.3
-   * - tt, 85 °C, 1.32 V
-     - 2.483
+     - 2.482
      - 2.050
      - 268
      - 8.57
-     - 4.28
-     - 0.668
-     - 0.766
-     - 0.788
-     - 2.7
-   * - ss_cold, -40 °C, 1.08 V
-     - 2.409
-     - 2.177
-     - 257
-     - 8.47
-     - 3.88
-     - 0.706
-     - 0.705
+     - 0.320
+     - 0.792
+     - 3.99
      - 0.717
-     - 1.6
-   * - ss_cold, -40 °C, 1.32 V
-     - 2.414
-     - 2.167
-     - 270
-     - 8.87
-     - 3.91
-     - 0.718
-     - 0.758
-     - 0.771
-     - 1.8
-   * - ss_cold, 85 °C, 1.08 V
-     - 2.404
-     - 2.186
-     - 237
-     - 7.81
-     - 3.86
-     - 0.616
-     - 0.562
-     - 0.575
-     - 2.2
-   * - ss_cold, 85 °C, 1.32 V
-     - 2.408
-     - 2.178
+     - 0.767
+     - 0.793
+     - 3.3
+   * - tt, 85 °C, 1.08 V
+     - 2.470
+     - 2.071
      - 254
-     - 8.36
-     - 4.17
-     - 0.655
-     - 0.693
-     - 0.715
-     - 3.1
+     - 8.15
+     - 0.313
+     - 0.870
+     - 4.39
+     - 0.646
+     - 0.719
+     - 0.758
+     - 5.2
+   * - tt, 85 °C, 1.32 V
+     - 2.476
+     - 2.060
+     - 254
+     - 8.15
+     - 0.315
+     - 0.859
+     - 4.32
+     - 0.648
+     - 0.710
+     - 0.750
+     - 5.3
+   * - ss_cold, -40 °C, 1.08 V
+     - 2.402
+     - 2.189
+     - 249
+     - 8.23
+     - 0.331
+     - 0.900
+     - 4.09
+     - 0.700
+     - 0.713
+     - 0.749
+     - 4.9
+   * - ss_cold, -40 °C, 1.32 V
+     - 2.408
+     - 2.179
+     - 252
+     - 8.32
+     - 0.333
+     - 0.888
+     - 3.97
+     - 0.702
+     - 0.703
+     - 0.737
+     - 4.6
+   * - ss_cold, 85 °C, 1.08 V
+     - 2.397
+     - 2.199
+     - 236
+     - 7.81
+     - 0.326
+     - 0.975
+     - 4.32
+     - 0.626
+     - 0.639
+     - 0.695
+     - 8.1
+   * - ss_cold, 85 °C, 1.32 V
+     - 2.403
+     - 2.188
+     - 237
+     - 7.84
+     - 0.327
+     - 0.963
+     - 4.27
+     - 0.630
+     - 0.638
+     - 0.680
+     - 6.1
    * - ff_hot, -40 °C, 1.08 V
+     - 2.558
+     - 1.931
+     - 283
+     - 8.78
+     - 0.303
+     - 0.707
+     - 4.11
+     - 0.730
+     - 0.848
+     - 0.860
+     - 1.4
+   * - ff_hot, -40 °C, 1.32 V
      - 2.566
      - 1.919
-     - 288
-     - 8.91
-     - 4.09
-     - 0.733
-     - 0.864
-     - 0.863
-     - 0.1
-   * - ff_hot, -40 °C, 1.32 V
-     - 2.573
-     - 1.908
-     - 294
-     - 9.08
-     - 4.06
-     - 0.739
-     - 0.883
-     - 0.882
-     - 0.1
-   * - ff_hot, 85 °C, 1.08 V
-     - 2.560
-     - 1.928
-     - 273
-     - 8.46
-     - 4.38
-     - 0.667
-     - 0.798
-     - 0.812
+     - 283
+     - 8.77
+     - 0.305
+     - 0.698
+     - 4.01
+     - 0.731
+     - 0.831
+     - 0.846
      - 1.7
+   * - ff_hot, 85 °C, 1.08 V
+     - 2.552
+     - 1.940
+     - 270
+     - 8.41
+     - 0.298
+     - 0.766
+     - 4.43
+     - 0.660
+     - 0.792
+     - 0.822
+     - 3.7
    * - ff_hot, 85 °C, 1.32 V
-     - 2.567
-     - 1.918
-     - 282
-     - 8.73
-     - 4.39
-     - 0.680
-     - 0.843
-     - 0.861
-     - 2.0
+     - 2.560
+     - 1.929
+     - 271
+     - 8.41
+     - 0.299
+     - 0.756
+     - 4.37
+     - 0.662
+     - 0.785
+     - 0.817
+     - 3.9
 
 6.2 Phase noise and figure of merit
 -----------------------------------
@@ -549,94 +589,96 @@ every point, and pn_1m_stretch, -118 dBc/Hz at tt, is met.
      - P (mW)
      - FoM (dB)
    * - tt, 27 °C, 1.20 V
-     - 2.78
-     - 1.11
-     - -123.7
-     - 8.52
-     - 182.3
+     - 2.80
+     - 1.07
+     - -123.2
+     - 8.16
+     - 182.0
    * - tt, -40 °C, 1.08 V
-     - 2.74
-     - 1.14
-     - -125.0
-     - 7.34
+     - 2.77
+     - 1.15
+     - -124.9
+     - 7.12
      - 184.3
    * - tt, -40 °C, 1.32 V
-     - 2.71
-     - 1.19
-     - -125.5
-     - 9.08
-     - 183.8
-   * - tt, 85 °C, 1.08 V
-     - 2.72
-     - 0.96
-     - -121.9
-     - 7.78
-     - 180.9
-   * - tt, 85 °C, 1.32 V
-     - 2.76
-     - 1.10
-     - -122.8
-     - 9.71
-     - 180.8
-   * - ss_cold, -40 °C, 1.08 V
-     - 2.72
-     - 0.97
-     - -124.4
-     - 7.11
-     - 183.5
-   * - ss_cold, -40 °C, 1.32 V
-     - 2.71
-     - 1.06
-     - -125.2
-     - 8.90
-     - 183.3
-   * - ss_cold, 85 °C, 1.08 V
-     - 2.57
-     - 0.67
-     - -120.4
-     - 7.19
-     - 179.5
-   * - ss_cold, 85 °C, 1.32 V
-     - 2.68
-     - 0.95
-     - -122.4
-     - 9.47
-     - 180.2
-   * - ff_hot, -40 °C, 1.08 V
      - 2.74
-     - 1.30
-     - -125.5
-     - 7.53
+     - 1.10
+     - -124.7
+     - 8.64
+     - 183.2
+   * - tt, 85 °C, 1.08 V
+     - 2.77
+     - 1.02
+     - -122.1
+     - 7.57
+     - 181.1
+   * - tt, 85 °C, 1.32 V
+     - 2.75
+     - 0.99
+     - -122.0
+     - 9.22
+     - 180.2
+   * - ss_cold, -40 °C, 1.08 V
+     - 2.76
+     - 1.02
+     - -124.3
+     - 7.09
+     - 183.4
+   * - ss_cold, -40 °C, 1.32 V
+     - 2.74
+     - 0.98
+     - -124.2
+     - 8.59
+     - 182.5
+   * - ss_cold, 85 °C, 1.08 V
+     - 2.68
+     - 0.87
+     - -121.4
+     - 7.54
+     - 180.2
+   * - ss_cold, 85 °C, 1.32 V
+     - 2.67
+     - 0.86
+     - -121.4
+     - 9.12
+     - 179.4
+   * - ff_hot, -40 °C, 1.08 V
+     - 2.75
+     - 1.27
+     - -125.3
+     - 7.15
      - 184.9
    * - ff_hot, -40 °C, 1.32 V
-     - 2.70
-     - 1.32
-     - -125.8
-     - 9.26
-     - 184.3
+     - 2.72
+     - 1.22
+     - -125.1
+     - 8.69
+     - 183.9
    * - ff_hot, 85 °C, 1.08 V
-     - 2.83
-     - 1.17
-     - -122.6
-     - 8.06
-     - 181.7
+     - 2.86
+     - 1.16
+     - -122.5
+     - 7.64
+     - 181.8
    * - ff_hot, 85 °C, 1.32 V
      - 2.83
-     - 1.26
-     - -123.2
-     - 9.96
-     - 181.4
+     - 1.14
+     - -122.4
+     - 9.32
+     - 180.9
 
 7 Current with en low and area
 ==============================
 
-With en low the clamps hold the gates and Vctrl at vss, the reference
-branch is off and only leakage flows. The table below gives the supply
-current from the idle bench (bench/idle.sp), a 200 ns transient with en low
-throughout, the code inputs at mid code and the reference sink connected,
-at 1.32 V. The bench refuses a run whose current still moves by more than
-2 % over its last 50 ns. The row idle_current, the IP's own, holds it to
-50 µA.
+With en low the clamps hold the gates and Vctrl at vss, and the reference
+branch, the bias block and the buffer are off. The bank's gate-supply
+regulator has no enable input and keeps running, and it draws 5.4 µA to
+7.1 µA of the current below (DC runs of the bank alone, design note on the
+bank loss against supply). The table below gives the supply current from the
+idle bench (bench/idle.sp), a 200 ns transient with en low throughout, the
+code inputs at mid code and the reference sink connected, at 1.32 V. The
+bench refuses a run whose current still moves by more than 2 % over its last
+50 ns. The row idle_current, the IP's own, holds it to 50 µA.
 
 .. list-table::
    :header-rows: 1
@@ -646,21 +688,21 @@ at 1.32 V. The bench refuses a run whose current still moves by more than
      - -40 °C
      - 85 °C
    * - tt
-     - 0.060 µA
-     - 9.26 µA
+     - 6.46 µA
+     - 8.21 µA
    * - ss_cold
-     - 0.014 µA
-     - 2.86 µA
+     - 5.93 µA
+     - 6.21 µA
    * - ff_hot
-     - 0.263 µA
-     - 23.4 µA
+     - 7.11 µA
+     - 12.3 µA
 
 The drawn core is three leaves, each judged on its own layout with zero DRC
 errors and an LVS match in its own configuration. The table below gives
-their areas from the layout (`signoff run` on each configuration, recorded
-in runs/2026-12-22-model/drawn.txt). The leaves are not yet placed
-together, so the core's area is given as their sum, 101,047 µm², without
-the wiring between them. The buffer is not drawn.
+their areas from the layout (`signoff run` on each configuration in the same
+CI run, recorded in runs/2026-12-22-ci/drawn.txt). The leaves are not yet
+placed together, so the core's area is given as their sum, 88,098 µm²,
+without the wiring between them. The buffer is not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -668,16 +710,18 @@ the wiring between them. The buffer is not drawn.
 
    * - Cell
      - Area (µm²)
-     - Row of its own, over tt, ss_cold and ff_hot
+     - Rows of its own, over tt, ss_cold and ff_hot
    * - veslo_pair
      - 16,963
      - replica_ratio 8.04 to 8.12 (limit 7.8 to 8.2), 67 devices match
    * - veslo_bias
-     - 61,359
-     - copy_ratio 1.355 to 1.579 (limit 1.28 to 1.62), 32 devices match
+     - 44,246
+     - copy_ratio 1.314 to 1.435 (limit 1.29 to 1.50), copy_headroom
+       0.057 V at ss_cold and 85 °C (limit 0.15 V or less), 42 devices
+       match
    * - veslo_bank
-     - 22,725
-     - bank_msb_ratio 3.12 to 3.47 (limit 3.1 or more), 73 devices match
+     - 26,889
+     - bank_msb_ratio 3.18 to 3.51 (limit 3.1 or more), 92 devices match
 
 8 Curves
 ========
@@ -713,26 +757,33 @@ The drawn cells are shown below, from their GDS (`make layout-plots`).
 ============
 
 The IP does not yet meet its specification in full. The items below are
-missed, not built or estimated. Each missed row stands in signoff/pending,
-or is printed as a missed stretch row by every signoff run.
+missed, open, not built or estimated. Each stands in signoff/pending, or is
+printed as a missed stretch row by every signoff run.
 
-- The tank amplitude at mid code (amp_mid) spreads from 0.561 V at ss_cold,
-  85 °C, 1.08 V to 0.873 V at ff_hot, -40 °C, 1.32 V, wider than its window
-  of 0.6375 V to 0.8625 V. At tt it holds 0.705 V to 0.814 V over supply and
-  temperature. Three recorded attempts did not close it (design note on the
-  amplitude window).
-- The buffer output (buf_out) is 379.8 mV at ss_cold, 85 °C, 1.08 V against
-  400 mV, because it follows the short tank amplitude there.
-- Supply pushing (pushing, stretch) is 37.6 MHz/V to 47.0 MHz/V against
+- The amplitude is read before the bias loop has fully settled at the slow
+  and hot end. The osc runs are 400 ns long, and the loop's slow mode, near
+  RZ·Cb, still lifts the envelope there: run to 1.2 µs at ss_cold, 85 °C,
+  1.08 V on the same netlists, it rose from 0.6563 V at 400 ns to 0.6647 V,
+  and t_start to 90 % of that was 154.4 ns against 140.9 ns printed. The
+  model bench's 150 ns transient approaches from above and reads up to 6 %
+  high, which is most of model_agreement's 8.1 % at that point.
+- amp_mid keeps 2.5 % of margin at its low end and 2.3 % at its high end,
+  where 3 % was aimed at. Three recorded attempts at centring are in the
+  design note on the amplitude window.
+- The bank's gate-supply regulator is a feedback loop with its own
+  start-up, and it runs only in a design deck outside CI. Its start from a
+  supply ramp and its settling after supply and code steps have no bench or
+  row yet. It has no enable input (section 7).
+- Supply pushing (pushing, stretch) is 29.4 MHz/V to 38.0 MHz/V against
   15 MHz/V.
 - The tank peaks above the model card's 1.6 V rating of hv drain and source
   to bulk. The least margin (stress_hv_card, the IP's own stretch row) is
-  -0.312 V at ff_hot, -40 °C, 1.32 V, and the margin is negative at every
+  -0.264 V at ff_hot, -40 °C, 1.32 V, and the margin is negative at every
   corner at 1.32 V. The locked stress_hv row holds these junctions to 3.0 V,
   which rests on the kit's own 3.3 V I/O cells, whose sg13_hv drains sit on
   the pad over grounded substrate, and on the process's junction breakdown
   of 12 V (Veslo architecture, section 4.4). At 1.08 V the margin is still
-  negative at ff_hot, -40 °C (-0.051 V, osc bench).
+  negative at ff_hot, -40 °C (-0.028 V, osc bench).
 - The whole-IP rows simulate the pair's extracted layout, but the bias block
   and the bank as schematics, the bank with the tank wiring of its layout as
   an estimated load. With their extracted netlists a hold run timed out at
@@ -746,5 +797,9 @@ or is printed as a missed stretch row by every signoff run.
 
 The crossed corners (ss with cap bcs, ff with cap wcs, ff at 85 °C and
 1.08 V), the kick halved and doubled, and codes 0 and 31 from en were run
-once outside CI with `make crossings` (runs/2026-12-22-crossings). Every run
-started and settled.
+once outside CI with `make crossings` on the same sources and netlists as
+the CI run (runs/2026-12-23-crossings). Every run started, and every figure
+of a row that gates lies inside its limit. The hv junction margin against
+1.6 V, the stretch row's, is -0.102 V at ff with cap wcs. The amplitude there runs from 0.730 V (ff,
+cap wcs) to 0.810 V (ff, 85 °C, 1.08 V), and the kick halved and doubled
+moves t_start by less than 1 ns.

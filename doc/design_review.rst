@@ -198,6 +198,27 @@ still to be built or a row is still missed, signoff/pending says so.
        the solve (a known fixed point, a case with no solution). The
        planted fault with the replica drains on vdd, which model_agreement
        must catch.
+   * - R18
+     - ss_cold, 85 °C, 1.08 V. Run to 1.2 µs, the envelope rose from
+       0.6563 V at 400 ns to a settled 0.6647 V, with a time constant of
+       about 110 ns near RZ Cb, and t_start to 90 % of the settled value was
+       154.4 ns against 140.9 ns printed. The model bench's 150 ns
+       transient approaches from above and was still falling by 0.35 % to
+       0.7 % per 20 ns.
+     - Biases amp_mid, t_start, loop_step and model_agreement
+     - Open. A loop that settles well inside each run at every corner, and
+       a settle check in the osc, step and model benches that fails on a
+       creep of more than 0.1 % over the last 50 ns.
+     - None yet. signoff/pending, item osc-settle.
+   * - R19
+     - Any corner. The bank's gate-supply regulator is a feedback loop with
+       a start-up of its own (it rang from 0.84 V to 1.30 V without its
+       Miller MIM), and only a design deck outside CI runs it.
+     - The specification's showing of stability and start-up
+     - Open. A short bench with a supply ramp from 0 V, supply steps
+       between 1.08 V and 1.32 V and code steps, printing start, overshoot
+       and settling as rows of the IP's own at every corner.
+     - None yet. signoff/pending, item gate-supply-loop.
    * - R20
      - A clean clone with an empty HOME. make sim exited 1 within a second,
        because the osc bench reads the pair's GDS from build/layout/ and the
@@ -206,3 +227,12 @@ still to be built or a row is still missed, signoff/pending says so.
      - The sim target builds the layout before it runs the osc bench.
      - make sim and make test on a clean clone with an empty HOME before an
        issue is closed.
+   * - R21
+     - 0.6536 V at ss_cold, 85 °C, 1.08 V (2.5 % of margin) and 0.8428 V
+       at ff_hot, -40 °C, 1.08 V (2.3 %), against the 3 % asked. The
+       corners' spread, a ratio of 1.29 against the window's 1.35, leaves
+       about 3 % for mismatch.
+     - Erodes amp_mid's margin for mismatch
+     - Open. Three attempts at centring are recorded in the design note
+       on the amplitude window.
+     - amp_mid over the grid. signoff/pending, item amp-margin.

@@ -2,7 +2,7 @@
 
 Veslo is a 2.4 GHz LC oscillator hard block for the radio of a wearable patch, in IHP SG13G2. It is a high-swing class-C core with RC-coupled gates whose average current is regulated by a 1:8 replica pair and an integrating bias loop on Cb, so that its swing and device stress hold while the coin cell sags from 1.32 V to 1.08 V. A 5-bit switched MIM bank tunes the tank and an AC-coupled sg13_lv source follower drives the divider. The leaves are xschem schematics, the levels above them are SPICE, and everything runs in ngspice.
 
-The core (pair, bias block and bank) is drawn in Magic, and each drawn leaf passes the kit's DRC and an LVS match in a configuration of its own. The whole IP starts and settles at every corner and grid point. The amplitude window is missed at its slow and hot end (0.561 V against 0.6375 V) and at its fast and cold end (0.873 V against 0.8625 V), and the buffer output with it at the slow and hot end. A Python model gives the phase noise, an estimate, and is held to the transistors' amplitude. The datasheet, doc/datasheet.rst, presents the IP to an integrator. Section 3 gives the figures and section 5 what is pending.
+The core (pair, bias block and bank) is drawn in Magic, and each drawn leaf passes the kit's DRC and an LVS match in a configuration of its own. The whole IP starts at every corner and grid point, and every row of the specification is met in the whole-IP runs, with the pair from its extracted layout and the bias block and the bank still as schematics. The tank amplitude spans 0.654 V to 0.843 V against its window of 0.6375 V to 0.8625 V. A Python model predicts the amplitude as the bias loop's fixed point from block runs and gives the phase noise, an estimate. The datasheet, doc/datasheet.rst, presents the IP to an integrator. Section 3 gives the figures and section 5 what is pending.
 
 ## 1 Block diagram
 
@@ -57,66 +57,79 @@ The top-level subcircuit `veslo` has the ports below. Control inputs are static 
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/veslo.toml` of 2026-12-22 on this commit's sources, recorded in runs/2026-12-22-model. The pair is simulated from its extracted layout. The bias block and the bank are simulated from their schematics, the bank with the tank wiring of its extracted layout as an estimated load, because with their extracted netlists a hold run timed out at 30 minutes and an osc run was stopped unfinished after 15 minutes (signoff/pending, item ip-extracted). The phase noise rows come from the Python model, veslo/model.py, whose bench takes its parameters from block runs at the same corner and point. The table gives, for every row, the worst figure over the three corners, the supply and temperature points of the row and the mismatch samples, and where it occurs. The datasheet, doc/datasheet.rst, gives the minimum, typical and maximum of every row, the model's parameters at every point, the figure of merit, the pins and the curves.
+The figures below come from `signoff run signoff/veslo.toml` as run by .ci/run on a clean clone of this design's sources on 2026-12-22, recorded in runs/2026-12-22-ci. The pair is simulated from its extracted layout. The bias block and the bank are simulated from their schematics, the bank with the tank wiring of its extracted layout as an estimated load, because with their extracted netlists a hold run timed out at 30 minutes and an osc run was stopped unfinished after 15 minutes (signoff/pending, item ip-extracted). The phase noise rows come from the Python model, veslo/model.py, whose bench takes its parameters from block runs at the same corner and point. The table gives, for every row, the worst figure over the three corners, the supply and temperature points of the row and the mismatch samples, and where it occurs. The datasheet, doc/datasheet.rst, gives the minimum, typical and maximum of every row, the model's parameters at every point, the figure of merit, the pins and the curves.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| f_mid_typ | 2.38 GHz to 2.50 GHz | 2.433 GHz | tt | met |
-| f_mid | 2.28 GHz to 2.60 GHz | 2.359 GHz and 2.513 GHz | ss_cold and ff_hot | met |
-| band_high, code 0 | 2.52 GHz or more | 2.722 GHz | ss_cold | met |
-| band_low, code 31 | 2.36 GHz or less | 2.288 GHz | ff_hot | met |
-| pn_1m, model | -112 dBc/Hz or less | -120.4 dBc/Hz | ss_cold, 85 °C, 1.08 V | met, estimate |
-| pn_1m_stretch, model | -118 dBc/Hz or less | -123.7 dBc/Hz | tt | met, estimate |
-| model_agreement | 10 % or less | 3.1 % | ss_cold, 85 °C, 1.32 V | met |
-| amp_mid | 0.6375 V to 0.8625 V | 0.561 V and 0.873 V | ss_cold, 85 °C, 1.08 V and ff_hot, -40 °C, 1.32 V | missed |
-| amp_mid_mismatch, 10 samples | 0.6375 V to 0.8625 V | 0.757 V and 0.801 V | tt, seeds 3 and 1 | met |
-| loop_step | 20 % or less | 1.53 % | ss_cold | met |
-| t_start | 200 ns or less | 125.9 ns | ss_cold, 85 °C, 1.08 V | met |
-| stress_lv, 1.32 V | 0 V margin or more | 0.094 V | ss_cold, -40 °C | met |
-| stress_hv, 1.32 V | 0 V margin or more | 1.088 V | ff_hot, -40 °C | met |
-| buf_out | 400 mV or more | 379.8 mV | ss_cold, 85 °C, 1.08 V | missed |
-| power | 11 mW or less | 8.43 mW | tt | met |
-| pushing, stretch | 15 MHz/V or less | 47.0 MHz/V | ss_cold (tt 38.1 MHz/V) | missed, stretch |
-| stress_hv_card, own stretch, 1.6 V | 0 V margin or more | -0.312 V | ff_hot, -40 °C, 1.32 V | missed, stretch |
-| idle_current, own, 1.32 V | 50 µA or less | 23.4 µA | ff_hot, 85 °C | met |
+| f_mid_typ | 2.38 GHz to 2.50 GHz | 2.424 GHz | tt | met |
+| f_mid | 2.28 GHz to 2.60 GHz | 2.352 GHz and 2.503 GHz | ss_cold and ff_hot | met |
+| band_high, code 0 | 2.52 GHz or more | 2.697 GHz | ss_cold | met |
+| band_low, code 31 | 2.36 GHz or less | 2.286 GHz | ff_hot | met |
+| pn_1m, model | -112 dBc/Hz or less | -121.4 dBc/Hz | ss_cold, 85 °C, 1.32 V | met, estimate |
+| pn_1m_stretch, model | -118 dBc/Hz or less | -123.2 dBc/Hz | tt | met, estimate |
+| model_agreement | 10 % or less | 8.1 % | ss_cold, 85 °C, 1.08 V | met |
+| amp_mid | 0.6375 V to 0.8625 V | 0.654 V and 0.843 V | ss_cold, 85 °C, 1.08 V and ff_hot, -40 °C, 1.08 V | met |
+| amp_mid_mismatch, 10 samples | 0.6375 V to 0.8625 V | 0.742 V and 0.778 V | tt, seeds 2 and 4 | met |
+| loop_step | 20 % or less | 10.5 % | ff_hot (tt 4.3 %, ss_cold 0.9 %) | met |
+| t_start | 200 ns or less | 140.9 ns | ss_cold, 85 °C, 1.08 V | met |
+| stress_lv, 1.32 V | 0 V margin or more | 0.211 V | ss_cold, -40 °C | met |
+| stress_hv, 1.32 V | 0 V margin or more | 1.136 V | ff_hot, -40 °C | met |
+| buf_out | 400 mV or more | 457.1 mV | ss_cold, 85 °C, 1.08 V | met |
+| power | 11 mW or less | 8.04 mW | tt | met |
+| pushing, stretch | 15 MHz/V or less | 38.0 MHz/V | ss_cold (tt 29.4 MHz/V) | missed, stretch |
+| stress_hv_card, own stretch, 1.6 V | 0 V margin or more | -0.264 V | ff_hot, -40 °C, 1.32 V | missed, stretch |
+| idle_current, own, 1.32 V | 50 µA or less | 12.3 µA | ff_hot, 85 °C | met |
 
-The model gives -123.7 dBc/Hz at 1 MHz and a figure of merit of 182.3 dB at tt, and its amplitude agrees with the transistors' within 0.1 % to 3.1 % at every point. The phase noise is an estimate from Leeson's equation with the noise factor from .noise at the steady gate bias (datasheet, section 6).
+The table below gives the steady amplitude of every osc run of amp_mid, as the least and greatest cycle amplitude over the last 30 ns. The window keeps 2.5 % of margin at its low end and 2.3 % at its high end, where 3 % was aimed at (signoff/pending, item amp-margin). At tt, 27 °C and 1.20 V the amplitude is 0.763 V to 0.764 V.
 
-At tt the amplitude holds 0.705 V to 0.814 V over supply and temperature, but the process corners widen the spread beyond the window, so amp_mid is missed at both ends (design note on the amplitude window). Every osc run settles: its least and greatest cycle amplitude over the last 30 ns agree within 0.5 %.
+| Corner | -40 °C, 1.08 V | -40 °C, 1.32 V | 85 °C, 1.08 V | 85 °C, 1.32 V |
+|---|---|---|---|---|
+| tt | 0.787 V to 0.788 V | 0.770 V to 0.772 V | 0.738 V to 0.739 V | 0.733 V to 0.734 V |
+| ss_cold | 0.717 V to 0.719 V | 0.709 V to 0.711 V | 0.654 V to 0.656 V | 0.657 V to 0.659 V |
+| ff_hot | 0.842 V to 0.843 V | 0.826 V to 0.827 V | 0.809 V to 0.810 V | 0.804 V to 0.805 V |
+
+The spread is now process and temperature, with supply moving the amplitude by 2.1 % or less at every corner and temperature. The bias loop compares the copy of Iref with the folded replica current at a summing node held well inside the rails, and drives Vctrl from a gain stage with Cb and RZ as its Miller capacitor, so the copy no longer loses current at 1.08 V. The bank's on switches take a regulated gate supply, so Rp moves by at most 1.3 % between 1.08 V and 1.32 V. The pair works in class AB, with a conduction angle of 225° to 293° (model bench), because Vctrl must sit above the hv threshold for m to stay below 1.0 (design note on the amplitude window).
+
+The osc runs are 400 ns long, and the bias loop's slow mode, near RZ·Cb, has not fully settled by then at the slow and hot end. Run to 1.2 µs at ss_cold, 85 °C, 1.08 V on the same netlists, the envelope rose from 0.6563 V at 400 ns to 0.6647 V, and t_start to 90 % of that was 154.4 ns against 140.9 ns printed. A loop that settles inside each run and a settle check in the benches stand in signoff/pending (item osc-settle).
+
+The model predicts the amplitude as the bias loop's fixed point from block runs, and reads the whole-IP transient only for the comparison. Its error against that transient is 3.2 % to 5.3 % at tt, 4.6 % to 8.1 % at ss_cold and 1.4 % to 3.9 % at ff_hot. The model bench's transient is 150 ns long and still falls by 0.35 % to 0.69 % over its last 20 ns, so it reads 1.4 % to 6.0 % above the osc bench at the same point, and most of the error at ss_cold, 85 °C, 1.08 V is that overshoot (0.696 V against the osc bench's 0.656 V and the model's 0.639 V). Against the osc bench's amplitude, which no row compares, the model lies within 0.5 % to 3.2 % at every point. The model gives -123.2 dBc/Hz at 1 MHz and a figure of merit of 182.0 dB at tt. The phase noise is an estimate from Leeson's equation with the noise factor from .noise at the model's steady gate bias (datasheet, section 6).
 
 ![Start-up at tt](doc/plots/startup_tt.png)
 
-`make crossings` ran once on 2026-12-22, outside CI, with the same netlists, and its results are kept in runs/2026-12-22-crossings. The table below gives them. Every run started and settled.
+`make crossings` ran once on 2026-12-23, outside CI, on the same sources and netlists as the CI run, and its results are kept in runs/2026-12-23-crossings. The table below gives them. Every run started, and every figure of a row that gates lies inside its limit. The hv junction margin against the model card's 1.6 V, a stretch row, is -0.102 V in the ff case with cap wcs.
 
 | Case | Bench | Figures |
 |---|---|---|
-| ss, cap bcs, -40 °C, 1.08 V | osc | 2.513 GHz, 0.767 V, t_start 97.6 ns, buffer 491 mV |
-| ff, cap wcs, 85 °C, 1.32 V | osc | 2.358 GHz, 0.781 V, t_start 79.9 ns, buffer 517 mV |
-| ff, 85 °C, 1.08 V | osc | 2.503 GHz, 0.803 V, t_start 77.9 ns, buffer 493 mV |
-| tt, kick of 25 µA, 50 µA and 100 µA | osc | t_start 86.5 ns, 87.6 ns and 88.0 ns, so the kick moves it by less than 2 ns |
-| ss, cap bcs, -40 °C, 1.08 V | band from en | code 0 2.844 GHz, code 31 2.291 GHz |
-| ff, cap wcs, 85 °C, 1.32 V | band from en | code 0 2.726 GHz, code 31 2.123 GHz |
-| tt, 85 °C, 1.08 V | band from en | code 0 2.768 GHz, code 31 2.195 GHz |
-| ss, 85 °C, 1.08 V | band from en | code 0 2.711 GHz, code 31 2.116 GHz |
+| ss, cap bcs, -40 °C, 1.08 V | osc | 2.505 GHz, 0.793 V to 0.794 V, t_start 103.1 ns, buffer 517 mV |
+| ff, cap wcs, 85 °C, 1.32 V | osc | 2.350 GHz, 0.730 V to 0.731 V, t_start 79.0 ns, buffer 508 mV |
+| ff, 85 °C, 1.08 V | osc | 2.495 GHz, 0.809 V to 0.810 V, t_start 72.2 ns, buffer 510 mV |
+| tt, kick of 25 µA, 50 µA and 100 µA | osc | t_start 92.0 ns, 92.2 ns and 92.7 ns, so the kick moves it by less than 1 ns |
+| ss, cap bcs, -40 °C, 1.08 V | band from en | code 0 2.819 GHz, code 31 2.292 GHz |
+| ff, cap wcs, 85 °C, 1.32 V | band from en | code 0 2.702 GHz, code 31 2.122 GHz |
+| tt, 85 °C, 1.08 V | band from en | code 0 2.744 GHz, code 31 2.196 GHz |
+| ss, 85 °C, 1.08 V | band from en | code 0 2.687 GHz, code 31 2.119 GHz |
 
-The hold bench (bench/hold.sp) drives the tank at the steady frequency and amplitude of the osc run at the same point, lets the loop find Vctrl, then holds Vctrl through 10 Ω and steps the amplitude by 5 % each way. It was run with `signoff sim signoff/veslo.toml hold --corner C --samples 0 --at vdd=V --at temp=T --at f0=F --at amp=A` on the drawn pair and the bias schematic, recorded in runs/2026-12-22-extracted-pair/hold.txt. The table below gives m = d ln I1 / d ln V0. The points tt at 85 °C, ss_cold at -40 °C and ff_hot at 85 °C were not run in this session.
+The hold bench (bench/hold.sp) drives the tank at the steady frequency and amplitude of the osc run at the same point, lets the loop find Vctrl, then holds Vctrl through 10 Ω and steps the amplitude by 5 % each way. It was run at the six corner ends with `signoff sim signoff/veslo.toml hold --corner C --samples 0 --at vdd=V --at temp=T --at f0=F --at amp=A` on this design's netlists, the pair from its extracted layout and the bias block and the bank from their schematics, and is recorded in runs/2026-12-22-amplitude/hold.txt. The table below gives m = d ln I1 / d ln V0.
 
-| Point | Drive | m, Rs of 30 Ω in place | m, Rs shorted |
-|---|---|---|---|
-| tt, 27 °C, 1.20 V | 2.452 GHz, 0.778 V | 0.74 | 1.40 |
-| tt, -40 °C, 1.32 V | 2.458 GHz, 0.799 V | 0.87 | 1.65 |
-| ss_cold, 85 °C, 1.08 V | 2.365 GHz, 0.630 V | 0.66 | 1.13 |
-| ff_hot, -40 °C, 1.32 V | 2.545 GHz, 0.855 V | 0.94 | 1.70 |
+| Point | Drive | Vctrl held | m, Rs in place | m, Rs shorted |
+|---|---|---|---|---|
+| tt, -40 °C, 1.32 V | 2.430 GHz, 0.772 V | 0.792 V | 0.86 | 1.66 |
+| tt, 85 °C, 1.08 V | 2.415 GHz, 0.740 V | 0.867 V | 0.66 | 1.25 |
+| ss_cold, -40 °C, 1.32 V | 2.358 GHz, 0.711 V | 0.887 V | 0.78 | 1.57 |
+| ss_cold, 85 °C, 1.08 V | 2.343 GHz, 0.656 V | 0.975 V | 0.64 | 1.18 |
+| ff_hot, -40 °C, 1.32 V | 2.510 GHz, 0.827 V | 0.699 V | 0.93 | 1.69 |
+| ff_hot, 85 °C, 1.08 V | 2.495 GHz, 0.810 V | 0.763 V | 0.69 | 1.30 |
 
-m is highest at ff and -40 °C, where the pair is deepest in class-C, and stays below 1.0 everywhere that it was run. With Rs shorted it would squeg at every point.
+m is highest at ff and -40 °C, where the pair is deepest in class C, and stays below 1.0 at all six ends. With Rs shorted it would squeg at every one of them.
 
-The drawn leaves are judged in their own configurations of kind analog, each with one row on the block alone, at the same three corners. The table below gives the figures of `signoff run` on each, recorded in runs/2026-12-22-model/drawn.txt.
+The drawn leaves are judged in their own configurations of kind analog, each with one row on the block alone, at the same three corners. The table below gives the figures of the same CI run, recorded in runs/2026-12-22-ci/drawn.txt.
 
 | Cell | Area | DRC | LVS | Row | Figures over tt, ss_cold, ff_hot |
 |---|---|---|---|---|---|
 | veslo_pair | 16,963 µm² | 0 errors | match, 67 devices | replica_ratio, 7.8 to 8.2 | 8.04 to 8.12 |
-| veslo_bias | 61,359 µm² | 0 errors | match, 32 devices | copy_ratio, 1.28 to 1.62 | 1.355 to 1.579 |
-| veslo_bank | 22,725 µm² | 0 errors | match, 73 devices | bank_msb_ratio, 3.1 or more | 3.12 to 3.47 |
+| veslo_bias | 44,246 µm² | 0 errors | match, 42 devices | copy_ratio, 1.29 to 1.50 | 1.314 to 1.435 |
+| veslo_bias | | | | copy_headroom, ss_cold at 85 °C, 0.15 V or less | 0.057 V |
+| veslo_bank | 26,889 µm² | 0 errors | match, 92 devices | bank_msb_ratio, 3.1 or more | 3.18 to 3.51 |
 
 The pictures below are drawn from the built GDS by tools/plot_layout.py (`make layout-plots`).
 
@@ -132,11 +145,11 @@ The commands below cover the work.
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the leaves and runs the osc bench at tt, 1.20 V, 27 °C through `signoff sim`, printing its figures |
+| `make sim` | netlists and draws the leaves and runs the osc bench at tt, 1.20 V, 27 °C through `signoff sim`, printing its figures |
 | `make layout` | draws veslo_pair, veslo_bias and veslo_bank with layout/veslo_core.tcl in Magic and writes their GDS to build/layout/ |
 | `make test` | netlists and draws the leaves, runs the pytest cases of the measurement code, then `signoff run` whole on each configuration in signoff/ |
 | `make crossings` | runs the osc and band benches once at the crossed corners, the kick halved and doubled, and codes 0 and 31 from en when hot, outside CI, into runs/DATE-crossings/ |
-| `make record` | copies the result tables of the last `signoff run signoff/veslo.toml` into runs/2026-12-22-model/, with the osc and model figures at every point (tools/osc_points.py, tools/model_points.py) |
+| `make record` | copies the result tables of the last `signoff run signoff/veslo.toml` into runs/2026-12-22-ci/, with the osc and model figures at every point (tools/osc_points.py, tools/model_points.py) |
 | `make plots`, `make layout-plots` | redraw the datasheet's curves from that record and the start-up plot from the last signoff run, and the pictures of the drawn cells from their GDS |
 
 `make netlist` alone writes build/netlist/. The benches are plain ngspice decks in bench/ (osc, band, step, push, idle, the hold bench with no row, and the short benches of the drawn leaves: pair_ratio, bias_copy and bank_bit), and design decks for single blocks are in bench/design/. The model bench is the command `python3 -m veslo.model_bench`, which runs the decks in bench/model/ (the tank's admittance, one pair unit's I-V, a steady-state transient, .noise at the steady gate bias and a check of the resistors' thermal noise) and then the model's equations. Design failures met on the way are written up in doc/notes/, and the plan review is in doc/design_review.rst.
@@ -156,10 +169,23 @@ The project needs the tools below. .ci/run installs the Python packages and chec
 | matplotlib, and $PYTHON_EXE with the klayout module | `make plots` and `make layout-plots` only, not used by CI |
 | signoff | the project's sign-off: it runs the benches at every corner, checks the drawn leaves' DRC and LVS, and holds each figure to the specification |
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. The run ends in SIGNOFF OPEN while the items of signoff/pending stand, and CI prints that list.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. A run ends in SIGNOFF OPEN while a check that fails is listed in signoff/pending, and CI prints that list. The list also holds the project's own open items, on which no check of signoff fails: the bias block and the bank not yet simulated from their extractions in the whole IP (ip-extracted), the benches' missing settle check (osc-settle), the bank's gate-supply regulator with no bench of its own and no enable (gate-supply-loop), and the amplitude's margin of 2.3 % to 2.5 % against the 3 % aimed at (amp-margin). The IP is not released while any of them stands.
 
 ## 6 CI
 
-.ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. `make test` netlists the leaves, draws the core in Magic, runs the pytest cases and then `signoff run` on signoff/veslo.toml and on the three configurations of the drawn leaves. The whole-IP run holds 34 transistor runs of up to 400 ns at a 5 ps maximum step (25 of osc, including 10 mismatch samples, and 3 each of band, step and push), 13 runs of the model bench (each a 150 ns steady-state transient with its block runs), and 6 short runs of the idle bench. Two planted circuit faults are checked. tests/faults/code_bus_reversed.patch reverses the bank code bus at the top level, so that f_mid_typ fails in one more osc run. tests/faults/buffer_supply_on_tank.patch wires the buffer's supply pin to tank_p, so that model_agreement fails in 12 more model runs. The layout fault, tests/faults/replica_gate_open.patch, leaves one replica unit's gate off the shared gate line in the layout script, and signoff/veslo_pair.toml checks that LVS catches it.
+.ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. `make test` netlists the leaves, draws the core in Magic, runs the pytest cases and then `signoff run` on signoff/veslo.toml and on the three configurations of the drawn leaves. The whole-IP run holds 34 transistor runs of up to 400 ns at a 5 ps maximum step (25 of osc, including 10 mismatch samples, and 3 each of band, step and push), 13 runs of the model bench (each a 150 ns steady-state transient with its block runs), and 6 short runs of the idle bench. Two planted circuit faults are checked. tests/faults/code_bus_reversed.patch reverses the bank code bus at the top level, so that f_mid_typ fails in one more osc run. tests/faults/replica_drains_on_vdd.patch ties the replica drains to vdd in veslo_core instead of the fold, so that the bias loop loses its feedback and model_agreement fails in 12 more model runs (39 % to 65 % in the CI run below). The layout fault, tests/faults/replica_gate_open.patch, leaves one replica unit's gate off the shared gate line in the layout script, and signoff/veslo_pair.toml checks that LVS catches it.
 
-On a clean clone of 2026-12-22 with an empty HOME, on this 8-core machine with nothing else running, .ci/run took 4441 s (74 minutes) on this commit's sources before this paragraph was written, and every configuration ended in SIGNOFF OPEN or PASS. signoff printed 3816 s for the whole-IP spec check and 577 s for its check of the two circuit faults. This is over the aim of 30 minutes and inside CI's limit of 120 minutes. Most of the time goes to the drawn pair's extraction, which holds 168 transistor fingers in place of 54 instances, and to its parasitic capacitors, which slow every run.
+On a clean clone of 2026-12-22 with an empty HOME, on this 8-core machine with nothing else running, .ci/run took 3282 s (55 minutes) on this design's sources, and every configuration ended in SIGNOFF PASS (runs/2026-12-22-ci/verdict.txt). signoff printed 2540 s for the whole-IP spec check and 704 s for its check of the two circuit faults. The processes used 20,334 core-seconds in all, so a 2-core machine would need at least about 10,200 s, beyond CI's limit of 7200 s. The 8-core time is over the aim of 30 minutes and inside that limit.
+
+The table below gives the time of one run of each bench in that CI run, from the run folders' file times, each on one thread with other runs beside it on the remaining cores. Their sum is 17,122 core-seconds.
+
+| Bench | Runs | Time of one run | Sum |
+|---|---|---|---|
+| osc | 25 | 321 s to 440 s | 9,383 s |
+| band | 3 | 668 s to 675 s | 2,012 s |
+| step | 3 | 323 s to 328 s | 979 s |
+| push | 3 | 742 s to 761 s | 2,259 s |
+| model | 13 | 165 s to 237 s | 2,478 s |
+| idle | 6 | 1 s to 2 s | 11 s |
+
+The remaining 3,200 core-seconds or so go to the faults' 13 reruns, the build and signoff's own checks. Most of the time goes to the drawn pair's extraction, which holds 168 transistor fingers in place of 54 instances, and to its parasitic capacitors, which slow every run.

@@ -31,3 +31,5 @@ bench/design/buf.sp now runs at ss_cold, 85 °C and 1.08 V with 0.6375 V on the 
 | ss_cold, -40 °C, 1.32 V | 1.4 V | 804 mV | 0.834 | 0.911 V | 1.518 V |
 
 On the whole IP, the osc bench at ss_cold, 85 °C, 1.08 V (`signoff sim signoff/veslo.toml osc --corner ss_cold --samples 0 --at vdd=1.08 --at temp=85`, pair from its extracted layout, 2026-12-22) gives buf_mv of 396.1 mV from a tank of 0.557 V, a gain of 0.711, so buf_out there still follows the short tank amplitude of amp_mid. With the tank at 0.6375 V the same gain gives 453 mV.
+
+With the amplitude inside its window, the CI run of 2026-12-22 (runs/2026-12-22-ci) gives buf_out of 457.1 mV at ss_cold, 85 °C, 1.08 V from a tank of 0.654 V to 0.656 V, a gain of 0.70, and 536.2 mV at most. stress_lv keeps 0.211 V of margin at worst, at ss_cold, -40 °C, 1.32 V.

@@ -63,6 +63,6 @@ Three further attempts were made at centring the window with at least 3 % of mar
 | 5 | 1.40 (MCS 45.9 µm) | the two ends of attempt 4 | 0.675 V, ss_cold, 85 °C, 1.08 V | 0.867 V, ff_hot, -40 °C, 1.08 V |
 | 6 | 1.37 (MCS 44.9 µm) | every corner and grid point | 0.654 V, ss_cold, 85 °C, 1.08 V | 0.843 V, ff_hot, -40 °C, 1.08 V |
 
-The amplitude moved by about 1.35 times the change of n at both ends, so n scales the window and leaves its spread, a ratio of 1.28 to 1.29, greater than the 1.274 that 3 % of margin at both ends allows and less than the window's own 1.353. Attempt 6 is the design, with about 2.5 % of margin at each end. The spread is now process and temperature. Rp alone runs from 236 Ω at ss_cold and 85 °C to 283 Ω at ff_hot and -40 °C (model bench), a ratio of 1.20, because Rp is Q·ωL with Q flat, the MIM corner moves f0, and the bank's and pair's loss grow when hot. A larger proportional-to-temperature part of the copy was tried in scratch DC runs of the bias copy bench on the schematic, with MCT raised from 20 µm to 30 µm and 40 µm and MCF lowered to keep the total at tt. Relative to tt at 27 °C, the half-again larger part moved the copy at ss_cold and -40 °C by -3.3 % and at ff_hot and -40 °C by only -0.5 %, and left ss_cold at 85 °C unchanged, because the resistor corner takes back what the temperature gives at the slow end. It lowers a point near the bottom of the window more than the top, so it was not taken.
+The amplitude moved by about 1.35 times the change of n at both ends, so n scales the window and leaves its spread, a ratio of 1.28 to 1.29, greater than the 1.274 that 3 % of margin at both ends allows and less than the window's own 1.353. Attempt 6 is the design. The CI run of 2026-12-22 on it (runs/2026-12-22-ci) gives 0.654 V at ss_cold, 85 °C, 1.08 V and 0.843 V at ff_hot, -40 °C, 1.08 V, 2.5 % and 2.3 % of margin, with 0.742 V to 0.778 V over the ten tt seeds. The spread is now process and temperature. Rp alone runs from 236 Ω at ss_cold and 85 °C to 283 Ω at ff_hot and -40 °C (model bench), a ratio of 1.20, because Rp is Q·ωL with Q flat, the MIM corner moves f0, and the bank's and pair's loss grow when hot. A larger proportional-to-temperature part of the copy was tried in scratch DC runs of the bias copy bench on the schematic, with MCT raised from 20 µm to 30 µm and 40 µm and MCF lowered to keep the total at tt. Relative to tt at 27 °C, the half-again larger part moved the copy at ss_cold and -40 °C by -3.3 % and at ff_hot and -40 °C by only -0.5 %, and left ss_cold at 85 °C unchanged, because the resistor corner takes back what the temperature gives at the slow end. It lowers a point near the bottom of the window more than the top, so it was not taken.
 
 At ss_cold and 85 °C the amplitude still rises slowly at the end of the 400 ns osc run, by about 0.4 % per 25 ns, with the bias loop's slow mode near RZ·Cb (112 ns). Its least and greatest cycle amplitude over the last 30 ns agree within 0.4 %. Run to 1.2 µs at that point on the same netlists, the envelope rose from 0.6563 V at 400 ns to a settled 0.6647 V, towards the centre of the window (design review, R18). At ff_hot and -40 °C the run has settled. A loop that settles inside the run, and a settle check in the benches, stand in signoff/pending.
