@@ -3,10 +3,11 @@
 # ---------------------------------------------------------------------------
 LEAVES   := veslo_pair veslo_bias veslo_bank veslo_buf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+PEX      := build/pex/veslo_bias.spice build/pex/veslo_bank.spice
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 export PDK ?= ihp-sg13g2
 
-.PHONY: netlist sim test record plots crossings layout layout-plots clean
+.PHONY: netlist sim test record plots crossings layout pex layout-plots clean
 
 netlist: $(NETLISTS) build/netlist/osc_saves.spice
 
@@ -15,9 +16,13 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-# Every MOS terminal node of the osc bench, for its stress figures
-build/netlist/osc_saves.spice: bench/osc.sp $(NETLISTS) spice/veslo.spice spice/veslo_core.spice spice/veslo_ind.spice veslo/saves.py veslo/netlist.py
-	python3 -m veslo.saves $@ bench/osc.sp $(NETLISTS) spice/veslo_ind.spice
+# Every MOS terminal node of the osc bench, for its stress figures, from the
+# netlists that the whole-IP runs simulate: the pair's schematic names its
+# extracted nets, and the bias block and bank come from make pex
+SIMULATED := build/netlist/veslo_pair.spice $(PEX) build/netlist/veslo_buf.spice
+
+build/netlist/osc_saves.spice: bench/osc.sp $(SIMULATED) spice/veslo.spice spice/veslo_core.spice spice/veslo_ind.spice veslo/saves.py veslo/netlist.py
+	python3 -m veslo.saves $@ bench/osc.sp $(SIMULATED) spice/veslo_ind.spice
 
 # The osc bench reads the pair's extracted layout, so the GDS is built first
 sim: netlist layout
@@ -75,6 +80,15 @@ $(LAYOUTS) &: layout/veslo_core.tcl
 	@rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/veslo_core.tcl </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@for gds in $(LAYOUTS); do test -s $$gds || { tail -20 build/layout/magic.log; echo "$$gds not written"; exit 1; }; done
+
+# Merged Magic extraction of the bias block and the bank for the whole-IP runs
+pex: $(PEX)
+
+$(PEX) &: layout/extract.tcl build/layout/veslo_bias.gds build/layout/veslo_bank.gds
+	@mkdir -p build/pex
+	@rm -f $(PEX)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/pex/magic.log 2>&1 || { tail -20 build/pex/magic.log; exit 1; }
+	@for net in $(PEX); do grep -q '^.subckt ' $$net || { tail -20 build/pex/magic.log; echo "$$net not written"; exit 1; }; done
 
 # Pictures of the drawn leaves for the documents
 layout-plots: $(LAYOUTS)
