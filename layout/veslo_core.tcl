@@ -598,10 +598,18 @@ proc veslo_bias {} {
         dict for {y via} [dict get $reach $net] {
             rect $via [expr {$xs - 0.3}] [expr {$y - 0.3}] [expr {$xs + 0.3}] [expr {$y + 0.3}]
         }
+        # Ports, and labels naming the internal nets
         if {$net in {vdd vss en iref vctrl rep g_p g_n ibias}} {
             pin $net m4 [expr {$xs - 0.4}] [expr {$high - 0.8}] [expr {$xs + 0.4}] $high
+        } else {
+            box values [expr {$xs - 0.4}]um [expr {$high - 0.8}]um [expr {$xs + 0.4}]um ${high}um
+            label $net c m4
         }
     }
+
+    # Label of Cb's top plate on its TopMetal1 strap from RZ
+    box values [expr {$x_rz + 2.0}]um [expr {$y2 - 0.5}]um [expr {$x_rz + 4.0}]um [expr {$y2 + 2.5}]um
+    label cbt c m6
 
     write_cell veslo_bias
 }
