@@ -17,9 +17,16 @@ foreach cell {veslo_bias veslo_bank} {
     # reads the resistor back only with both in one cell
     gds flatglob rppd*
     gds read $layout_dir/$cell.gds
-    load $cell
+
+    # Extracted from a flat copy, since in the drawn hierarchy Magic gives
+    # merged devices the junction area of their whole node, up to four
+    # times the drawn diffusion
+    cellname rename $cell ${cell}_drawn
+    load ${cell}_drawn
     select top cell
     expand
+    flatten $cell
+    load $cell
     extract do local
     extract no resistance
     extract do aliases
