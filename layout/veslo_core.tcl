@@ -1117,6 +1117,31 @@ proc veslo_bank {} {
     rect via5 [expr {$land_p - 0.5}] [expr {$y_down - 0.5}] [expr {$land_p + 0.5}] [expr {$y_down + 0.5}]
     rect m6 [expr {$land_p - 1.0}] [expr {$y_down - 1.0}] [expr {$xcn - $fixed_top + 0.5}] [expr {$y_down + 1.0}]
 
+    # Net labels
+    # Every internal net carries the schematic's name, so that the merged
+    # extraction keeps it and the whole-IP runs can save its nodes.
+    set labels {}
+    foreach bit {0 1 2 3 4} {
+        set y_dev [expr {((1 << $bit) - 1) * $pitch + $device}]
+        lappend labels a$bit    m3 [expr {$xa($bit) + 1.0}] $y_dev
+        lappend labels b$bit    m3 [expr {$xb($bit) - 1.0}] $y_dev
+        lappend labels gate$bit m2 $xg($bit) [expr {$y_dev - $device + $gate_bar - 1.0}]
+        lappend labels bias$bit m3 $centre [expr {$bias_top - $bit * $line_pitch}]
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        set x [expr {$k % 2 == 0 ? $west_end : $east_end}]
+        lappend labels chain[expr {$k + 1}] m1 $x [expr {$reg_top - ($k + 0.5) * $res_pitch}]
+    }
+    foreach name  {sense       start       control       reference       gate_supply} \
+            lane  [list $lane_sense $lane_start $lane_control $lane_reference $lane_supply] \
+            depth {27.17       21.0        20.0          17.4            20.0} {
+        lappend labels $name m2 [expr {$lane + 0.15}] [expr {$reg_top - $depth}]
+    }
+    foreach {name layer x y} $labels {
+        box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+        label $name c $layer
+    }
+
     # Ports
     set y [expr {$rows_top / 2.0}]
     pin tank_p m5 1.0 $y 7.0 [expr {$y + 2.0}]
