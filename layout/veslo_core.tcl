@@ -620,7 +620,7 @@ proc veslo_bias {} {
 proc veslo_bank {} {
 
     # Side of each fixed MIM, CFp and CFn
-    set fixed_side  13.05
+    set fixed_side  12.3
 
     # Columns along x: tank_p plates, a channel, switches, b channel,
     # tank_n plates, mirrored about the switches. The gate spines run

@@ -17,8 +17,8 @@ C {devices/iopin.sym} -920 -120 0 0 {name=p9 lab=vss sim_pinnumber=9}
 T {Fixed tank MIM} -640 -580 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} -600 -380 0 0 {name=CFp
 model=cap_cmim
-w=13.05u
-l=13.05u
+w=12.3u
+l=12.3u
 m=1
 spiceprefix=X}
 N -600 -410 -600 -430 {lab=tank_n}
@@ -27,8 +27,8 @@ N -600 -350 -600 -330 {lab=tank_p}
 C {devices/lab_pin.sym} -600 -330 3 0 {name=l2 sig_type=std_logic lab=tank_p}
 C {sg13g2_pr/cap_cmim.sym} -480 -380 0 0 {name=CFn
 model=cap_cmim
-w=13.05u
-l=13.05u
+w=12.3u
+l=12.3u
 m=1
 spiceprefix=X}
 N -480 -410 -480 -430 {lab=tank_p}

@@ -10,4 +10,4 @@ Magic 8.3.629 gives the body of each rppd its own node and writes that node's co
 
 ## 3 Fix
 
-Not yet made, because it lies outside the layout. Magic's tee model of resistors splits each rppd into two devices, which no longer match the schematic, and ext2spice's capacitance threshold would drop every small capacitor and not these alone. A shunt resistance of 1 TΩ on every node (ngspice option rshunt) gives the bodies a DC path. In an AC run of the bank alone with it the operating point converges at once and the capacitance across the tank is unchanged.
+The [spice] options of signoff/veslo.toml and bench/crossings.toml set rshunt=1e15, a resistance of 1 PΩ from every node to ground, which gives the bodies a DC path. signoff ties the floating nodes of its own extractions to ground through the same 1e15 Ω. Magic's tee model of resistors was not used, because it splits each rppd into two devices that no longer match the schematic, and ext2spice's capacitance threshold would drop every small capacitor and not these alone. The bias block's RQ and RZ have such bodies too. With the option in place, the osc runs at tt of the design note on the junction area of merged devices reported no singular matrix.
