@@ -23,8 +23,8 @@ Most of the shift came from the extraction itself. Extracted on the drawn hierar
 | band_low, code 31 | tt | 2.203 GHz | 2.200 GHz |
 | band_low, code 31 | ff_hot | 2.286 GHz | 2.283 GHz |
 
-The rest is the wiring on a and b, which the schematic's off state lacks. Each unit couples about 1.75 fF from a to b across its switch and about 3.3 fF from each of a and b to vss and the gate spine. It adds about 45 fF across the tank at code 16 and more at code 0, while with every bit on the two netlists agree within 3 MHz.
+The rest is the wiring on a and b, which the schematic's off state lacks. Each unit couples about 1.75 fF from a to b across its switch and about 3.3 fF from each of a and b to vss and the gate spine. Against the schematic with its estimate, which held 68.5 fF from each tank node to vss (34 fF across the tank), the extraction holds about 85 fF more across the tank at code 16 and more again at code 0, while with every bit on the two netlists agree within 3 MHz.
 
 ## 3 Fix
 
-CFp and CFn go from 13.05 µm to 12.3 µm square, about 29 fF less each, in the schematic and the layout. With 2 nH across the tank this takes out the 58 fF that f_mid at tt had lost against 2.43 GHz, near the middle of f_mid_typ. On commit 6c4a1b0 the whole IP gave f_mid 2.430 GHz and 0.761 V to 0.763 V at tt, band_high 2.670 GHz at ss_cold and band_low 2.308 GHz at ff_hot, at the same points.
+CFp and CFn go from 13.05 µm to 12.3 µm square, about 29 fF less each, in the schematic and the layout. With 2 nH across the tank this takes out the 58 fF that f_mid at tt had lost against 2.43 GHz, near the middle of f_mid_typ. On commit 16a5378 the whole IP gave f_mid 2.430 GHz and 0.761 V to 0.763 V at tt, band_high 2.670 GHz at ss_cold and band_low 2.308 GHz at ff_hot, at the same points.
