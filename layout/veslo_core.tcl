@@ -362,17 +362,26 @@ proc veslo_bias {} {
     # Every mirror of nref and ntat is mirrored about the centre of the first
     # row, the fold interleaves MF2 between the thirds of MF1, and MCS
     # flanks MND.
+    #
+    # The start logic and its detector MD1 and MD2 sit at the west ends, so
+    # that their buses stay a few um long. Its 1 um devices are slowed by
+    # every fF, and full-length buses delayed the end of the start phase.
     set rows {
         vdd {MQD MCT MQF MB MCF MAL MR MR MAL MCF MB MQF MCT MQD}
-        vdd {MD1 MF1 MF2 MF1 MF2 MF1 MEP MTP MPU MI1 MS1 MS2 MS5 MST MHP}
-        vss {MD2 MCS MND MCS MA MQ2 MQ1 MQ2 MEN MTN MDR MI2 MS3 MS4 MS6 MHN MCV MCM MCP MCN}
+        vdd {MTP MI1 MD1 MEP MPU MS1 MS2 MS5 MST MHP MF1 MF2 MF1 MF2 MF1}
+        vss {MCP MCN MCV MCM MDR MEN MTN MD2 MI2 MS3 MS4 MS6 MHN MCS MND MCS MA MQ2 MQ1 MQ2}
     }
 
     # Spine of metal4 columns west of the rows, one per net
     set nets {vdd vss en iref vctrl rep g_p g_n ibias
-              nref ntat qa qs ncopy sum det db enb stg start mid}
+              nref ntat qa qs ncopy sum}
     set column_pitch 1.4
     set row_start    [expr {[llength $nets] * $column_pitch + 2.0}]
+
+    # Start logic columns over its own devices, in um east of the row start.
+    # They stand at least 4 um apart, since columns at the spine pitch gave
+    # each of these nets several fF to its neighbours.
+    set local {enb 2.2 det 6.6 db 11.0 stg 15.4 mid 20.2 start 24.2}
 
     # Bus pitch, device gap and the space between rows
     set bus_pitch   1.4
@@ -390,6 +399,10 @@ proc veslo_bias {} {
     set reach  [dict create]
     foreach net $nets {
         dict set column $net [expr {[dict size $column] * $column_pitch + 0.4}]
+        dict set reach $net {}
+    }
+    dict for {net offset} $local {
+        dict set column $net [expr {$row_start + $offset}]
         dict set reach $net {}
     }
 
@@ -412,16 +425,33 @@ proc veslo_bias {} {
         # Buses: drains and gates north, sources south, the supply last
         set north {}
         set south {}
+        set stubs [dict create]
         set height 0.0
         foreach name $order {
             set device [dict get $info $name]
+            set counts [dict get $device counts]
             foreach net [list [dict get $device d] [dict get $device g]] {
                 if {$net ni $north} {lappend north $net}
+                dict incr stubs $net [expr {[tcl::mathop::+ {*}$counts] / [llength $counts]}]
             }
             set net [dict get $device s]
             if {$net ni $south && $net ne $supply} {lappend south $net}
             set height [expr {max($height, [dict get $device finger])}]
         }
+
+        # North tracks nearest the devices for the start logic and sum, whose
+        # speed their stubs' load sets, then for the nets with the most stubs.
+        # This also keeps en off the track beside enb, which en would kick.
+        set near {}
+        set far  {}
+        foreach net $north {
+            if {[dict exists $local $net] || $net eq "sum"} {
+                lappend near $net
+            } else {
+                lappend far [list $net [dict get $stubs $net]]
+            }
+        }
+        set north [concat $near [lmap pair [lsort -integer -decreasing -index 1 $far] {lindex $pair 0}]]
         set nwell [expr {[string match *pmos [dict get $info [lindex $order 0] kind]]}]
 
         set reach_north [expr {$height / 2.0 + 1.5 + ([llength $north] - 1) * $bus_pitch + $bus_half}]
@@ -439,6 +469,7 @@ proc veslo_bias {} {
         set x $row_start
         set previous ""
         set taps {}
+        set bus_x {}
         foreach name $order {
             set device [dict get $info $name]
             dict incr next $name
@@ -463,12 +494,13 @@ proc veslo_bias {} {
 
             set cell [magic::gencell_makecell sg13g2::sg13_$kind \
                 w $w l $l nf $nf topc 1 botc 0 conn_gates 1 viagate 0 guard 0 doports 0]
-            place $cell ${name}_$part $xc [expr {$y0 + 0.095}]
+            set yd [expr {$y0 + ($height - $w) / 2.0}]
+            place $cell ${name}_$part $xc [expr {$yd + 0.095}]
 
             # Gate tab over the contact line
             set first [expr {$xc - $nf * $pitch / 2.0}]
             set last  [expr {$xc + $nf * $pitch / 2.0}]
-            set tab [expr {$y0 + $w / 2.0}]
+            set tab [expr {$yd + $w / 2.0}]
             rect m1 [expr {$first - 0.25}] [expr {$tab + 0.14}] [expr {$last + 0.25}] [expr {$tab + 0.74}]
 
             # Drains north, sources south, gate stubs north at the sources
@@ -480,6 +512,7 @@ proc veslo_bias {} {
                     set yb [dict get $bus_y n[dict get $device d]]
                     rect m2 $x1 [expr {$tab - 0.03}] $x2 [expr {$yb + 0.35}]
                     rect via2 $x1 [expr {$yb - 0.3}] $x2 [expr {$yb + 0.3}]
+                    lappend bus_x n[dict get $device d] $x1 $x2
                     continue
                 }
                 set net [dict get $device s]
@@ -487,9 +520,11 @@ proc veslo_bias {} {
                     set yb [expr {$supply_y + 0.7}]
                 } else {
                     set yb [dict get $bus_y s$net]
+                    lappend bus_x s$net $x1 $x2
                 }
-                rect m2 $x1 [expr {$yb - 0.35}] $x2 [expr {$y0 - $w / 2.0 + 0.03}]
+                rect m2 $x1 [expr {$yb - 0.35}] $x2 [expr {$yd - $w / 2.0 + 0.03}]
                 rect via2 $x1 [expr {$yb - 0.3}] $x2 [expr {$yb + 0.3}]
+                lappend bus_x n[dict get $device g] $x1 $x2
                 set yb [dict get $bus_y n[dict get $device g]]
                 rect via1 $x1 [expr {$tab + 0.44}] $x2 [expr {$tab + 0.64}]
                 rect m2 $x1 [expr {$tab + 0.39}] $x2 [expr {$yb + 0.35}]
@@ -497,11 +532,20 @@ proc veslo_bias {} {
             }
         }
 
-        # Buses from their spine column to the row end
+        # Buses from their column to their last via, the supply bus to the row end
+        set span [dict create]
+        foreach {key x1 x2} $bus_x {
+            if {![dict exists $span $key]} {dict set span $key [list $x1 $x2]}
+            lassign [dict get $span $key] west east
+            dict set span $key [list [expr {min($west, $x1)}] [expr {max($east, $x2)}]]
+        }
         dict for {key y} $bus_y {
             set net [string range $key 1 end]
             set xs [dict get $column $net]
-            rect m3 [expr {$xs - 0.4}] [expr {$y - $bus_half}] $x [expr {$y + $bus_half}]
+            lassign [dict get $span $key] west east
+            set west [expr {min($west - 0.3, $xs - 0.4)}]
+            set east [expr {max($east + 0.3, $xs + 0.4)}]
+            rect m3 $west [expr {$y - $bus_half}] $east [expr {$y + $bus_half}]
             dict lappend reach $net $y via3
         }
         set xs [dict get $column $supply]
@@ -589,8 +633,8 @@ proc veslo_bias {} {
     rect m6 [expr {$x_cb - 49.8}] [expr {$yc - 1.0}] [expr {$x_cb + 49.8}] [expr {$yc + 1.0}]
     rect m5 [expr {$x_cb - 45.0}] [expr {$yc - 2.0}] [expr {$x_cb - 35.0}] [expr {$yc + 2.0}]
 
-    # Spine columns with a via3 onto each bus and strap
-    foreach net $nets {
+    # Spine and start logic columns with a via3 onto each bus and strap
+    foreach net [dict keys $column] {
         set xs [dict get $column $net]
         set ys [dict keys [dict get $reach $net]]
         set high [expr {[tcl::mathfunc::max {*}$ys] + 1.2}]
