@@ -2,7 +2,7 @@
 
 ## 1 Failure
 
-With the bias block, the bank and the pair all taken from their extracted layouts, the tank overshoots at start-up and the stretch row stress_hv_card is missed by 0.136 V at tt, 27 °C, 1.2 V. The run was `signoff sim -j 1 signoff/veslo.toml osc --corner tt --samples 0 --at vdd=1.2 --at temp=27` on commit 117871d. The tank peaks at 1.091 V differential at 42.8 ns, and det rises through 0.6 V at 30.1 ns. The note Start-up overshoot on the drawn bias block traces the same failure on the bias block alone.
+With the bias block, the bank and the pair all taken from their extracted layouts, the tank overshoots at start-up and the stretch row stress_hv_card is missed by 0.136 V at tt, 27 °C, 1.2 V. The run was `signoff sim -j 1 signoff/veslo.toml osc --corner tt --samples 0 --at vdd=1.2 --at temp=27` on commit 117871d. The tank peaks at 1.091 V differential at 42.8 ns, and det rises through 0.6 V at 30.1 ns.
 
 ## 2 Cause
 
@@ -21,9 +21,9 @@ en no longer runs on the track beside enb in either row.
 
 ## 4 Result
 
-The wiring capacitance of a net is the sum of the capacitors on it in the merged extraction that `make pex` writes. The following table compares the extraction of commit 117871d with that of commit e691c03.
+The wiring capacitance of a net is the sum of the capacitors on it in the merged extraction that `make pex` writes. The following table compares the extraction of commit 117871d with that of commit ca0e11a.
 
-| Net | 117871d | e691c03 |
+| Net | 117871d | ca0e11a |
 |---|---|---|
 | det | 39.4 fF | 14.1 fF |
 | db | 43.9 fF | 13.0 fF |
@@ -39,7 +39,7 @@ Of sum's total, 108 fF is its capacitance to vss, against 107 fF before, which t
 
 The whole-IP figures at tt, 27 °C, 1.2 V come from `signoff sim -j 1 signoff/veslo.toml osc --corner tt --samples 0 --at vdd=1.2 --at temp=27` and the same command for step, on each commit. The following table gives them.
 
-| Figure | 117871d | e691c03 |
+| Figure | 117871d | ca0e11a |
 |---|---|---|
 | f_mid | 2.3973 GHz | 2.3995 GHz |
 | amp_mid | 0.7530 V to 0.7542 V | 0.7552 V to 0.7564 V |
@@ -53,7 +53,7 @@ The whole-IP figures at tt, 27 °C, 1.2 V come from `signoff sim -j 1 signoff/ve
 
 The start-up timing, read from the osc run's waveforms, is given in the following table.
 
-| Event | 117871d | e691c03 |
+| Event | 117871d | ca0e11a |
 |---|---|---|
 | Peak tank amplitude at start-up | 1.091 V at 42.8 ns | 0.843 V at 46.7 ns |
 | det rises from 0.1 V to 0.6 V | 23.9 ns to 30.1 ns | 22.9 ns to 26.9 ns |
