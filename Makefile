@@ -38,7 +38,7 @@ test: netlist layout
 # Crossed corners, kick size and start-up codes, outside CI
 CROSSINGS    := osc.ss_capbcs osc.ff_capwcs osc.ff_hot_low osc.tt osc.tt_kick_half osc.tt_kick_double \
                 band.ss_capbcs band.ff_capwcs band.tt_hot_low band.ss_hot_low
-CROSSING_DIR := runs/$(shell date +%F)-crossings
+CROSSING_DIR ?= runs/$(shell date +%F)-crossings
 CROSSING_JOBS ?= 3
 
 crossings: netlist layout

@@ -23,8 +23,10 @@ Ikick31  0      xcode31.tank_p  pulse(0 {i_kick} {t_kick} 20p 20p 1n 1)
 .ic v(xcode0.xcore.vctrl)=0 v(xcode0.xcore.xbias.cbt)=0 v(xcode31.xcore.vctrl)=0 v(xcode31.xcore.xbias.cbt)=0
 .save v(xcode0.tank_p) v(xcode0.tank_n) v(xcode31.tank_p) v(xcode31.tank_n)
 
+* The 10 ps step suits the trapezoidal rule that the configuration sets.
+* Under gear it reads f about 14 MHz low and damps the tank.
 .control
-tran 5p 300n 0 5p
+tran 10p 300n 0 10p
 write band.raw
 .endc
 .end

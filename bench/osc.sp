@@ -25,8 +25,10 @@ Ikick   0       xdut.tank_p     pulse(0 {i_kick} {t_kick} 20p 20p 1n 1)
 .include ../build/netlist/osc_saves.spice
 .save i(vsup)
 
+* The 10 ps step suits the trapezoidal rule that the configuration sets.
+* Under gear it reads f about 14 MHz low and damps the tank.
 .control
-tran 5p 400n 0 5p
+tran 10p 400n 0 10p
 write osc.raw
 .endc
 .end

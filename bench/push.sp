@@ -23,8 +23,10 @@ Ikickhi  0       xhi.tank_p     pulse(0 50u {t_kick} 20p 20p 1n 1)
 .ic v(xlo.xcore.vctrl)=0 v(xlo.xcore.xbias.cbt)=0 v(xhi.xcore.vctrl)=0 v(xhi.xcore.xbias.cbt)=0
 .save v(xlo.tank_p) v(xlo.tank_n) v(xhi.tank_p) v(xhi.tank_n) v(vdd_lo) v(vdd_hi)
 
+* The 10 ps step suits the trapezoidal rule that the configuration sets.
+* Under gear it reads f about 14 MHz low and damps the tank.
 .control
-tran 5p 300n 0 5p
+tran 10p 300n 0 10p
 write push.raw
 .endc
 .end

@@ -20,8 +20,10 @@ Ikick   0       xdut.tank_p     pulse(0 50u {t_kick} 20p 20p 1n 1)
 .ic v(xdut.xcore.vctrl)=0 v(xdut.xcore.xbias.cbt)=0 v(xdut.xcore.xbias.sum)=0
 .save v(xdut.tank_p) v(xdut.tank_n) v(step)
 
+* The 10 ps step suits the trapezoidal rule that the configuration sets.
+* Under gear it reads f about 14 MHz low and damps the tank.
 .control
-tran 5p 390n 0 5p
+tran 10p 390n 0 10p
 write step.raw
 .endc
 .end

@@ -91,8 +91,10 @@ still to be built or a row is still missed, signoff/pending says so.
      - A 250 ns osc run leaves 50 ns to settle, and the CI budget passes
        30 minutes.
      - Erodes the CI budget
-     - osc runs 400 ns at a 5 ps maximum step and saves only the MOS
-       terminal nodes. Every other bench is shorter.
+     - osc runs 400 ns at a 10 ps maximum step under the trapezoidal
+       rule, which reads f as gear did at 5 ps, and saves only the MOS
+       terminal nodes. Every other bench is shorter. The circuit faults
+       are aimed at rows of one osc run.
      - The CI run time, recorded in the README.
    * - R10
      - tt and ss, 85 °C, 1.08 V, code 16. A 16-unit pair at a flat copy
@@ -195,9 +197,10 @@ still to be built or a row is still missed, signoff/pending says so.
        block holds from a run of that block alone. The whole-IP transient
        is read only for the comparison.
      - model_agreement at every corner and grid point. The pytest cases of
-       the solve (a known fixed point, a case with no solution). The
-       planted fault with the replica drains on vdd, which model_agreement
-       must catch.
+       the solve (a known fixed point, a case with no solution). With the
+       replica drains on vdd, model_agreement read 39 % to 65 % at all
+       twelve points (design note on the circuit fault for the model rows).
+       CI plants that fault against power, which fails in one osc run.
    * - R18
      - ss_cold, 85 °C, 1.08 V. Run to 1.2 µs, the envelope rose from
        0.6563 V at 400 ns to a settled 0.6647 V, with a time constant of

@@ -25,7 +25,7 @@ Bdrive_n  xdut.tank_n  0  v = {vdd} - {v0_drive / 2} * sin(6.283185307 * {f_carr
 .save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.g_p) v(xdut.xcore.g_n)
 
 .control
-tran 2p $&t_stop 4n 2p
+tran 5p $&t_stop 4n 5p
 linearize
 wrdata gate.txt v(xdut.tank_p) - v(xdut.tank_n) v(xdut.xcore.g_p) v(xdut.xcore.g_n)
 .endc

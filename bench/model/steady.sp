@@ -26,7 +26,9 @@ Ikick   0       xdut.tank_p     pulse(0 {i_kick} {t_kick} 20p 20p 1n 1)
 .save v(iref) v(out_p) v(out_n)
 .save l.xdut.xind.l1#branch l.xdut.xind.l2#branch @r.xdut.xind.rp1[i] @r.xdut.xind.rp2[i]
 
+* The 10 ps step suits the trapezoidal rule that the configuration sets.
+* Under gear it reads f about 14 MHz low and damps the tank.
 .control
-tran 5p 150n 0 5p
+tran 10p 150n 0 10p
 write steady.raw
 .endc

@@ -173,7 +173,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. A run ends in
 
 ## 6 CI
 
-.ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. `make test` netlists the leaves, draws the core in Magic, runs the pytest cases and then `signoff run` on signoff/veslo.toml and on the three configurations of the drawn leaves. The whole-IP run holds 34 transistor runs of up to 400 ns at a 5 ps maximum step (25 of osc, including 10 mismatch samples, and 3 each of band, step and push), 13 runs of the model bench (each a 150 ns steady-state transient with its block runs), and 6 short runs of the idle bench. Two planted circuit faults are checked. tests/faults/code_bus_reversed.patch reverses the bank code bus at the top level, so that f_mid_typ fails in one more osc run. tests/faults/replica_drains_on_vdd.patch ties the replica drains to vdd in veslo_core instead of the fold, so that the bias loop loses its feedback and model_agreement fails in 12 more model runs (39 % to 65 % in the CI run below). The layout fault, tests/faults/replica_gate_open.patch, leaves one replica unit's gate off the shared gate line in the layout script, and signoff/veslo_pair.toml checks that LVS catches it.
+.ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. `make test` netlists the leaves, draws the core in Magic, runs the pytest cases and then `signoff run` on signoff/veslo.toml and on the three configurations of the drawn leaves. The whole-IP run holds 34 transistor runs of up to 400 ns at a 10 ps maximum step under the trapezoidal rule (25 of osc, including 10 mismatch samples, and 3 each of band, step and push), 13 runs of the model bench (each a 150 ns steady-state transient with its block runs), and 6 short runs of the idle bench. Two planted circuit faults are checked. tests/faults/code_bus_reversed.patch reverses the bank code bus at the top level, so that f_mid_typ fails in one more osc run. tests/faults/replica_drains_on_vdd.patch ties the replica drains to vdd in veslo_core instead of the fold, so that the bias loop loses its feedback, the core runs at 1.71 V and 17.6 mW at tt, and power fails in one more osc run. The same slip fails model_agreement at all 12 model points (39 % to 65 %), which would take 12 more model runs (design note on the circuit fault for the model rows). The layout fault, tests/faults/replica_gate_open.patch, leaves one replica unit's gate off the shared gate line in the layout script, and signoff/veslo_pair.toml checks that LVS catches it.
 
 On a clean clone of 2026-12-22 with an empty HOME, on this 8-core machine with nothing else running, .ci/run took 3282 s (55 minutes) on this design's sources, and every configuration ended in SIGNOFF PASS (runs/2026-12-22-ci/verdict.txt). signoff printed 2540 s for the whole-IP spec check and 704 s for its check of the two circuit faults. The processes used 20,334 core-seconds in all, so a 2-core machine would need at least about 10,200 s, beyond CI's limit of 7200 s. The 8-core time is over the aim of 30 minutes and inside that limit.
 
@@ -189,3 +189,16 @@ The table below gives the time of one run of each bench in that CI run, from the
 | idle | 6 | 1 s to 2 s | 11 s |
 
 The remaining 3,200 core-seconds or so go to the faults' 13 reruns, the build and signoff's own checks. Most of the time goes to the drawn pair's extraction, which holds 168 transistor fingers in place of 54 instances, and to its parasitic capacitors, which slow every run.
+
+Since that run, the transient benches step at 10 ps under the trapezoidal rule in place of 5 ps under gear, with no run shortened and no save dropped. The trapezoidal rule at 10 ps reads f as gear did at 5 ps, within 0.2 MHz, and the amplitude about 0.2 % higher, without gear's numerical loss (design note on the integration step of the whole-IP transients). The model's gate run steps at 5 ps in place of 2 ps. The replica fault is aimed at power, so that each circuit fault takes one osc run. The table below gives the time of one run of each bench before and after, measured at tt, 27 °C, 1.20 V (the model at tt, 85 °C, 1.08 V) on this machine with other runs beside it.
+
+| Bench | One run, before | One run, after |
+|---|---|---|
+| osc | 334 s | 173 s |
+| band | 669 s | 406 s |
+| step | 312 s | 181 s |
+| push | 742 s | 440 s |
+| model | 189 s | 98 s |
+| idle | 2 s | 2 s |
+
+Scaled by these ratios from the run times of the CI run above, the benches come to about 9,300 to 9,700 core-seconds and the two faults to about 500. Taken in the order of the rows, which gives the 2540 s of the CI run above from its own run times, the spec check's runs fill 8 cores for about 1,450 s, and the faults take about 300 s more. That puts a whole CI run at about 1,800 s on 8 cores and about 5,500 s on 2 cores. These are estimates, and the next CI run gives the measured time.

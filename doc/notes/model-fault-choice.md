@@ -47,3 +47,14 @@ The planted fault is now tests/faults/replica_drains_on_vdd.patch, which ties th
 | replica drains on vdd | ff_hot, -40 °C, 1.32 V | 0.879 V | 2.302 V | 1.32 V | 61.8 % |
 
 The slip fails model_agreement by a factor of five or more at each corner that was run, with the design unchanged.
+
+## 7 Later change
+
+The fault check simulates the row that a fault names at every point of that row, so this fault cost twelve model runs in each CI run. With the replica drains on vdd the core runs at more than twice its designed amplitude and power, so the fault is now aimed at the power row, which one osc run at tt decides. The table below gives both rows with the slip, from `signoff run signoff/veslo.toml --only faults` on the sources of the commit that moved the transient benches to the trapezoidal rule at 10 ps, with the pair extracted and the bias block and bank from their schematics.
+
+| Row | Runs with the slip | Figure with the slip | Limit | Time of the fault's runs |
+|---|---|---|---|---|
+| model_agreement | 12 model runs, every corner and grid point | 39.4 % to 64.5 % | 10 % or less | 1557 s, one run at a time |
+| power | 1 osc run, tt, 27 °C, 1.20 V | 17.63 mW | 11 mW or less | 284 s |
+
+In the same osc run (`signoff sim signoff/veslo.toml osc --corner tt --samples 0 --at vdd=1.2 --at temp=27` in a copy with the slip) the amplitude read 1.707 V to 1.711 V against 0.764 V without it, and f_mid 2.365 GHz, below the 2.38 GHz of f_mid_typ.
