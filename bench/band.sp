@@ -23,10 +23,11 @@ Ikick31  0      xcode31.tank_p  pulse(0 {i_kick} {t_kick} 20p 20p 1n 1)
 .ic v(xcode0.xcore.vctrl)=0 v(xcode0.xcore.xbias.cbt)=0 v(xcode31.xcore.vctrl)=0 v(xcode31.xcore.xbias.cbt)=0
 .save v(xcode0.tank_p) v(xcode0.tank_n) v(xcode31.tank_p) v(xcode31.tank_n)
 
-* The 10 ps step suits the trapezoidal rule that the configuration sets.
-* Under gear it reads f about 14 MHz low and damps the tank.
+* The 12.5 ps step suits the trapezoidal rule that the configuration sets,
+* which reads f 0.3 % low there and does not damp the tank. Under gear the
+* same step would read f about 1.2 % low and damp the tank.
 .control
-tran 10p 300n 0 10p
+tran 12.5p 300n 0 12.5p
 write band.raw
 .endc
 .end

@@ -20,10 +20,11 @@ Ikick   0       xdut.tank_p     pulse(0 50u {t_kick} 20p 20p 1n 1)
 .ic v(xdut.xcore.vctrl)=0 v(xdut.xcore.xbias.cbt)=0 v(xdut.xcore.xbias.sum)=0
 .save v(xdut.tank_p) v(xdut.tank_n) v(step)
 
-* The 10 ps step suits the trapezoidal rule that the configuration sets.
-* Under gear it reads f about 14 MHz low and damps the tank.
+* The 12.5 ps step suits the trapezoidal rule that the configuration sets,
+* which reads f 0.3 % low there and does not damp the tank. Under gear the
+* same step would read f about 1.2 % low and damp the tank.
 .control
-tran 10p 390n 0 10p
+tran 12.5p 390n 0 12.5p
 write step.raw
 .endc
 .end

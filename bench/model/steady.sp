@@ -26,9 +26,10 @@ Ikick   0       xdut.tank_p     pulse(0 {i_kick} {t_kick} 20p 20p 1n 1)
 .save v(iref) v(out_p) v(out_n)
 .save l.xdut.xind.l1#branch l.xdut.xind.l2#branch @r.xdut.xind.rp1[i] @r.xdut.xind.rp2[i]
 
-* The 10 ps step suits the trapezoidal rule that the configuration sets.
-* Under gear it reads f about 14 MHz low and damps the tank.
+* The 12.5 ps step suits the trapezoidal rule that the configuration sets,
+* which reads f 0.3 % low there and does not damp the tank. Under gear the
+* same step would read f about 1.2 % low and damp the tank.
 .control
-tran 10p 150n 0 10p
+tran 12.5p 150n 0 12.5p
 write steady.raw
 .endc
