@@ -91,9 +91,9 @@ still to be built or a row is still missed, signoff/pending says so.
      - A 250 ns osc run leaves 50 ns to settle, and the CI budget passes
        30 minutes.
      - Erodes the CI budget
-     - osc runs 400 ns at a 10 ps maximum step under the trapezoidal
-       rule, which reads f as gear did at 5 ps, and saves only the MOS
-       terminal nodes. Every other bench is shorter. The circuit faults
+     - osc runs 400 ns at a 12.5 ps maximum step under the trapezoidal
+       rule, which reads f 0.3 % low without damping the tank, and saves
+       only the MOS terminal nodes. Every other bench is shorter. The circuit faults
        are aimed at rows of one osc run.
      - The CI run time, recorded in the README.
    * - R10
@@ -239,3 +239,14 @@ still to be built or a row is still missed, signoff/pending says so.
      - Open. Three attempts at centring are recorded in the design note
        on the amplitude window.
      - amp_mid over the grid. signoff/pending, item amp-margin.
+   * - R22
+     - ff_hot, -40 °C, 1.32 V on the extracted core. The amplitude rings
+       with a period of 17.8 ns and a decay of about 130 ns, with Vctrl and
+       sum, and read 0.815 V to 0.843 V over the last 30 ns of the osc run,
+       with t_start 159.7 ns. Gear at 5 ps shows the same, and the
+       schematics of the bias block and the bank read 0.826 V to 0.827 V.
+     - Biases amp_mid and t_start at the corner of highest m
+     - Open, with R18. A loop whose fast mode is damped on the extracted
+       netlists, and the settle check of R18.
+     - osc over the grid. signoff/pending, item osc-settle, and the design
+       note on the envelope ringing.

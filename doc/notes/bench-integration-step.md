@@ -68,3 +68,18 @@ The table below gives the time of one run of each bench before and after, on one
 | model, tt, 85 °C, 1.08 V | steady run 30,025 to 15,026 | | 189 s to 98 s |
 
 Of the model run's 98 s, the steady-state run takes 63 s, the two gate runs about 17 s, the model's own solve about 11 s and the other block runs 5 s.
+
+## 4 Step of 12.5 ps
+
+On the extracted core, with the step at 10 ps, .ci/run on a clean clone of commit 01e83b1 took 1853 s on 8 cores, over the 30 minutes. signoff printed 1436 s for the spec check and 372 s for the faults, and the processes used 10,460 core-seconds. The three push runs, the longest at about 420 s each, start last in the order of the rows, at about 1000 s, and five cores stand idle while they finish. The replica fault's single osc run takes 367 s, since the core then swings 1.7 V.
+
+Four osc runs at ff_hot, -40 °C, 1.32 V, made side by side on the sources of commit 01e83b1 with only the options or the step changed, gave the figures in the table below.
+
+| Variant | Run time | f_mid | Amplitude, last 30 ns | t_start | hv margin |
+|---|---|---|---|---|---|
+| 10 ps, reltol 1e-4 | 252 s | 2.5161 GHz | 0.8149 V to 0.8430 V | 159.7 ns | 1.0876 V |
+| 10 ps, reltol 1e-3 | 267 s | 2.5161 GHz | 0.8152 V to 0.8431 V | 159.7 ns | 1.0885 V |
+| 12.5 ps, reltol 1e-4 | 209 s | 2.5132 GHz | 0.8154 V to 0.8419 V | 159.7 ns | 1.0893 V |
+| 12.5 ps, reltol 1e-3 | 201 s | 2.5132 GHz | 0.8151 V to 0.8417 V | 159.6 ns | 1.0889 V |
+
+A looser reltol saved no time, and is not used. At 12.5 ps the trapezoidal rule's phase error, which grows as the square of the step, reads f 0.3 % low against 0.2 % at 10 ps, and a cycle's peak read from the points may lie up to 0.5 % below the true one, against 0.3 % at 10 ps. Both stay far inside the rows' margins. The osc, band, step and push benches and the model's steady-state run now step at 12.5 ps.
