@@ -23,14 +23,14 @@ schematic, and the 2 nH centre-tapped tank coil stays outside the IP.
 
 The main features are listed below.
 
-- 2.13 GHz to 2.82 GHz over code and corners, with 2.36 GHz to 2.52 GHz
+- 2.15 GHz to 2.79 GHz over code and corners, with 2.31 GHz to 2.67 GHz
   covered at every corner.
-- Tank amplitude of 0.654 V to 0.843 V peak differential over corners,
-  supply and temperature, 0.764 V at typical.
+- Tank amplitude of 0.652 V to 0.847 V peak differential over corners,
+  supply and temperature, 0.765 V at typical.
 - Phase noise of -123.2 dBc/Hz at 1 MHz at typical, an estimate from the
-  model, and -121.4 dBc/Hz or better over corners, supply and temperature.
+  model, and -121.3 dBc/Hz or better over corners, supply and temperature.
 - 8.04 mW at typical from one supply of 1.08 V to 1.32 V.
-- Start-up within 141 ns of en at every corner, supply and temperature.
+- Start-up within 160 ns of en at every corner, supply and temperature.
 
 2 Block diagram
 ===============
@@ -186,9 +186,10 @@ Minimum and maximum are taken over the three corners and over the supply and
 temperature points that the row names, and for amp_mid_mismatch over the ten
 mismatch samples. Typical is tt at 1.20 V and 27 °C. Every figure comes from
 `signoff run signoff/veslo.toml` as run by .ci/run on a clean clone on
-2026-12-22, recorded in runs/2026-12-22-ci. The source column says whether a
-figure comes from the transistors, with the pair's extracted layout and the
-bias block and the bank as schematics (extracted pair), or from the model.
+2026-12-23, recorded in runs/2026-12-23-ci. The source column says whether a
+figure comes from the transistors of the extracted core, the pair, the bias
+block and the bank from their extracted layouts and the buffer from its
+schematic (extracted, run of 2026-12-23), or from the model.
 Section 9 lists the rows that are missed and the items that are open.
 
 .. list-table::
@@ -204,137 +205,137 @@ Section 9 lists the rows that are missed and the items that are open.
      - Source
    * - Frequency, mid code (f_mid_typ)
      - tt
-     - 2.424 GHz
-     - 2.424 GHz
-     - 2.424 GHz
+     - 2.430 GHz
+     - 2.430 GHz
+     - 2.430 GHz
      - 2.38 GHz to 2.50 GHz
-     - extracted pair
+     - extracted, run of 2026-12-23
    * - Frequency, mid code (f_mid)
      - 3 corners
-     - 2.352 GHz
-     - 2.424 GHz
-     - 2.503 GHz
+     - 2.359 GHz
+     - 2.430 GHz
+     - 2.507 GHz
      - 2.28 GHz to 2.60 GHz
-     - extracted pair
+     - extracted, run of 2026-12-23
    * - Frequency, code 0 (band_high)
      - 3 corners
-     - 2.697 GHz
-     - 2.759 GHz
-     - 2.824 GHz
+     - 2.670 GHz
+     - 2.731 GHz
+     - 2.793 GHz
      - 2.52 GHz or more
-     - extracted pair
+     - extracted, run of 2026-12-23
    * - Frequency, code 31 (band_low)
      - 3 corners
-     - 2.127 GHz
-     - 2.203 GHz
-     - 2.286 GHz
+     - 2.149 GHz
+     - 2.224 GHz
+     - 2.308 GHz
      - 2.36 GHz or less
-     - extracted pair
+     - extracted, run of 2026-12-23
    * - Phase noise at 1 MHz, mid code (pn_1m)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
      - -125.3 dBc/Hz
      - -123.2 dBc/Hz
-     - -121.4 dBc/Hz
+     - -121.3 dBc/Hz
      - -112 dBc/Hz or less
-     - model, estimate
+     - model on the extracted core, estimate
    * - Phase noise at 1 MHz, stretch (pn_1m_stretch)
      - tt
      - -123.2 dBc/Hz
      - -123.2 dBc/Hz
      - -123.2 dBc/Hz
      - -118 dBc/Hz or less
-     - model, estimate
+     - model on the extracted core, estimate
    * - Model amplitude error (model_agreement)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
-     - 1.4 %
-     - 4.6 %
-     - 8.1 %
+     - 1.6 %
+     - 4.7 %
+     - 8.3 %
      - 10 % or less
-     - model against extracted pair
+     - model against the extracted core
    * - Tank amplitude, peak differential, mid code (amp_mid)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
-     - 0.654 V
-     - 0.764 V
-     - 0.843 V
+     - 0.652 V
+     - 0.765 V
+     - 0.847 V
      - 0.6375 V to 0.8625 V
-     - extracted pair
+     - extracted, run of 2026-12-23
    * - Tank amplitude with mismatch (amp_mid_mismatch)
      - tt, 10 fixed seeds
-     - 0.742 V
-     - 0.763 V (mean)
-     - 0.778 V
+     - 0.741 V
+     - 0.760 V (mean)
+     - 0.779 V
      - 0.6375 V to 0.8625 V
-     - extracted pair
+     - extracted, run of 2026-12-23
    * - Overshoot after a +10 % Iref step (loop_step)
      - 3 corners
-     - 0.92 %
-     - 4.33 %
-     - 10.48 %
+     - 2.00 %
+     - 8.04 %
+     - 14.42 %
      - 20 % or less
-     - extracted pair
+     - extracted, run of 2026-12-23
    * - Start-up time from en (t_start)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
-     - 64.2 ns
-     - 92.2 ns
-     - 140.9 ns
+     - 67.4 ns
+     - 92.8 ns
+     - 159.7 ns
      - 200 ns or less
-     - extracted pair
+     - extracted, run of 2026-12-23
    * - Least sg13_lv margin to 1.6 V (stress_lv)
      - 3 corners, 1.32 V, -40 °C and 85 °C, start-up included
-     - 0.211 V
+     - 0.206 V
      -
-     - 0.237 V
+     - 0.229 V
      - 0 V or more
-     - extracted pair
+     - extracted, run of 2026-12-23
    * - Least sg13_hv margin to 3.0 V (stress_hv)
      - 3 corners, 1.32 V, -40 °C and 85 °C, start-up included
-     - 1.136 V
+     - 1.089 V
      -
      - 1.354 V
      - 0 V or more
-     - extracted pair
+     - extracted, run of 2026-12-23
    * - Least sg13_hv drain and source to bulk margin to 1.6 V (stress_hv_card, own stretch)
      - 3 corners, 1.32 V, -40 °C and 85 °C, start-up included
-     - -0.264 V
+     - -0.311 V
      -
      - -0.046 V
      - 0 V or more
-     - extracted pair, missed
+     - extracted, run of 2026-12-23, missed
    * - Buffer output, peak differential, 30 fF per side (buf_out)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
-     - 457.1 mV
-     - 516.6 mV
-     - 536.2 mV
+     - 455.6 mV
+     - 516.8 mV
+     - 530.1 mV
      - 400 mV or more
-     - extracted pair
+     - extracted, run of 2026-12-23
    * - Supply power, steady oscillation (power)
      - tt
      - 8.04 mW
      - 8.04 mW
      - 8.04 mW
      - 11 mW or less
-     - extracted pair
+     - extracted, run of 2026-12-23
    * - Supply pushing, mid code, vdd ± 50 mV (pushing, stretch)
      - 3 corners
-     - 29.4 MHz/V
-     - 29.4 MHz/V
-     - 38.0 MHz/V
+     - 27.5 MHz/V
+     - 27.5 MHz/V
+     - 35.8 MHz/V
      - 15 MHz/V or less
-     - extracted pair, missed
+     - extracted, run of 2026-12-23, missed
    * - Supply current with en low (idle_current, own)
      - 3 corners, 1.32 V, -40 °C and 85 °C
      - 5.9 µA
      -
      - 12.3 µA
      - 50 µA or less
-     - extracted pair
+     - extracted, run of 2026-12-23
 
 The typical figures of amp_mid, t_start and buf_out come from the osc run at
 tt, 1.20 V and 27 °C, which the rows themselves do not name. The amplitude
-keeps 2.5 % of margin to the window at its low end and 2.3 % at its high end.
+keeps 2.3 % of margin to the window at its low end and 1.9 % at its high end.
 The osc runs at the other rows' points give more figures for the
 integrator. Over every corner, supply and temperature point the mid-code
-frequency runs from 2.343 GHz (ss_cold, 85 °C, 1.08 V) to 2.510 GHz (ff_hot,
+frequency runs from 2.350 GHz (ss_cold, 85 °C, 1.08 V) to 2.513 GHz (ff_hot,
 -40 °C, 1.32 V), and the supply power from 6.90 mW (ss_cold, -40 °C,
 1.08 V) to 9.24 mW (ff_hot, 85 °C, 1.32 V). Over the same points the
 buffer's common output level is 0.29 V to 0.39 V, and the iref pin sits at
@@ -389,12 +390,12 @@ The table below gives the parameters at each point, from the model bench of
 the same run, with k the gate coupling and Vctrl the model's own level.
 model_agreement holds the amplitude error to 10 %. The transistors' amplitude
 here is that of the model bench's 150 ns steady-state transient, which still
-falls by 0.35 % to 0.69 % over its last 20 ns and so reads 1.4 % to 6.0 %
-above the osc bench's 400 ns run at the same point (section 9). Against the
-osc bench's amplitude, which no row compares, the model's V0 lies within
-0.5 % to 3.2 %. f0 comes out about 2 % above
-the transistors' frequency (2.476 GHz against 2.424 GHz at tt), because the
-pair's capacitance is taken with the pair off.
+moves by -1.2 % to +2.4 % over its last 20 ns, the most at ff_hot, -40 °C,
+1.32 V where the core rings, and so reads 1.5 % to 6.4 % above the osc
+bench's 400 ns run at the same point (section 9). Against the osc bench's
+amplitude, which no row compares, the model's V0 lies within 0.4 % to 3.2 %.
+f0 comes out about 2 % above the transistors' frequency (2.485 GHz against
+2.430 GHz at tt), because the pair's capacitance is taken with the pair off.
 
 .. list-table::
    :header-rows: 1
@@ -413,161 +414,161 @@ pair's capacitance is taken with the pair off.
      - V0, transistors (V)
      - Error (%)
    * - tt, 27 °C, 1.20 V
-     - 2.476
-     - 2.060
+     - 2.485
+     - 2.046
      - 261
-     - 8.36
-     - 0.317
+     - 8.34
+     - 0.316
      - 0.832
      - 4.21
      - 0.681
-     - 0.747
-     - 0.783
-     - 4.6
+     - 0.748
+     - 0.785
+     - 4.7
    * - tt, -40 °C, 1.08 V
-     - 2.476
-     - 2.062
-     - 267
-     - 8.57
-     - 0.319
+     - 2.484
+     - 2.047
+     - 268
+     - 8.56
+     - 0.318
      - 0.802
      - 4.10
      - 0.716
-     - 0.784
-     - 0.811
-     - 3.2
+     - 0.786
+     - 0.814
+     - 3.5
    * - tt, -40 °C, 1.32 V
-     - 2.482
-     - 2.050
-     - 268
-     - 8.57
-     - 0.320
-     - 0.792
+     - 2.490
+     - 2.037
+     - 269
+     - 8.56
+     - 0.319
+     - 0.793
      - 3.99
      - 0.717
-     - 0.767
-     - 0.793
-     - 3.3
+     - 0.768
+     - 0.799
+     - 3.9
    * - tt, 85 °C, 1.08 V
-     - 2.470
-     - 2.071
+     - 2.479
+     - 2.057
      - 254
-     - 8.15
-     - 0.313
-     - 0.870
+     - 8.13
+     - 0.312
+     - 0.871
      - 4.39
      - 0.646
      - 0.719
-     - 0.758
-     - 5.2
-   * - tt, 85 °C, 1.32 V
-     - 2.476
-     - 2.060
-     - 254
-     - 8.15
-     - 0.315
-     - 0.859
-     - 4.32
-     - 0.648
-     - 0.710
-     - 0.750
+     - 0.759
      - 5.3
+   * - tt, 85 °C, 1.32 V
+     - 2.485
+     - 2.046
+     - 254
+     - 8.13
+     - 0.314
+     - 0.860
+     - 4.32
+     - 0.647
+     - 0.710
+     - 0.751
+     - 5.4
    * - ss_cold, -40 °C, 1.08 V
-     - 2.402
-     - 2.189
+     - 2.412
+     - 2.171
      - 249
-     - 8.23
+     - 8.21
      - 0.331
      - 0.900
      - 4.09
      - 0.700
-     - 0.713
-     - 0.749
-     - 4.9
+     - 0.714
+     - 0.751
+     - 5.0
    * - ss_cold, -40 °C, 1.32 V
-     - 2.408
-     - 2.179
-     - 252
-     - 8.32
-     - 0.333
+     - 2.417
+     - 2.162
+     - 253
+     - 8.30
+     - 0.332
      - 0.888
      - 3.97
      - 0.702
-     - 0.703
-     - 0.737
-     - 4.6
+     - 0.704
+     - 0.740
+     - 4.8
    * - ss_cold, 85 °C, 1.08 V
-     - 2.397
-     - 2.199
+     - 2.407
+     - 2.181
      - 236
-     - 7.81
-     - 0.326
+     - 7.78
+     - 0.325
      - 0.975
      - 4.32
      - 0.626
      - 0.639
-     - 0.695
-     - 8.1
+     - 0.696
+     - 8.3
    * - ss_cold, 85 °C, 1.32 V
-     - 2.403
-     - 2.188
-     - 237
-     - 7.84
+     - 2.412
+     - 2.171
+     - 238
+     - 7.82
      - 0.327
      - 0.963
      - 4.27
-     - 0.630
+     - 0.629
      - 0.638
-     - 0.680
-     - 6.1
+     - 0.681
+     - 6.3
    * - ff_hot, -40 °C, 1.08 V
-     - 2.558
-     - 1.931
+     - 2.566
+     - 1.920
      - 283
-     - 8.78
+     - 8.77
      - 0.303
      - 0.707
      - 4.11
      - 0.730
-     - 0.848
-     - 0.860
-     - 1.4
+     - 0.850
+     - 0.863
+     - 1.6
    * - ff_hot, -40 °C, 1.32 V
-     - 2.566
-     - 1.919
-     - 283
+     - 2.573
+     - 1.909
+     - 284
      - 8.77
-     - 0.305
+     - 0.304
      - 0.698
      - 4.01
      - 0.731
-     - 0.831
-     - 0.846
-     - 1.7
+     - 0.833
+     - 0.878
+     - 5.1
    * - ff_hot, 85 °C, 1.08 V
-     - 2.552
-     - 1.940
-     - 270
-     - 8.41
-     - 0.298
-     - 0.766
+     - 2.560
+     - 1.929
+     - 271
+     - 8.40
+     - 0.297
+     - 0.767
      - 4.43
      - 0.660
      - 0.792
      - 0.822
      - 3.7
    * - ff_hot, 85 °C, 1.32 V
-     - 2.560
-     - 1.929
+     - 2.567
+     - 1.918
      - 271
-     - 8.41
+     - 8.39
      - 0.299
      - 0.756
      - 4.37
      - 0.662
      - 0.785
-     - 0.817
-     - 3.9
+     - 0.818
+     - 4.0
 
 6.2 Phase noise and figure of merit
 -----------------------------------
@@ -589,7 +590,7 @@ every point, and pn_1m_stretch, -118 dBc/Hz at tt, is met.
      - P (mW)
      - FoM (dB)
    * - tt, 27 °C, 1.20 V
-     - 2.80
+     - 2.81
      - 1.07
      - -123.2
      - 8.16
@@ -598,62 +599,62 @@ every point, and pn_1m_stretch, -118 dBc/Hz at tt, is met.
      - 2.77
      - 1.15
      - -124.9
-     - 7.12
-     - 184.3
+     - 7.13
+     - 184.2
    * - tt, -40 °C, 1.32 V
-     - 2.74
+     - 2.75
      - 1.10
      - -124.7
-     - 8.64
+     - 8.67
      - 183.2
    * - tt, 85 °C, 1.08 V
-     - 2.77
+     - 2.78
      - 1.02
-     - -122.1
-     - 7.57
+     - -122.0
+     - 7.58
      - 181.1
    * - tt, 85 °C, 1.32 V
-     - 2.75
+     - 2.76
      - 0.99
-     - -122.0
+     - -121.9
      - 9.22
      - 180.2
    * - ss_cold, -40 °C, 1.08 V
-     - 2.76
+     - 2.77
      - 1.02
-     - -124.3
+     - -124.2
      - 7.09
      - 183.4
    * - ss_cold, -40 °C, 1.32 V
-     - 2.74
+     - 2.75
      - 0.98
      - -124.2
-     - 8.59
+     - 8.60
      - 182.5
    * - ss_cold, 85 °C, 1.08 V
      - 2.68
-     - 0.87
-     - -121.4
+     - 0.86
+     - -121.3
      - 7.54
      - 180.2
    * - ss_cold, 85 °C, 1.32 V
      - 2.67
      - 0.86
-     - -121.4
+     - -121.3
      - 9.12
      - 179.4
    * - ff_hot, -40 °C, 1.08 V
      - 2.75
      - 1.27
      - -125.3
-     - 7.15
+     - 7.16
      - 184.9
    * - ff_hot, -40 °C, 1.32 V
      - 2.72
      - 1.22
      - -125.1
-     - 8.69
-     - 183.9
+     - 8.93
+     - 183.8
    * - ff_hot, 85 °C, 1.08 V
      - 2.86
      - 1.16
@@ -661,7 +662,7 @@ every point, and pn_1m_stretch, -118 dBc/Hz at tt, is met.
      - 7.64
      - 181.8
    * - ff_hot, 85 °C, 1.32 V
-     - 2.83
+     - 2.84
      - 1.14
      - -122.4
      - 9.32
@@ -700,8 +701,8 @@ bench refuses a run whose current still moves by more than 2 % over its last
 The drawn core is three leaves, each judged on its own layout with zero DRC
 errors and an LVS match in its own configuration. The table below gives
 their areas from the layout (`signoff run` on each configuration in the same
-CI run, recorded in runs/2026-12-22-ci/drawn.txt). The leaves are not yet
-placed together, so the core's area is given as their sum, 88,098 µm²,
+CI run, recorded in runs/2026-12-23-ci/drawn.txt). The leaves are not yet
+placed together, so the core's area is given as their sum, 86,278 µm²,
 without the wiring between them. The buffer is not drawn.
 
 .. list-table::
@@ -715,12 +716,12 @@ without the wiring between them. The buffer is not drawn.
      - 16,963
      - replica_ratio 8.04 to 8.12 (limit 7.8 to 8.2), 67 devices match
    * - veslo_bias
-     - 44,246
+     - 42,472
      - copy_ratio 1.314 to 1.435 (limit 1.29 to 1.50), copy_headroom
        0.057 V at ss_cold and 85 °C (limit 0.15 V or less), 42 devices
        match
    * - veslo_bank
-     - 26,889
+     - 26,843
      - bank_msb_ratio 3.18 to 3.51 (limit 3.1 or more), 92 devices match
 
 8 Curves
@@ -760,35 +761,33 @@ The IP does not yet meet its specification in full. The items below are
 missed, open, not built or estimated. Each stands in signoff/pending, or is
 printed as a missed stretch row by every signoff run.
 
-- The amplitude is read before the bias loop has fully settled at the slow
-  and hot end. The osc runs are 400 ns long, and the loop's slow mode, near
-  RZ·Cb, still lifts the envelope there: run to 1.2 µs at ss_cold, 85 °C,
-  1.08 V on the same netlists, it rose from 0.6563 V at 400 ns to 0.6647 V,
-  and t_start to 90 % of that was 154.4 ns against 140.9 ns printed. The
-  model bench's 150 ns transient approaches from above and reads up to 6 %
-  high, which is most of model_agreement's 8.1 % at that point.
-- amp_mid keeps 2.5 % of margin at its low end and 2.3 % at its high end,
+- The amplitude is read before it has fully settled at two ends of the
+  grid. At ff_hot and -40 °C the extracted core rings with a period of
+  17.8 ns and a decay of about 130 ns, so the last 30 ns of the osc run at
+  1.32 V hold cycles from 0.815 V to 0.842 V and t_start reaches 159.7 ns
+  (design note on the envelope ringing). At the slow and hot end the loop's
+  slow mode, near RZ·Cb, still lifts the envelope at 400 ns: run to 1.2 µs
+  at ss_cold, 85 °C, 1.08 V on the schematics of the bias block and the
+  bank, it rose from 0.6563 V at 400 ns to 0.6647 V. The model bench's
+  150 ns transient reads up to 6.4 % above the osc bench, which is most of
+  model_agreement's 8.3 % at ss_cold, 85 °C, 1.08 V.
+- amp_mid keeps 2.3 % of margin at its low end and 1.9 % at its high end,
   where 3 % was aimed at. Three recorded attempts at centring are in the
   design note on the amplitude window.
 - The bank's gate-supply regulator is a feedback loop with its own
   start-up, and it runs only in a design deck outside CI. Its start from a
   supply ramp and its settling after supply and code steps have no bench or
   row yet. It has no enable input (section 7).
-- Supply pushing (pushing, stretch) is 29.4 MHz/V to 38.0 MHz/V against
+- Supply pushing (pushing, stretch) is 27.5 MHz/V to 35.8 MHz/V against
   15 MHz/V.
 - The tank peaks above the model card's 1.6 V rating of hv drain and source
   to bulk. The least margin (stress_hv_card, the IP's own stretch row) is
-  -0.264 V at ff_hot, -40 °C, 1.32 V, and the margin is negative at every
+  -0.311 V at ff_hot, -40 °C, 1.32 V, and the margin is negative at every
   corner at 1.32 V. The locked stress_hv row holds these junctions to 3.0 V,
   which rests on the kit's own 3.3 V I/O cells, whose sg13_hv drains sit on
   the pad over grounded substrate, and on the process's junction breakdown
   of 12 V (Veslo architecture, section 4.4). At 1.08 V the margin is still
-  negative at ff_hot, -40 °C (-0.028 V, osc bench).
-- The whole-IP rows simulate the pair's extracted layout, but the bias block
-  and the bank as schematics, the bank with the tank wiring of its layout as
-  an estimated load. With their extracted netlists a hold run timed out at
-  30 minutes. Both are judged on their own layouts in their own
-  configurations.
+  negative at ff_hot and tt, -40 °C (-0.066 V and -0.007 V, osc bench).
 - The leaves are not placed together, the buffer is not drawn, and the IP has
   no top-level layout.
 - The phase noise is an estimate from the model (section 6). The model's f0

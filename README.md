@@ -2,7 +2,7 @@
 
 Veslo is a 2.4 GHz LC oscillator hard block for the radio of a wearable patch, in IHP SG13G2. It is a high-swing class-C core with RC-coupled gates whose average current is regulated by a 1:8 replica pair and an integrating bias loop on Cb, so that its swing and device stress hold while the coin cell sags from 1.32 V to 1.08 V. A 5-bit switched MIM bank tunes the tank and an AC-coupled sg13_lv source follower drives the divider. The leaves are xschem schematics, the levels above them are SPICE, and everything runs in ngspice.
 
-The core (pair, bias block and bank) is drawn in Magic, and each drawn leaf passes the kit's DRC and an LVS match in a configuration of its own. The whole IP starts at every corner and grid point, and every row of the specification is met in the whole-IP runs, with the pair from its extracted layout and the bias block and the bank still as schematics. The tank amplitude spans 0.654 V to 0.843 V against its window of 0.6375 V to 0.8625 V. A Python model predicts the amplitude as the bias loop's fixed point from block runs and gives the phase noise, an estimate. The datasheet, doc/datasheet.rst, presents the IP to an integrator. Section 3 gives the figures and section 5 what is pending.
+The core (pair, bias block and bank) is drawn in Magic, and each drawn leaf passes the kit's DRC and an LVS match in a configuration of its own. The whole IP starts at every corner and grid point, and every row of the specification is met in the whole-IP runs, with the pair, the bias block and the bank from their extracted layouts. The tank amplitude spans 0.652 V to 0.847 V against its window of 0.6375 V to 0.8625 V. A Python model predicts the amplitude as the bias loop's fixed point from block runs and gives the phase noise, an estimate. The datasheet, doc/datasheet.rst, presents the IP to an integrator. Section 3 gives the figures and section 5 what is pending.
 
 ## 1 Block diagram
 
@@ -57,42 +57,42 @@ The top-level subcircuit `veslo` has the ports below. Control inputs are static 
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/veslo.toml` as run by .ci/run on a clean clone of this design's sources on 2026-12-22, recorded in runs/2026-12-22-ci. The pair is simulated from its extracted layout. The bias block and the bank are simulated from their schematics, the bank with the tank wiring of its extracted layout as an estimated load, because with their extracted netlists a hold run timed out at 30 minutes and an osc run was stopped unfinished after 15 minutes (signoff/pending, item ip-extracted). The phase noise rows come from the Python model, veslo/model.py, whose bench takes its parameters from block runs at the same corner and point. The table gives, for every row, the worst figure over the three corners, the supply and temperature points of the row and the mismatch samples, and where it occurs. The datasheet, doc/datasheet.rst, gives the minimum, typical and maximum of every row, the model's parameters at every point, the figure of merit, the pins and the curves.
+The figures below come from `signoff run signoff/veslo.toml` as run by .ci/run on a clean clone of this design's sources on 2026-12-23, recorded in runs/2026-12-23-ci. Every transistor figure comes from the extracted core: the pair from signoff's per-finger Magic extraction, and the bias block and the bank from the merged Magic extraction that `make pex` writes (layout/extract.tcl), in which parallel fingers are one instance. The buffer is not drawn and is simulated from its schematic. The phase noise rows come from the Python model, veslo/model.py, whose bench takes its parameters from block runs of the same extracted core at the same corner and point. The table gives, for every row, the worst figure over the three corners, the supply and temperature points of the row and the mismatch samples, and where it occurs. The datasheet, doc/datasheet.rst, gives the minimum, typical and maximum of every row, the model's parameters at every point, the figure of merit, the pins and the curves.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| f_mid_typ | 2.38 GHz to 2.50 GHz | 2.424 GHz | tt | met |
-| f_mid | 2.28 GHz to 2.60 GHz | 2.352 GHz and 2.503 GHz | ss_cold and ff_hot | met |
-| band_high, code 0 | 2.52 GHz or more | 2.697 GHz | ss_cold | met |
-| band_low, code 31 | 2.36 GHz or less | 2.286 GHz | ff_hot | met |
-| pn_1m, model | -112 dBc/Hz or less | -121.4 dBc/Hz | ss_cold, 85 °C, 1.32 V | met, estimate |
-| pn_1m_stretch, model | -118 dBc/Hz or less | -123.2 dBc/Hz | tt | met, estimate |
-| model_agreement | 10 % or less | 8.1 % | ss_cold, 85 °C, 1.08 V | met |
-| amp_mid | 0.6375 V to 0.8625 V | 0.654 V and 0.843 V | ss_cold, 85 °C, 1.08 V and ff_hot, -40 °C, 1.08 V | met |
-| amp_mid_mismatch, 10 samples | 0.6375 V to 0.8625 V | 0.742 V and 0.778 V | tt, seeds 2 and 4 | met |
-| loop_step | 20 % or less | 10.5 % | ff_hot (tt 4.3 %, ss_cold 0.9 %) | met |
-| t_start | 200 ns or less | 140.9 ns | ss_cold, 85 °C, 1.08 V | met |
-| stress_lv, 1.32 V | 0 V margin or more | 0.211 V | ss_cold, -40 °C | met |
-| stress_hv, 1.32 V | 0 V margin or more | 1.136 V | ff_hot, -40 °C | met |
-| buf_out | 400 mV or more | 457.1 mV | ss_cold, 85 °C, 1.08 V | met |
-| power | 11 mW or less | 8.04 mW | tt | met |
-| pushing, stretch | 15 MHz/V or less | 38.0 MHz/V | ss_cold (tt 29.4 MHz/V) | missed, stretch |
-| stress_hv_card, own stretch, 1.6 V | 0 V margin or more | -0.264 V | ff_hot, -40 °C, 1.32 V | missed, stretch |
-| idle_current, own, 1.32 V | 50 µA or less | 12.3 µA | ff_hot, 85 °C | met |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| f_mid_typ | 2.38 GHz to 2.50 GHz | 2.430 GHz | tt | extracted core | met |
+| f_mid | 2.28 GHz to 2.60 GHz | 2.359 GHz and 2.507 GHz | ss_cold and ff_hot | extracted core | met |
+| band_high, code 0 | 2.52 GHz or more | 2.670 GHz | ss_cold | extracted core | met |
+| band_low, code 31 | 2.36 GHz or less | 2.308 GHz | ff_hot | extracted core | met |
+| pn_1m, model | -112 dBc/Hz or less | -121.3 dBc/Hz | ss_cold, 85 °C, 1.32 V | model on the extracted core | met, estimate |
+| pn_1m_stretch, model | -118 dBc/Hz or less | -123.2 dBc/Hz | tt | model on the extracted core | met, estimate |
+| model_agreement | 10 % or less | 8.3 % | ss_cold, 85 °C, 1.08 V | model against the extracted core | met |
+| amp_mid | 0.6375 V to 0.8625 V | 0.652 V and 0.847 V | ss_cold, 85 °C, 1.08 V and ff_hot, -40 °C, 1.08 V | extracted core | met |
+| amp_mid_mismatch, 10 samples | 0.6375 V to 0.8625 V | 0.741 V and 0.779 V | tt, seeds 9 and 10 | extracted core | met |
+| loop_step | 20 % or less | 14.4 % | ff_hot (tt 8.0 %, ss_cold 2.0 %) | extracted core | met |
+| t_start | 200 ns or less | 159.7 ns | ff_hot, -40 °C, 1.32 V | extracted core | met |
+| stress_lv, 1.32 V | 0 V margin or more | 0.206 V | ss_cold, -40 °C | extracted core | met |
+| stress_hv, 1.32 V | 0 V margin or more | 1.089 V | ff_hot, -40 °C | extracted core | met |
+| buf_out | 400 mV or more | 455.6 mV | ss_cold, 85 °C, 1.08 V | extracted core | met |
+| power | 11 mW or less | 8.04 mW | tt | extracted core | met |
+| pushing, stretch | 15 MHz/V or less | 35.8 MHz/V | ss_cold (tt 27.5 MHz/V) | extracted core | missed, stretch |
+| stress_hv_card, own stretch, 1.6 V | 0 V margin or more | -0.311 V | ff_hot, -40 °C, 1.32 V | extracted core | missed, stretch |
+| idle_current, own, 1.32 V | 50 µA or less | 12.3 µA | ff_hot, 85 °C | extracted core | met |
 
-The table below gives the steady amplitude of every osc run of amp_mid, as the least and greatest cycle amplitude over the last 30 ns. The window keeps 2.5 % of margin at its low end and 2.3 % at its high end, where 3 % was aimed at (signoff/pending, item amp-margin). At tt, 27 °C and 1.20 V the amplitude is 0.763 V to 0.764 V.
+The table below gives the steady amplitude of every osc run of amp_mid, as the least and greatest cycle amplitude over the last 30 ns. The window keeps 2.3 % of margin at its low end and 1.9 % at its high end, where 3 % was aimed at (signoff/pending, item amp-margin). At tt, 27 °C and 1.20 V the amplitude is 0.764 V to 0.766 V.
 
 | Corner | -40 °C, 1.08 V | -40 °C, 1.32 V | 85 °C, 1.08 V | 85 °C, 1.32 V |
 |---|---|---|---|---|
-| tt | 0.787 V to 0.788 V | 0.770 V to 0.772 V | 0.738 V to 0.739 V | 0.733 V to 0.734 V |
-| ss_cold | 0.717 V to 0.719 V | 0.709 V to 0.711 V | 0.654 V to 0.656 V | 0.657 V to 0.659 V |
-| ff_hot | 0.842 V to 0.843 V | 0.826 V to 0.827 V | 0.809 V to 0.810 V | 0.804 V to 0.805 V |
+| tt | 0.788 V to 0.790 V | 0.772 V to 0.774 V | 0.739 V to 0.740 V | 0.733 V to 0.735 V |
+| ss_cold | 0.717 V to 0.722 V | 0.710 V to 0.714 V | 0.652 V to 0.657 V | 0.656 V to 0.660 V |
+| ff_hot | 0.842 V to 0.847 V | 0.815 V to 0.842 V | 0.808 V to 0.812 V | 0.804 V to 0.808 V |
 
-The spread is now process and temperature, with supply moving the amplitude by 2.1 % or less at every corner and temperature. The bias loop compares the copy of Iref with the folded replica current at a summing node held well inside the rails, and drives Vctrl from a gain stage with Cb and RZ as its Miller capacitor, so the copy no longer loses current at 1.08 V. The bank's on switches take a regulated gate supply, so Rp moves by at most 1.3 % between 1.08 V and 1.32 V. The pair works in class AB, with a conduction angle of 225° to 293° (model bench), because Vctrl must sit above the hv threshold for m to stay below 1.0 (design note on the amplitude window).
+The spread is process and temperature, with supply moving the amplitude by 2.1 % or less at every corner and temperature. The bias loop compares the copy of Iref with the folded replica current at a summing node held well inside the rails, and drives Vctrl from a gain stage with Cb and RZ as its Miller capacitor, so the copy no longer loses current at 1.08 V. The bank's on switches take a regulated gate supply, so Rp moves by at most 1.3 % between 1.08 V and 1.32 V. The pair works in class AB, with a conduction angle of 225° to 293° (model bench), because Vctrl must sit above the hv threshold for m to stay below 1.0 (design note on the amplitude window).
 
-The osc runs are 400 ns long, and the bias loop's slow mode, near RZ·Cb, has not fully settled by then at the slow and hot end. Run to 1.2 µs at ss_cold, 85 °C, 1.08 V on the same netlists, the envelope rose from 0.6563 V at 400 ns to 0.6647 V, and t_start to 90 % of that was 154.4 ns against 140.9 ns printed. A loop that settles inside each run and a settle check in the benches stand in signoff/pending (item osc-settle).
+The amplitude is read before it has fully settled at two ends of the grid. At ff_hot and -40 °C the extracted core rings with a period of 17.8 ns and a decay of about 130 ns, Vctrl and sum with it, so the last 30 ns of the run at 1.32 V hold cycles from 0.815 V to 0.842 V and t_start reaches 159.7 ns (design note on the envelope ringing). At the slow and hot end the bias loop's slow mode, near RZ·Cb, has not fully settled at 400 ns: run to 1.2 µs at ss_cold, 85 °C, 1.08 V on the schematics of the bias block and the bank, the envelope rose from 0.6563 V at 400 ns to 0.6647 V. A loop that settles inside each run and a settle check in the benches stand in signoff/pending (item osc-settle).
 
-The model predicts the amplitude as the bias loop's fixed point from block runs, and reads the whole-IP transient only for the comparison. Its error against that transient is 3.2 % to 5.3 % at tt, 4.6 % to 8.1 % at ss_cold and 1.4 % to 3.9 % at ff_hot. The model bench's transient is 150 ns long and still falls by 0.35 % to 0.69 % over its last 20 ns, so it reads 1.4 % to 6.0 % above the osc bench at the same point, and most of the error at ss_cold, 85 °C, 1.08 V is that overshoot (0.696 V against the osc bench's 0.656 V and the model's 0.639 V). Against the osc bench's amplitude, which no row compares, the model lies within 0.5 % to 3.2 % at every point. The model gives -123.2 dBc/Hz at 1 MHz and a figure of merit of 182.0 dB at tt. The phase noise is an estimate from Leeson's equation with the noise factor from .noise at the model's steady gate bias (datasheet, section 6).
+The model predicts the amplitude as the bias loop's fixed point from block runs, and reads the whole-IP transient only for the comparison. Its error against that transient is 3.5 % to 5.4 % at tt, 4.8 % to 8.3 % at ss_cold and 1.6 % to 5.1 % at ff_hot. The model bench's transient is 150 ns long and reads 1.5 % to 6.4 % above the osc bench at the same point, since it ends before the loop has settled, and most of the error at ss_cold, 85 °C, 1.08 V is that overshoot (0.696 V against the osc bench's 0.652 V to 0.657 V and the model's 0.639 V). Against the osc bench's amplitude, which no row compares, the model lies within 0.4 % to 3.2 % at every point. The model gives -123.2 dBc/Hz at 1 MHz and a figure of merit of 182.0 dB at tt. The phase noise is an estimate from Leeson's equation with the noise factor from .noise at the model's steady gate bias (datasheet, section 6).
 
 ![Start-up at tt](doc/plots/startup_tt.png)
 
@@ -122,14 +122,14 @@ The hold bench (bench/hold.sp) drives the tank at the steady frequency and ampli
 
 m is highest at ff and -40 °C, where the pair is deepest in class C, and stays below 1.0 at all six ends. With Rs shorted it would squeg at every one of them.
 
-The drawn leaves are judged in their own configurations of kind analog, each with one row on the block alone, at the same three corners. The table below gives the figures of the same CI run, recorded in runs/2026-12-22-ci/drawn.txt.
+The drawn leaves are judged in their own configurations of kind analog, each with one row on the block alone, at the same three corners, on signoff's per-finger extraction. The table below gives the figures of the same CI run, recorded in runs/2026-12-23-ci/drawn.txt.
 
 | Cell | Area | DRC | LVS | Row | Figures over tt, ss_cold, ff_hot |
 |---|---|---|---|---|---|
 | veslo_pair | 16,963 µm² | 0 errors | match, 67 devices | replica_ratio, 7.8 to 8.2 | 8.04 to 8.12 |
-| veslo_bias | 44,246 µm² | 0 errors | match, 42 devices | copy_ratio, 1.29 to 1.50 | 1.314 to 1.435 |
+| veslo_bias | 42,472 µm² | 0 errors | match, 42 devices | copy_ratio, 1.29 to 1.50 | 1.314 to 1.435 |
 | veslo_bias | | | | copy_headroom, ss_cold at 85 °C, 0.15 V or less | 0.057 V |
-| veslo_bank | 26,889 µm² | 0 errors | match, 92 devices | bank_msb_ratio, 3.1 or more | 3.18 to 3.51 |
+| veslo_bank | 26,843 µm² | 0 errors | match, 92 devices | bank_msb_ratio, 3.1 or more | 3.18 to 3.51 |
 
 The pictures below are drawn from the built GDS by tools/plot_layout.py (`make layout-plots`).
 
@@ -147,9 +147,10 @@ The commands below cover the work.
 |---|---|
 | `make sim` | netlists and draws the leaves and runs the osc bench at tt, 1.20 V, 27 °C through `signoff sim`, printing its figures |
 | `make layout` | draws veslo_pair, veslo_bias and veslo_bank with layout/veslo_core.tcl in Magic and writes their GDS to build/layout/ |
+| `make pex` | extracts the bias block and the bank from their GDS with layout/extract.tcl in Magic, from a flat copy with parallel fingers merged, into build/pex/, the netlists that the whole-IP runs simulate |
 | `make test` | netlists and draws the leaves, runs the pytest cases of the measurement code, then `signoff run` whole on each configuration in signoff/ |
-| `make crossings` | runs the osc and band benches once at the crossed corners, the kick halved and doubled, and codes 0 and 31 from en when hot, outside CI, into runs/DATE-crossings/ |
-| `make record` | copies the result tables of the last `signoff run signoff/veslo.toml` into runs/2026-12-22-ci/, with the osc and model figures at every point (tools/osc_points.py, tools/model_points.py) |
+| `make crossings` | runs the osc and band benches once at the crossed corners, the kick halved and doubled, and codes 0 and 31 from en when hot, outside CI, into runs/DATE-crossings/ or the folder that CROSSING_DIR names |
+| `make record` | copies the result tables of the last `signoff run signoff/veslo.toml` into runs/2026-12-23-ci/, with the osc and model figures at every point (tools/osc_points.py, tools/model_points.py) |
 | `make plots`, `make layout-plots` | redraw the datasheet's curves from that record and the start-up plot from the last signoff run, and the pictures of the drawn cells from their GDS |
 
 `make netlist` alone writes build/netlist/. The benches are plain ngspice decks in bench/ (osc, band, step, push, idle, the hold bench with no row, and the short benches of the drawn leaves: pair_ratio, bias_copy and bank_bit), and design decks for single blocks are in bench/design/. The model bench is the command `python3 -m veslo.model_bench`, which runs the decks in bench/model/ (the tank's admittance, one pair unit's I-V, a steady-state transient, .noise at the steady gate bias and a check of the resistors' thermal noise) and then the model's equations. Design failures met on the way are written up in doc/notes/, and the plan review is in doc/design_review.rst.
@@ -162,43 +163,30 @@ The project needs the tools below. .ci/run installs the Python packages and chec
 |---|---|
 | ngspice 45 | every simulation, one thread per run |
 | xschem | netlisting the leaves |
-| Magic | drawing the pair, bias block and bank, and their extraction |
+| Magic | drawing the pair, bias block and bank, and their extraction (signoff's and `make pex`) |
 | Netgen, KLayout | LVS and the kit's DRC deck, run by signoff |
 | IHP SG13G2 PDK under $PDK_ROOT | device models, xschem symbols, Magic technology and device generators |
 | Python 3.11 with numpy and pytest | measurement code, the model and its bench, save lists and tests |
 | matplotlib, and $PYTHON_EXE with the klayout module | `make plots` and `make layout-plots` only, not used by CI |
 | signoff | the project's sign-off: it runs the benches at every corner, checks the drawn leaves' DRC and LVS, and holds each figure to the specification |
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. A run ends in SIGNOFF OPEN while a check that fails is listed in signoff/pending, and CI prints that list. The list also holds the project's own open items, on which no check of signoff fails: the bias block and the bank not yet simulated from their extractions in the whole IP (ip-extracted), the benches' missing settle check (osc-settle), the bank's gate-supply regulator with no bench of its own and no enable (gate-supply-loop), and the amplitude's margin of 2.3 % to 2.5 % against the 3 % aimed at (amp-margin). The IP is not released while any of them stands.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. A run ends in SIGNOFF OPEN while a check that fails is listed in signoff/pending, and CI prints that list. The list also holds the project's own open items, on which no check of signoff fails: the benches' missing settle check, with the loop's slow tail and the envelope ringing at ff_hot and -40 °C (osc-settle), the bank's gate-supply regulator with no bench of its own and no enable (gate-supply-loop), and the amplitude's margin of 1.9 % to 2.3 % against the 3 % aimed at (amp-margin). The IP is not released while any of them stands.
 
 ## 6 CI
 
-.ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. `make test` netlists the leaves, draws the core in Magic, runs the pytest cases and then `signoff run` on signoff/veslo.toml and on the three configurations of the drawn leaves. The whole-IP run holds 34 transistor runs of up to 400 ns at a 10 ps maximum step under the trapezoidal rule (25 of osc, including 10 mismatch samples, and 3 each of band, step and push), 13 runs of the model bench (each a 150 ns steady-state transient with its block runs), and 6 short runs of the idle bench. Two planted circuit faults are checked. tests/faults/code_bus_reversed.patch reverses the bank code bus at the top level, so that f_mid_typ fails in one more osc run. tests/faults/replica_drains_on_vdd.patch ties the replica drains to vdd in veslo_core instead of the fold, so that the bias loop loses its feedback, the core runs at 1.71 V and 17.6 mW at tt, and power fails in one more osc run. The same slip fails model_agreement at all 12 model points (39 % to 65 %), which would take 12 more model runs (design note on the circuit fault for the model rows). The layout fault, tests/faults/replica_gate_open.patch, leaves one replica unit's gate off the shared gate line in the layout script, and signoff/veslo_pair.toml checks that LVS catches it.
+.ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. `make test` netlists the leaves, draws the core in Magic, extracts the bias block and the bank, runs the pytest cases and then `signoff run` on signoff/veslo.toml and on the three configurations of the drawn leaves. The whole-IP run holds 34 transistor runs of up to 400 ns at a 12.5 ps maximum step under the trapezoidal rule (25 of osc, including 10 mismatch samples, and 3 each of band, step and push), 13 runs of the model bench (each a 150 ns steady-state transient with its block runs), and 6 short runs of the idle bench. At that step the trapezoidal rule reads f 0.3 % low and does not damp the tank (design note on the integration step of the whole-IP transients). Two planted circuit faults are checked, each in one more osc run. tests/faults/code_bus_reversed.patch reverses the bank code bus at the top level, so that f_mid_typ fails (2.709 GHz in the CI run below). tests/faults/replica_drains_on_vdd.patch ties the replica drains to vdd in veslo_core instead of the fold, so that the bias loop loses its feedback, the core runs at 1.71 V, and power fails (17.6 mW). The same slip fails model_agreement at all 12 model points (39 % to 65 %, design note on the circuit fault for the model rows), which would take 12 more model runs. The layout fault, tests/faults/replica_gate_open.patch, leaves one replica unit's gate off the shared gate line in the layout script, and signoff/veslo_pair.toml checks that LVS catches it.
 
-On a clean clone of 2026-12-22 with an empty HOME, on this 8-core machine with nothing else running, .ci/run took 3282 s (55 minutes) on this design's sources, and every configuration ended in SIGNOFF PASS (runs/2026-12-22-ci/verdict.txt). signoff printed 2540 s for the whole-IP spec check and 704 s for its check of the two circuit faults. The processes used 20,334 core-seconds in all, so a 2-core machine would need at least about 10,200 s, beyond CI's limit of 7200 s. The 8-core time is over the aim of 30 minutes and inside that limit.
+On a clean clone of 2026-12-23 with an empty HOME, on this 8-core machine with nothing else running, .ci/run took 1617 s (27 minutes) on this design's sources, and every configuration ended in SIGNOFF PASS (runs/2026-12-23-ci/verdict.txt). signoff printed 1294 s for the whole-IP spec check and 286 s for its check of the two circuit faults. The processes used 9,684 core-seconds in all (9,654 s user and 30 s system), so a 2-core machine would need at least about 4,850 s, inside CI's limit of 7200 s.
 
-The table below gives the time of one run of each bench in that CI run, from the run folders' file times, each on one thread with other runs beside it on the remaining cores. Their sum is 17,122 core-seconds.
+The table below gives the time of one run of each bench in that CI run, from the run folders' file times, each on one thread with other runs beside it on the remaining cores. Their sum is 9,169 core-seconds, and the two fault runs took 128 s and 282 s more.
 
 | Bench | Runs | Time of one run | Sum |
 |---|---|---|---|
-| osc | 25 | 321 s to 440 s | 9,383 s |
-| band | 3 | 668 s to 675 s | 2,012 s |
-| step | 3 | 323 s to 328 s | 979 s |
-| push | 3 | 742 s to 761 s | 2,259 s |
-| model | 13 | 165 s to 237 s | 2,478 s |
-| idle | 6 | 1 s to 2 s | 11 s |
+| osc | 25 | 177 s to 233 s | 4,985 s |
+| band | 3 | 373 s to 415 s | 1,186 s |
+| step | 3 | 169 s to 209 s | 550 s |
+| push | 3 | 267 s to 292 s | 843 s |
+| model | 13 | 107 s to 143 s | 1,594 s |
+| idle | 6 | 2 s to 3 s | 13 s |
 
-The remaining 3,200 core-seconds or so go to the faults' 13 reruns, the build and signoff's own checks. Most of the time goes to the drawn pair's extraction, which holds 168 transistor fingers in place of 54 instances, and to its parasitic capacitors, which slow every run.
-
-Since that run, the transient benches step at 10 ps under the trapezoidal rule in place of 5 ps under gear, with no run shortened and no save dropped. The trapezoidal rule at 10 ps reads f as gear did at 5 ps, within 0.2 MHz, and the amplitude about 0.2 % higher, without gear's numerical loss (design note on the integration step of the whole-IP transients). The model's gate run steps at 5 ps in place of 2 ps. The replica fault is aimed at power, so that each circuit fault takes one osc run. The table below gives the time of one run of each bench before and after, measured at tt, 27 °C, 1.20 V (the model at tt, 85 °C, 1.08 V) on this machine with other runs beside it.
-
-| Bench | One run, before | One run, after |
-|---|---|---|
-| osc | 334 s | 173 s |
-| band | 669 s | 406 s |
-| step | 312 s | 181 s |
-| push | 742 s | 440 s |
-| model | 189 s | 98 s |
-| idle | 2 s | 2 s |
-
-Scaled by these ratios from the run times of the CI run above, the benches come to about 9,300 to 9,700 core-seconds and the two faults to about 500. Taken in the order of the rows, which gives the 2540 s of the CI run above from its own run times, the spec check's runs fill 8 cores for about 1,450 s, and the faults take about 300 s more. That puts a whole CI run at about 1,800 s on 8 cores and about 5,500 s on 2 cores. These are estimates, and the next CI run gives the measured time.
+The spec check's runs go in the order of the rows, so the three push runs, the last locked row's, start at about 1000 s and end the check at 1288 s while other cores stand idle. The replica fault's osc run takes longest of the faults, since the core then swings 1.7 V. Most of each run's time goes to the drawn pair's per-finger extraction, which holds 168 transistor fingers in place of 54 instances and is kept so because the kit puts a gate resistance on every instance. The run before the step went from 10 ps to 12.5 ps took 1853 s (same design note).
