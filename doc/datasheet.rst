@@ -796,9 +796,11 @@ printed as a missed stretch row by every signoff run.
 
 The crossed corners (ss with cap bcs, ff with cap wcs, ff at 85 °C and
 1.08 V), the kick halved and doubled, and codes 0 and 31 from en were run
-once outside CI with `make crossings` on the same sources and netlists as
-the CI run (runs/2026-12-23-crossings). Every run started, and every figure
-of a row that gates lies inside its limit. The hv junction margin against
-1.6 V, the stretch row's, is -0.102 V at ff with cap wcs. The amplitude there runs from 0.730 V (ff,
-cap wcs) to 0.810 V (ff, 85 °C, 1.08 V), and the kick halved and doubled
-moves t_start by less than 1 ns.
+once outside CI with `make crossings` on the same sources and extracted
+netlists as the CI run (runs/2026-12-23-crossings-extracted). Every run
+started, and every figure of a row that gates lies inside its limit. The hv
+junction margin against 1.6 V, the stretch row's, is -0.113 V at ff with cap
+wcs. The amplitude there runs from 0.729 V (ff, cap wcs) to 0.812 V (ff,
+85 °C, 1.08 V), code 31 reaches 2.313 GHz at ss with cap bcs against the
+2.36 GHz of band_low, and the kick halved and doubled moves t_start by less
+than 1 ns.

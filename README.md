@@ -41,7 +41,7 @@ The blocks are connected as shown below.
 | veslo_ind | spice/veslo_ind.spice | centre-tapped 2 nH model, two coupled halves with series and parallel loss, Q of 10 within 0.1 from 2.2 GHz to 2.7 GHz |
 | veslo_core, veslo | spice/veslo_core.spice, spice/veslo.spice | pair, bias and bank, then core, inductor and buffer, each with the estimated loads of the wires between blocks |
 
-Every schematic is a source, edited as an xschem schematic, with the reason for each size beside its device. Unit devices are xschem vector instances, so that each unit is its own instance in the netlist and draws its own mismatch. The drawn leaves are laid out by one Magic script, layout/veslo_core.tcl (`make layout`), with the pair and replica units in one row, the replica at the centre, the pair mirrored about it and a dummy at each end.
+Every schematic is a source, edited as an xschem schematic, with the reason for each size beside its device. Unit devices are xschem vector instances, so that each unit is its own instance in the netlist and draws its own mismatch. The drawn leaves are laid out by one Magic script, layout/veslo_core.tcl (`make layout`), with the pair and replica units in one row, the replica at the centre, the pair mirrored about it and a dummy at each end. The bias block and the bank are extracted for the whole-IP runs by layout/extract.tcl (`make pex`), from a flat copy of each cell with parallel fingers merged, and every internal net carries a label with its schematic name, so that the benches' probes and the stress saves reach it.
 
 ## 2 Ports
 
@@ -96,31 +96,31 @@ The model predicts the amplitude as the bias loop's fixed point from block runs,
 
 ![Start-up at tt](doc/plots/startup_tt.png)
 
-`make crossings` ran once on 2026-12-23, outside CI, on the same sources and netlists as the CI run, and its results are kept in runs/2026-12-23-crossings. The table below gives them. Every run started, and every figure of a row that gates lies inside its limit. The hv junction margin against the model card's 1.6 V, a stretch row, is -0.102 V in the ff case with cap wcs.
+`make crossings CROSSING_DIR=runs/2026-12-23-crossings-extracted` ran once on 2026-12-23, outside CI, on the same sources and extracted netlists as the CI run, and its results are kept in that folder. The table below gives them. Every run started, and every figure of a row that gates lies inside its limit. The hv junction margin against the model card's 1.6 V, a stretch row, is -0.113 V in the ff case with cap wcs.
 
 | Case | Bench | Figures |
 |---|---|---|
-| ss, cap bcs, -40 °C, 1.08 V | osc | 2.505 GHz, 0.793 V to 0.794 V, t_start 103.1 ns, buffer 517 mV |
-| ff, cap wcs, 85 °C, 1.32 V | osc | 2.350 GHz, 0.730 V to 0.731 V, t_start 79.0 ns, buffer 508 mV |
-| ff, 85 °C, 1.08 V | osc | 2.495 GHz, 0.809 V to 0.810 V, t_start 72.2 ns, buffer 510 mV |
-| tt, kick of 25 µA, 50 µA and 100 µA | osc | t_start 92.0 ns, 92.2 ns and 92.7 ns, so the kick moves it by less than 1 ns |
-| ss, cap bcs, -40 °C, 1.08 V | band from en | code 0 2.819 GHz, code 31 2.292 GHz |
-| ff, cap wcs, 85 °C, 1.32 V | band from en | code 0 2.702 GHz, code 31 2.122 GHz |
-| tt, 85 °C, 1.08 V | band from en | code 0 2.744 GHz, code 31 2.196 GHz |
-| ss, 85 °C, 1.08 V | band from en | code 0 2.687 GHz, code 31 2.119 GHz |
+| ss, cap bcs, -40 °C, 1.08 V | osc | 2.510 GHz, 0.792 V to 0.796 V, t_start 104.7 ns, buffer 516 mV |
+| ff, cap wcs, 85 °C, 1.32 V | osc | 2.355 GHz, 0.729 V to 0.733 V, t_start 79.2 ns, buffer 507 mV |
+| ff, 85 °C, 1.08 V | osc | 2.499 GHz, 0.808 V to 0.812 V, t_start 73.2 ns, buffer 509 mV |
+| tt, kick of 25 µA, 50 µA and 100 µA | osc | t_start 93.2 ns, 92.8 ns and 92.7 ns, so the kick moves it by less than 1 ns |
+| ss, cap bcs, -40 °C, 1.08 V | band from en | code 0 2.791 GHz, code 31 2.313 GHz |
+| ff, cap wcs, 85 °C, 1.32 V | band from en | code 0 2.674 GHz, code 31 2.144 GHz |
+| tt, 85 °C, 1.08 V | band from en | code 0 2.718 GHz, code 31 2.218 GHz |
+| ss, 85 °C, 1.08 V | band from en | code 0 2.663 GHz, code 31 2.141 GHz |
 
-The hold bench (bench/hold.sp) drives the tank at the steady frequency and amplitude of the osc run at the same point, lets the loop find Vctrl, then holds Vctrl through 10 Ω and steps the amplitude by 5 % each way. It was run at the six corner ends with `signoff sim signoff/veslo.toml hold --corner C --samples 0 --at vdd=V --at temp=T --at f0=F --at amp=A` on this design's netlists, the pair from its extracted layout and the bias block and the bank from their schematics, and is recorded in runs/2026-12-22-amplitude/hold.txt. The table below gives m = d ln I1 / d ln V0.
+The hold bench (bench/hold.sp) drives the tank at the steady frequency and amplitude of the osc run at the same point, lets the loop find Vctrl, then holds Vctrl through 10 Ω and steps the amplitude by 5 % each way. It was run at the six corner ends with `signoff sim signoff/veslo.toml hold --corner C --samples 0 --at vdd=V --at temp=T --at f0=F --at amp=A` on the extracted core, the drive at the frequency and the middle of the least and greatest cycle amplitude of the CI run's osc run at each point, and is recorded in runs/2026-12-23-hold/hold.txt. The table below gives m = d ln I1 / d ln V0.
 
 | Point | Drive | Vctrl held | m, Rs in place | m, Rs shorted |
 |---|---|---|---|---|
-| tt, -40 °C, 1.32 V | 2.430 GHz, 0.772 V | 0.792 V | 0.86 | 1.66 |
-| tt, 85 °C, 1.08 V | 2.415 GHz, 0.740 V | 0.867 V | 0.66 | 1.25 |
-| ss_cold, -40 °C, 1.32 V | 2.358 GHz, 0.711 V | 0.887 V | 0.78 | 1.57 |
-| ss_cold, 85 °C, 1.08 V | 2.343 GHz, 0.656 V | 0.975 V | 0.64 | 1.18 |
-| ff_hot, -40 °C, 1.32 V | 2.510 GHz, 0.827 V | 0.699 V | 0.93 | 1.69 |
-| ff_hot, 85 °C, 1.08 V | 2.495 GHz, 0.810 V | 0.763 V | 0.69 | 1.30 |
+| tt, -40 °C, 1.32 V | 2.435 GHz, 0.773 V | 0.792 V | 0.86 | 1.66 |
+| tt, 85 °C, 1.08 V | 2.421 GHz, 0.740 V | 0.867 V | 0.66 | 1.25 |
+| ss_cold, -40 °C, 1.32 V | 2.365 GHz, 0.712 V | 0.887 V | 0.78 | 1.57 |
+| ss_cold, 85 °C, 1.08 V | 2.350 GHz, 0.655 V | 0.975 V | 0.64 | 1.18 |
+| ff_hot, -40 °C, 1.32 V | 2.513 GHz, 0.829 V | 0.699 V | 0.93 | 1.69 |
+| ff_hot, 85 °C, 1.08 V | 2.499 GHz, 0.810 V | 0.763 V | 0.69 | 1.30 |
 
-m is highest at ff and -40 °C, where the pair is deepest in class C, and stays below 1.0 at all six ends. With Rs shorted it would squeg at every one of them.
+m is highest at ff and -40 °C, where the pair is deepest in class C, and stays below 1.0 at all six ends. With Rs shorted it would squeg at every one of them. The end of highest m, ff_hot at -40 °C and 1.32 V, is where the extracted core's envelope rings in the osc run, so the fast mode of the loop there still wants damping (design note on the envelope ringing).
 
 The drawn leaves are judged in their own configurations of kind analog, each with one row on the block alone, at the same three corners, on signoff's per-finger extraction. The table below gives the figures of the same CI run, recorded in runs/2026-12-23-ci/drawn.txt.
 
