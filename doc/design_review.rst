@@ -242,8 +242,8 @@ still to be built or a row is still missed, signoff/pending says so.
    * - R22
      - ff_hot, -40 °C, 1.32 V on the extracted core. The amplitude rings
        with a period of 17.8 ns and a decay of about 130 ns, with Vctrl and
-       sum, and read 0.815 V to 0.843 V over the last 30 ns of the osc run,
-       with t_start 159.7 ns. Gear at 5 ps shows the same, and the
+       sum, and read 0.815 V to 0.842 V over the last 30 ns of the osc run,
+       with t_start 159.7 ns (signoff run of 2026-12-23). Gear at 5 ps shows the same, and the
        schematics of the bias block and the bank read 0.826 V to 0.827 V.
      - Biases amp_mid and t_start at the corner of highest m
      - Open, with R18. A loop whose fast mode is damped on the extracted
