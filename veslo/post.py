@@ -163,12 +163,116 @@ def measure_idle(folder):
     return [("idle_ua", waveform.time_mean(time, current, end - IDLE_WINDOW, end) * 1e6)], []
 
 
+GATE_BAND   = 10e-3    # V about each final level, for the start and settling times
+GATE_WINDOW = 1e-6     # s of each state that gives its final level
+GATE_GUARD  = 100e-9   # s kept clear of the next edge
+GATE_DRIFT  = 0.5e-3   # V, greatest change between the halves of that window
+GATE_STEP   = 0.05     # V, least supply step that counts as one
+GATE_EDGE   = 0.01     # of a step, the distance from a level that counts as on it
+
+
+def measure_gate_supply(folder):
+    plot = read_raw(folder / "gate_supply.raw")
+    time = plot.time
+    supply = plot.voltage("vdd")
+    gate = plot.voltage("xdut.gate_supply")
+    code = plot.voltage("code4")
+    final = supply[-1]
+    if final <= 0:
+        raise MeasurementError(f"vdd ends at {final:.3g} V")
+
+    def edge(values, old, new, crossing):
+        tolerance = GATE_EDGE * abs(new - old)
+        before = np.flatnonzero((time < crossing) & (np.abs(values - old) <= tolerance))
+        after = np.flatnonzero((time > crossing) & (np.abs(values - new) <= tolerance))
+        if len(before) == 0 or len(after) == 0:
+            raise MeasurementError(f"the edge at {crossing * 1e6:.3f} us does not run "
+                                   f"from {old:.3f} V to {new:.3f} V")
+        return time[before[-1]], time[after[0]]
+
+    # Ramp, supply steps and code edges
+    crossings = waveform.rising_crossings(time, supply, 0.9 * final)
+    if len(crossings) == 0:
+        raise MeasurementError("vdd never reaches 90 % of its final level")
+    t_ready = crossings[0]
+    ramped = time > time[np.flatnonzero(np.abs(supply - final) <= GATE_EDGE * final)[0]]
+    other = supply[ramped][np.argmax(np.abs(supply[ramped] - final))]
+    if abs(other - final) < GATE_STEP:
+        raise MeasurementError(f"vdd stays within {GATE_STEP * 1e3:.0f} mV of {final:.3f} V "
+                               f"after the ramp, so there is no supply step")
+    middle = 0.5 * (final + other)
+    steps = np.sort(np.concatenate([waveform.rising_crossings(time, supply - middle),
+                                    waveform.rising_crossings(time, middle - supply)]))
+    steps = steps[steps > time[ramped][0]]
+    code_on = waveform.rising_crossings(time, code, 0.5 * final)
+    code_off = waveform.rising_crossings(time, -code, -0.5 * final)
+    if len(steps) != 4 or len(code_on) != 1 or len(code_off) != 1:
+        raise MeasurementError(f"{len(steps)} supply edges, {len(code_on)} rising and "
+                               f"{len(code_off)} falling code edges, where 4, 1 and 1 are expected")
+
+    events = [(t_ready, t_ready),
+              edge(supply, final, other, steps[0]),
+              edge(supply, other, final, steps[1]),
+              edge(code, 0.0, final, code_on[0]),
+              edge(supply, final, other, steps[2]),
+              edge(supply, other, final, steps[3]),
+              edge(code, final, 0.0, code_off[0])]
+    ends = [event[0] - GATE_GUARD for event in events[1:]] + [time[-1]]
+    for (start, finish), end in zip(events, ends):
+        if end - finish < GATE_WINDOW:
+            raise MeasurementError(f"the state from {finish * 1e6:.3f} us is too short or out "
+                                   f"of order to read a settled level")
+
+    # Final level of each state
+    levels = []
+    for end in ends:
+        early = waveform.time_mean(time, gate, end - GATE_WINDOW, end - GATE_WINDOW / 2)
+        late = waveform.time_mean(time, gate, end - GATE_WINDOW / 2, end)
+        if abs(late - early) > GATE_DRIFT:
+            raise MeasurementError(f"gate_supply drifts from {early:.4f} V to {late:.4f} V "
+                                   f"before {end * 1e6:.2f} us, so it has not settled")
+        levels.append(waveform.time_mean(time, gate, end - GATE_WINDOW, end))
+    if levels[0] < 0.5 * final:
+        raise MeasurementError(f"gate_supply settles at {levels[0]:.3f} V with vdd at "
+                               f"{final:.3f} V, so the regulator has not started")
+
+    # Settling and overshoot of each state
+    def settling(finish, end, level):
+        outside = np.flatnonzero((time >= finish) & (time < end) & (np.abs(gate - level) > GATE_BAND))
+        if len(outside) == 0:
+            return 0.0
+        k = outside[-1]
+        if time[k + 1] > end - GATE_WINDOW:
+            raise MeasurementError(f"gate_supply is {GATE_BAND * 1e3:.0f} mV or more from "
+                                   f"{level:.4f} V at {time[k] * 1e6:.2f} us, inside its settled window")
+        excess = np.abs(gate[k:k + 2] - level) - GATE_BAND
+        return time[k] + excess[0] / (excess[0] - excess[1]) * (time[k + 1] - time[k]) - finish
+
+    overshoots = []
+    settled = []
+    for (start, finish), end, level in zip(events, ends, levels):
+        state = (time >= start) & (time < end)
+        overshoots.append((gate[state].max() - level) * 1e3)
+        settled.append(settling(finish, end, level) * 1e9)
+
+    # Code 31 from its rising edge to its falling edge
+    figures = [("start_ns", settled[0])]
+    figures += [("overshoot_code0_mv", overshoots[k]) for k in (1, 2, 6)]
+    figures += [("overshoot_code31_mv", overshoots[k]) for k in (3, 4, 5)]
+    figures += [("settle_ns", value) for value in settled[1:]]
+    figures += [("level_v", value) for value in levels]
+    notes = [f"vdd {final:.3f} V and {other:.3f} V, edges from "
+             + ", ".join(f"{start * 1e6:.3f}" for start, _ in events[1:]) + " us"]
+    return figures, notes
+
+
 BENCHES = {
     "osc":  measure_osc,
     "band": measure_band,
     "step": measure_step,
     "push": measure_push,
     "idle": measure_idle,
+    "gate_supply": measure_gate_supply,
 }
 
 
