@@ -6,8 +6,9 @@
 * ---------------------------------------------------------------------------
 * Corner
 * ---------------------------------------------------------------------------
-* Set for tt. For ss_cold swap in mos_ss, cap_wcs and res_wcs with temp=-40,
-* and for ff_hot mos_ff, cap_bcs and res_bcs with temp=85.
+* Set for tt at 27 C. For ss_cold swap in mos_ss, cap_wcs and res_wcs with
+* vdd=1.08, and for ff_hot mos_ff, cap_bcs and res_bcs with vdd=1.32, each
+* with temp at -40 or 85.
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
