@@ -1,0 +1,28 @@
+# Gate-supply overshoot after a code rise and a supply step
+
+## 1 Failure
+
+The row gate_supply_overshoot, 40 mV above gate_supply's level at code 31, is missed at 10 of its 36 figures in `signoff sim -j 2 --out build/signoff/reg.13 signoff/veslo.toml gate_supply --corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.08,1.32 --at temp=-40,85` at commit 78839ef. The table below gives the figures above the limit.
+
+| Corner, temperature, vdd | After code 0 to 31 | After vdd from 1.08 V to 1.32 V |
+|---|---|---|
+| tt, -40 °C, 1.32 V | 71.1 mV | |
+| tt, 85 °C, 1.32 V | 66.8 mV | |
+| ss_cold, -40 °C, 1.08 V | | 67.9 mV |
+| ss_cold, -40 °C, 1.32 V | 65.0 mV | 67.9 mV |
+| ss_cold, 85 °C, 1.08 V | | 62.3 mV |
+| ss_cold, 85 °C, 1.32 V | 60.8 mV | 62.0 mV |
+| ff_hot, -40 °C, 1.32 V | 77.1 mV | |
+| ff_hot, 85 °C, 1.32 V | 74.1 mV | |
+
+At tt, 27 °C and 1.20 V the code's rise gives 54.6 mV. The same rise at 1.08 V gives 31.1 mV or less. The supply steps of the bench take 1 µs, and the overshoot grows with the edge rate. With 100 ns edges (the same command with `--at t_edge=100n` at 1.08 V and -40 °C, into build/signoff/reg.16) the step from 1.08 V to 1.32 V at code 31 gives 120.0 mV at tt, 200.7 mV at ss_cold and 92.1 mV at ff_hot. gate_supply stays below vdd throughout, so no device is stressed, but the bank's capacitance and loss move with it for up to 0.7 µs.
+
+## 2 Cause
+
+Both cases are the loop recovering with its control node far from its operating level. After the code's rise at tt, -40 °C and 1.32 V the on-switch gates share the hold MIM's charge, and gate_supply dips from 1.063 V to 0.725 V. The loop pulls control from 0.880 V to 0.619 V, turning the pass device hard on. gate_supply is back at its level within 80 ns, while control is still near 0.74 V and rises only as fast as the mirror's current charges the Miller MIM, so gate_supply peaks at 1.134 V at 117 ns. At 1.08 V the pass device has too little headroom to overshoot as far.
+
+At ss_cold and 1.08 V the regulator is in dropout. gate_supply sits at 1.077 V, below its regulated 1.100 V, and control rests at 0.213 V. When vdd rises, gate_supply follows it until control has climbed to about 0.63 V, and at -40 °C it peaks at 1.169 V, 440 ns into the 1 µs edge.
+
+## 3 Fix
+
+None yet. The row stands missed and needs an entry in signoff/pending until the regulator is changed. The cause points at keeping control near its operating level while the pass device is saturated, or at slewing it faster, and neither has been tried. The tank swing, which the bench leaves out, adds about 3.6 mV to the overshoot after the code's rise at tt and 1.20 V (design note on the bank loss against supply, section 4).
