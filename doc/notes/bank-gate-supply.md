@@ -49,7 +49,7 @@ The measurement reads the final level of each state as the mean of gate_supply o
 | ss_cold, 85 °C | 1.07 V to 1.10 V | 3.99 µS/mV | 0.074 fF/mV | 29.1 fF, 47.6 µS |
 | ff_hot, 85 °C | 1.00 V to 1.03 V | 1.81 µS/mV | 0.023 fF/mV | 22.7 fF, 20.5 µS |
 
-Within 10 mV the bank's loss at code 31 is within about one LSB's loss step of its final value and its capacitance within a fiftieth of a code step or less. At ss_cold and 85 °C, 43 mV above the lowest level (1.072 V) moves the code-31 capacitance by 2.9 fF, a tenth of the code step, and the overshoot row rounds that down to 40 mV.
+Within 10 mV the bank's loss at code 31 is within about one LSB's loss step of its final value and its capacitance within a fiftieth of a code step or less. At ss_cold and 85 °C, 43 mV above the level at 1.08 V (1.072 V) moves the code-31 capacitance by 2.9 fF, a tenth of the code step, and the overshoot row rounds that down to 40 mV.
 
 The tank swing is left out of the bench. The design deck bench/design/gate_swing.sp runs two banks at tt, 27 °C and 1.20 V through a code step from 0 to 31, one with a 2.4 GHz sine of 0.75 V peak differential on its tank and one without (`ngspice -b design/gate_swing.sp` from bench/, commit 78839ef, 340 s). The swing moved gate_supply's level by less than 0.01 mV at code 0 and code 31, its dip after the code step by 0.003 mV and its peak after the step by 3.6 mV, with 0.11 mV peak to peak of ripple. It would make the bench's run some two hundred times longer.
 
