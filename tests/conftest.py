@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# conftest.py   Generated test cases, written again when missing
+# conftest.py   Generated test cases, written on every session
 # ---------------------------------------------------------------------------
 
 import sys
@@ -15,7 +15,7 @@ import make_cases  # noqa: E402
 
 @pytest.fixture(scope="session")
 def cases():
-    # Raw files are not tracked by the repository, so a fresh clone has none.
-    if not all((CASES / name).exists() for name in make_cases.CASE_FILES):
-        make_cases.write_cases(CASES)
+    # Write the cases on every session, since raw files are not tracked and
+    # one left from an older generator would hold another run.
+    make_cases.write_cases(CASES)
     return CASES

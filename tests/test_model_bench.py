@@ -21,10 +21,11 @@ VDD       = 1.2
 # Steady-state run
 # ---------------------------------------------------------------------------
 
-def steady_vectors(stop=40e-9, amplitude=AMPLITUDE):
+def steady_vectors(stop=60e-9, amplitude=AMPLITUDE, creep=0.0):
     time = make_cases.time_grid(stop, 1 / (FREQUENCY * 200))
     phase = 2 * math.pi * FREQUENCY * time
-    tank_p, tank_n = make_cases.tank(time, amplitude, FREQUENCY, VDD)
+    envelope = amplitude * (1 + creep * time / stop)
+    tank_p, tank_n = make_cases.tank(time, envelope, FREQUENCY, VDD)
     ripple = 1e-3 * np.sin(2 * phase)
     return {
         "time":                   time,
@@ -55,6 +56,13 @@ def test_steady_figures_of_a_known_sine(tmp_path):
     assert steady["coupling"] == pytest.approx(0.25 / AMPLITUDE, rel=2e-3)
     assert steady["idc"] == pytest.approx(4.22e-3, rel=1e-3)
     assert steady["power"] == pytest.approx(7.2e-3, rel=1e-6)
+    assert steady["v0_creep"] < 0.01
+
+
+def test_steady_still_falling_fails(tmp_path):
+    make_cases.write_raw(tmp_path / "steady.raw", steady_vectors(creep=-0.005), "steady case")
+    with pytest.raises(MeasurementError, match="steady tank creeps by"):
+        model_bench.measure_steady(tmp_path)
 
 
 def test_steady_without_a_coil_current_fails(tmp_path):
@@ -161,31 +169,36 @@ def test_unit_surface_outside_its_sweep_fails(tmp_path):
 # Copy against Vctrl
 # ---------------------------------------------------------------------------
 # Vctrl falls by 10 mV per uA of replica current through 0.8 V at 500 uA,
-# and the fold's level falls by 0.1 V per mA.
+# the fold's level falls by 0.1 V per mA, and sum rises by 20 mV per volt
+# that Vctrl falls.
 
 def write_copy(folder, vctrl_drop=1.0, rows=None):
     current = np.linspace(0, 1.2e-3, model_bench.COPY_POINTS)
     vctrl = np.clip(0.8 - vctrl_drop * 1e4 * (current - 500e-6), 0.05, 1.15)
     rep = 0.75 - 100 * current
-    data = np.column_stack([current, vctrl, current, rep])
+    summing = 0.55 + 0.02 * (0.8 - vctrl)
+    data = np.column_stack([current, vctrl, current, rep, current, summing])
     np.savetxt(folder / "copy.txt", data if rows is None else data[:rows])
 
 
 def test_copy_of_a_known_curve(tmp_path):
     write_copy(tmp_path)
-    copy_at, (low, high) = model_bench.copy_curve(tmp_path)
+    copy_at, summing_at, (low, high) = model_bench.copy_curve(tmp_path)
     assert low == pytest.approx(0.051) and high == pytest.approx(1.149)
     copy, rep = copy_at(0.8)
     assert copy == pytest.approx(500e-6, rel=1e-6)
     assert rep == pytest.approx(0.70, abs=1e-6)
     assert copy_at(0.9123)[0] == pytest.approx(500e-6 - 11.23e-6, rel=1e-6)
+    assert summing_at(0.9123) == pytest.approx(0.55 - 0.02 * 0.1123, abs=1e-9)
 
 
 def test_copy_outside_the_sweep_fails(tmp_path):
     write_copy(tmp_path)
-    copy_at, _ = model_bench.copy_curve(tmp_path)
+    copy_at, summing_at, _ = model_bench.copy_curve(tmp_path)
     with pytest.raises(ValueError):
         copy_at(1.2)
+    with pytest.raises(ValueError):
+        summing_at(1.2)
 
 
 def test_copy_that_never_balances_fails(tmp_path):

@@ -21,7 +21,7 @@ ROOT   = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 OSC_FIGURES = ["f_mid_ghz", "amp_v", "amp_v", "t_start_ns", "buf_mv", "power_mw",
-               "lv_margin_v", "hv_margin_v", "hv_junction_margin_v"]
+               "lv_margin_v", "hv_margin_v", "hv_junction_margin_v", "creep_pct", "buf_creep_pct"]
 
 
 def figures_of(text):
@@ -99,28 +99,47 @@ def test_osc_end_to_end(cases):
     tank_peak = make_cases.OSC_VDD + make_cases.SINE_AMPLITUDE / 2
     assert values["hv_margin_v"] == pytest.approx(3.0 - tank_peak, abs=0.003)
     assert values["hv_junction_margin_v"] == pytest.approx(1.6 - tank_peak, abs=0.003)
+    assert values["creep_pct"] < 0.01 and values["buf_creep_pct"] < 0.01
 
     reports = [line for line in text.splitlines() if line.startswith("worst ")]
     assert len(reports) == 3 and all("=" not in line for line in reports)
     assert reports[0].startswith("worst lv: xdut.xbuf.xm")
 
 
-@pytest.mark.parametrize("start, end", [(0.70, 0.80), (0.80, 0.70)])
-def test_osc_least_and_greatest_in_either_order(cases, tmp_path, monkeypatch, capsys,
-                                                start, end):
-    knots = [(0, 0), (2e-9, 0), (8e-9, start), (10e-9, start), (40e-9, end)]
+@pytest.mark.parametrize("sign", [1, -1])
+def test_osc_least_and_greatest_in_either_order(cases, tmp_path, monkeypatch, capsys, sign):
+    # a ripple of 0.06 % peak to peak, inside the settle limit
+    time = np.linspace(8e-9, make_cases.OSC_STOP, 400)
+    ripple = 0.75 * (1 + sign * 0.0003 * np.sin(2 * np.pi * time / 20e-9))
+    knots = [(0, 0), (2e-9, 0)] + list(zip(time, ripple))
     code, text = post_here("osc", osc_folder(cases, tmp_path, envelope_knots=knots),
                            monkeypatch, capsys)
     assert code == 0, text
     figures = figures_of(text)
     assert [name for name, _ in figures] == OSC_FIGURES
-    assert 0.695 <= figures[1][1] <= 0.705
-    assert 0.795 <= figures[2][1] <= 0.800
-    assert 0.64 * 695 <= dict(figures)["buf_mv"] <= 0.64 * 705
+    assert figures[1][1] == pytest.approx(0.75 * (1 - 0.0003), abs=2e-5)
+    assert figures[2][1] == pytest.approx(0.75 * (1 + 0.0003), abs=2e-5)
+    assert 0.04 < dict(figures)["creep_pct"] < 0.06
 
-    # The last 30 ns spread by 13 %, so the start-up time is the run length.
-    t_en = (make_cases.OSC_EN_START + make_cases.OSC_EN_STOP) / 2
-    assert figures[3][1] == pytest.approx((make_cases.OSC_STOP - t_en) * 1e9)
+
+@pytest.mark.parametrize("start, end", [(0.70, 0.80), (0.80, 0.70), (0.749, 0.751)])
+def test_osc_drifting_end_fails(cases, tmp_path, monkeypatch, capsys, start, end):
+    knots = [(0, 0), (2e-9, 0), (8e-9, start), (40e-9, start), (make_cases.OSC_STOP, end)]
+    code, text = post_here("osc", osc_folder(cases, tmp_path, envelope_knots=knots),
+                           monkeypatch, capsys)
+    assert code == 1 and figures_of(text) == []
+    assert "xdut tank creeps by" in text
+
+
+def test_osc_buffer_drifting_alone_fails(cases, tmp_path, monkeypatch, capsys):
+    def sag_buffer(vectors):
+        sag = 1 - 0.002 * np.clip((vectors["time"] - 50e-9) / 50e-9, 0, 1)
+        for pin in ("v(out_p)", "v(out_n)"):
+            vectors[pin] = 0.35 + (vectors[pin] - 0.35) * sag
+
+    code, text = post_here("osc", osc_folder(cases, tmp_path, sag_buffer), monkeypatch, capsys)
+    assert code == 1 and figures_of(text) == []
+    assert "buffer output creeps by" in text
 
 
 def test_osc_without_signoff_dir_fails():
@@ -304,19 +323,29 @@ def test_push_with_swapped_supplies_fails(tmp_path, monkeypatch, capsys):
     assert code == 1 and figures_of(text) == []
 
 
-def step_run(folder, initial, peak, final):
-    knots = ([0, 60e-9, 70e-9, 80e-9, 90e-9, 130e-9],
-             [initial, initial, peak, peak, final, final])
+def step_run(folder, initial, peak, final, end=None):
+    knots = ([0, 60e-9, 70e-9, 80e-9, 90e-9, 200e-9],
+             [initial, initial, peak, peak, final, final if end is None else end])
     step = lambda time: {"v(step)": make_cases.ramp(time, 60e-9, 60.2e-9, 1.0)}
     tank_run(folder, "step", {"xdut": (2.4e9, lambda time: np.interp(time, *knots))}, step,
-              130e-9)
+              200e-9)
 
 
 def test_step_overshoot(tmp_path, monkeypatch, capsys):
     step_run(tmp_path, 0.70, 0.784, 0.77)
     code, text = post_here("step", tmp_path, monkeypatch, capsys)
     assert code == 0, text
-    assert figures_of(text) == [("overshoot_pct", pytest.approx(20.0, abs=0.5))]
+    figures = figures_of(text)
+    assert [name for name, _ in figures] == ["overshoot_pct", "creep_pct"]
+    assert figures[0][1] == pytest.approx(20.0, abs=0.5)
+    assert figures[1][1] < 0.01
+
+
+def test_step_still_creeping_fails(tmp_path, monkeypatch, capsys):
+    step_run(tmp_path, 0.70, 0.784, 0.77, end=0.772)
+    code, text = post_here("step", tmp_path, monkeypatch, capsys)
+    assert code == 1 and figures_of(text) == []
+    assert "creeps by" in text
 
 
 def test_step_too_small_is_undecided(tmp_path, monkeypatch, capsys):

@@ -13,6 +13,11 @@ FREQUENCY = 2.4e9
 PERIOD    = 1 / FREQUENCY
 AMPLITUDE = 0.75
 
+SIM_STEP      = 12.5e-12   # s, the whole-IP transients' step
+SIM_FREQUENCY = 2.43e9     # Hz, 32.9 steps a cycle, so the crest samples beat slowly
+HARMONICS     = ((3, 0.01, 0.3), (5, 0.002, 0.5))   # order, share and phase, each above the whole IP's
+SOLVER_NOISE  = 20e-6      # V rms on every sample
+
 
 def grid(stop, points_per_cycle=200):
     return make_cases.time_grid(stop, PERIOD / points_per_cycle)
@@ -70,6 +75,18 @@ def test_cycle_amplitude_is_peak_differential():
     for cycle in cycles:
         assert cycle.amplitude == pytest.approx(AMPLITUDE, rel=2e-4)
         assert cycle.end - cycle.start == pytest.approx(PERIOD, rel=1e-6)
+
+
+def test_cycle_amplitude_at_the_simulation_step():
+    time = make_cases.time_grid(60e-9, SIM_STEP)
+    values = AMPLITUDE * np.sin(2 * np.pi * SIM_FREQUENCY * time)
+    cycles = waveform.cycles(time, values)
+    sampled = []
+    for cycle in cycles:
+        inside = (time >= cycle.start) & (time <= cycle.end)
+        sampled.append((values[inside].max() - values[inside].min()) / 2)
+        assert cycle.amplitude == pytest.approx(AMPLITUDE, rel=1e-4)
+    assert (AMPLITUDE - min(sampled)) / AMPLITUDE > 0.002
 
 
 def test_frequency_over_whole_cycles():
@@ -222,3 +239,67 @@ def test_falling_amplitude_after_an_upward_step_fails():
     windows = step_windows(step_knots(0.77, 0.70, 0.70))
     with pytest.raises(MeasurementError, match="fell"):
         waveform.overshoot_pct(*windows)
+
+
+# ---------------------------------------------------------------------------
+# Settle check
+# ---------------------------------------------------------------------------
+
+def simulated_tank(envelope, stop=150e-9, seed=7):
+    """vd on the 12.5 ps grid, with a class-C tank's harmonics and solver noise."""
+    time = make_cases.time_grid(stop, SIM_STEP)
+    phase = 2 * np.pi * SIM_FREQUENCY * time
+    shape = np.sin(phase)
+    for order, share, offset in HARMONICS:
+        shape = shape + share * np.sin(order * phase + offset)
+    noise = np.random.default_rng(seed).normal(0, SOLVER_NOISE, len(time))
+    return time, envelope(time) * shape + noise
+
+
+def tank_creep(envelope):
+    time, values = simulated_tank(envelope)
+    return waveform.creep_pct(waveform.cycles(time, values), time[-1], "test")
+
+
+def test_settled_envelope_passes_despite_its_sampling():
+    time, values = simulated_tank(lambda time: np.full_like(time, AMPLITUDE))
+    cycles = waveform.cycles(time, values)
+    last = waveform.inside(cycles, time[-1] - 50e-9, time[-1])
+    sampled = []
+    for cycle in last:
+        inside = (time >= cycle.start) & (time <= cycle.end)
+        sampled.append((values[inside].max() - values[inside].min()) / 2)
+    assert 100 * np.ptp(sampled) / np.mean(sampled) > 0.2
+
+    creep = waveform.settled(cycles, time[-1], "test")
+    assert creep < 0.02
+
+
+@pytest.mark.parametrize("rate, creep", [(0.05, 0.232), (0.1, 0.461)])
+def test_creeping_envelope_fails(rate, creep):
+    # rate in % per 10 ns, as the tails at tt and at ss_cold, 85 C, 1.08 V
+    envelope = lambda time: AMPLITUDE * (1 + rate / 100 * time / 10e-9)
+    assert tank_creep(envelope) == pytest.approx(creep, abs=0.01)
+    time, values = simulated_tank(envelope)
+    with pytest.raises(MeasurementError, match="creeps by"):
+        waveform.settled(waveform.cycles(time, values), time[-1], "test")
+
+
+def test_slow_tail_inside_the_limit_passes():
+    envelope = lambda time: AMPLITUDE * (1 + 0.01 / 100 * time / 10e-9)
+    assert 0.03 < tank_creep(envelope) < 0.06
+
+
+@pytest.mark.parametrize("period", [17.8e-9, 10e-9, 50e-9])
+def test_ringing_envelope_fails(period):
+    envelope = lambda time: AMPLITUDE * (1 + 0.01 * np.sin(2 * np.pi * time / period))
+    assert tank_creep(envelope) > 1.0
+    time, values = simulated_tank(envelope)
+    with pytest.raises(MeasurementError, match="creeps by"):
+        waveform.settled(waveform.cycles(time, values), time[-1], "test")
+
+
+def test_settle_check_of_a_short_run_fails():
+    time, values = simulated_tank(lambda time: np.full_like(time, AMPLITUDE), stop=3e-9)
+    with pytest.raises(MeasurementError, match="whole cycles"):
+        waveform.settled(waveform.cycles(time, values), time[-1], "test")

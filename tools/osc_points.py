@@ -13,9 +13,9 @@ import sys
 from pathlib import Path
 
 FIGURES = ["f_mid_ghz", "amp_v", "amp_v", "t_start_ns", "buf_mv", "power_mw",
-           "lv_margin_v", "hv_margin_v", "hv_junction_margin_v"]
+           "lv_margin_v", "hv_margin_v", "hv_junction_margin_v", "creep_pct", "buf_creep_pct"]
 HEADER = ["point", "f_mid_ghz", "amp_v_least", "amp_v_greatest", "t_start_ns", "buf_mv", "power_mw",
-          "lv_margin_v", "hv_margin_v", "hv_junction_margin_v"]
+          "lv_margin_v", "hv_margin_v", "hv_junction_margin_v", "creep_pct", "buf_creep_pct"]
 
 
 def row(folder):

@@ -25,6 +25,7 @@ REPLICA_UNITS = 3                # replica units per side
 RS_UNITS      = 8                # rsil units in parallel in Rs; the replica has one
 OFFSET        = 1e6              # Hz, phase noise offset of the rows
 STEADY_WINDOW = 20e-9            # s, end of the steady-state run
+KICK_PER_VOLT = 30e-3            # A of steady.sp's 0.2 ns kick per volt of the model's amplitude
 NOISE_RATIO   = (0.9, 1.1)       # resistor noise against 4kTR
 V0_RANGE      = (0.05, 1.25)     # V, searched for the steady amplitude
 
@@ -159,25 +160,30 @@ def fundamental(time, values, frequency, start, stop, points):
 
 
 def copy_curve(folder):
-    """Vctrl's range and, at any Vctrl in it, the copy that balances there and the fold's level."""
-    data = table(folder / "copy.txt", 4)
+    """Vctrl's range and, at any Vctrl in it, the copy that balances there, the fold's level and sum's."""
+    data = table(folder / "copy.txt", 6)
     if len(data) != COPY_POINTS or np.any(np.diff(data[:, 0]) <= 0):
         raise MeasurementError(f"copy.txt holds {len(data)} points, not the {COPY_POINTS} of a rising sweep")
-    current, vctrl, rep = data[:, 0], data[:, 1], data[:, 3]
+    current, vctrl, rep, summing = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     if vctrl[0] - vctrl[-1] < 0.3:
         raise MeasurementError(f"Vctrl moves only from {vctrl[0]:.3f} V to {vctrl[-1]:.3f} V over the sweep, "
                                "so the copy never balances the replica")
 
-    def copy_at(level):
+    def at(level, values):
         below = np.nonzero(vctrl < level)[0]
         if len(below) == 0 or below[0] == 0:
             raise ValueError(f"Vctrl of {level:.3f} V is outside the bias block's sweep")
         k = below[0]
         share = (vctrl[k - 1] - level) / (vctrl[k - 1] - vctrl[k])
-        return (current[k - 1] + share * (current[k] - current[k - 1]),
-                rep[k - 1] + share * (rep[k] - rep[k - 1]))
+        return values[k - 1] + share * (values[k] - values[k - 1])
 
-    return copy_at, (vctrl[-1] + 1e-3, vctrl[0] - 1e-3)
+    def copy_at(level):
+        return at(level, current), at(level, rep)
+
+    def summing_at(level):
+        return at(level, summing)
+
+    return copy_at, summing_at, (vctrl[-1] + 1e-3, vctrl[0] - 1e-3)
 
 
 def measure_gate(folder, frequency):
@@ -208,7 +214,9 @@ def measure_steady(folder):
     end = time[-1]
     tank_p = plot.voltage("xdut.tank_p")
     tank_n = plot.voltage("xdut.tank_n")
-    cycles = waveform.window(waveform.cycles(time, tank_p - tank_n), end - STEADY_WINDOW, end, "steady tank")
+    tank = waveform.cycles(time, tank_p - tank_n)
+    creep = waveform.settled(tank, end, "steady tank")
+    cycles = waveform.window(tank, end - STEADY_WINDOW, end, "steady tank")
     t_from, t_to = cycles[0].start, cycles[-1].end
 
     def mean(values):
@@ -226,8 +234,7 @@ def measure_steady(folder):
                     - plot.vector("i(l.xdut.xind.l1)") - plot.vector("i(@r.xdut.xind.rp1[i])"))
     steady = {
         "v0":         waveform.mean_amplitude(cycles),
-        "v0_drift":   (waveform.mean_amplitude(cycles[-1:]) - waveform.mean_amplitude(cycles[:1]))
-                      / waveform.mean_amplitude(cycles),
+        "v0_creep":   creep,
         "frequency":  frequency,
         "gate_mid":   mean(gate),
         "gate_swing": (gate[inside].max() - gate[inside].min()) / 2,
@@ -288,7 +295,7 @@ def evaluate(folder, temperature_c, corner, vdd):
     runner.run("unit_iv", ["unit_iv.txt"])
     unit_current = unit_surface(folder)
     runner.run("copy", ["copy.txt"])
-    copy_at, gate_range = copy_curve(folder)
+    copy_at, summing_at, gate_range = copy_curve(folder)
     check_log = runner.run("resistor_noise", ["resistor_dc.txt", "rppd_noise.txt", "rsil_noise.txt",
                                               "coil_ac.txt", "coil_noise.txt"],
                            control={"f_carrier": tank["f0"]})
@@ -335,7 +342,9 @@ def evaluate(folder, temperature_c, corner, vdd):
     pn = float(model.leeson(OFFSET, tank["f0"], tank["q"], psig, factor, temperature))
 
     # whole-IP transient, for the comparison and the power only
-    runner.run("steady", ["steady.raw"])
+    runner.run("steady", ["steady.raw"],
+               params={"vctrl_start": point["gate_mid"], "sum_start": summing_at(point["gate_mid"]),
+                       "i_kick": KICK_PER_VOLT * v0})
     steady = measure_steady(folder)
 
     parameters = {
@@ -360,7 +369,7 @@ def evaluate(folder, temperature_c, corner, vdd):
         "v0_model_v":        v0,
         "psig_mw":           psig * 1e3,
         "v0_tran_v":         steady["v0"],
-        "v0_tran_drift_pct": 100 * steady["v0_drift"],
+        "v0_tran_creep_pct": steady["v0_creep"],
         "f_tran_ghz":        steady["frequency"] / 1e9,
         "vctrl_tran_v":      steady["vctrl"],
         "gate_swing_tran_v": steady["gate_swing"],

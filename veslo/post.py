@@ -83,11 +83,13 @@ def measure_osc(folder):
     t_en = waveform.rise_time(time, plot.voltage("en"), "v(en)")
 
     tank = tank_cycles(plot, "xdut")
+    output = waveform.cycles(time, plot.voltage("out_p") - plot.voltage("out_n"))
+    creep = waveform.settled(tank, end, "xdut tank")
+    buffer_creep = waveform.settled(output, end, "buffer output")
+
     steady = waveform.window(tank, end - OSC_WINDOW, end, "xdut tank")
     amplitudes = [cycle.amplitude for cycle in steady]
-
-    output = plot.voltage("out_p") - plot.voltage("out_n")
-    buffer = waveform.window(waveform.cycles(time, output), end - OSC_WINDOW, end, "buffer output")
+    buffer = waveform.window(output, end - OSC_WINDOW, end, "buffer output")
 
     supply = plot.voltage("vdd") * -plot.vector("i(vsup)")
     power = waveform.time_mean(time, supply, steady[0].start, steady[-1].end)
@@ -103,7 +105,11 @@ def measure_osc(folder):
         ("buf_mv",     min(cycle.amplitude for cycle in buffer) * 1e3),
         ("power_mw",   power * 1e3),
     ]
-    return figures + margins, notes
+    settling = [
+        ("creep_pct",     creep),
+        ("buf_creep_pct", buffer_creep),
+    ]
+    return figures + margins + settling, notes
 
 
 def measure_band(folder):
@@ -124,10 +130,15 @@ def measure_step(folder):
         raise MeasurementError("the run ends less than one window after the Iref step")
 
     tank = tank_cycles(plot, "xdut")
+    creep = waveform.settled(tank, end, "xdut tank")
     before = waveform.window(tank, t_step - STEP_WINDOW, t_step, "xdut tank before the step")
     last = waveform.window(tank, end - STEP_WINDOW, end, "xdut tank at the end")
     after = [cycle for cycle in tank if cycle.start >= t_step]
-    return [("overshoot_pct", waveform.overshoot_pct(before, last, after))], []
+    figures = [
+        ("overshoot_pct", waveform.overshoot_pct(before, last, after)),
+        ("creep_pct",     creep),
+    ]
+    return figures, []
 
 
 def measure_push(folder):

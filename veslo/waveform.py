@@ -13,6 +13,9 @@ MIN_CYCLES       = 10      # whole cycles a window needs to decide a figure
 SETTLED_FRACTION = 0.90    # of the final amplitude, for the start-up time
 SETTLED_SPREAD   = 0.10    # greatest (max - min)/final of a settled window
 STEP_RESOLUTION  = 0.005   # least |final - initial|/initial of a step
+SETTLE_SPAN      = 50e-9   # s, end of the run that the settle check reads
+SETTLE_LIMIT     = 0.1     # %, greatest creep of a settled envelope
+SETTLE_AVERAGE   = 8       # cycles in each running mean of the settle check
 
 
 class Cycle(NamedTuple):
@@ -43,8 +46,24 @@ def rising_crossings(time, values, level=0.0, hysteresis=0.0):
     return np.array(crossings)
 
 
+def vertex(time, values, k):
+    """Value at the vertex of the parabola through samples k - 1, k and k + 1."""
+    if k == 0 or k == len(values) - 1:
+        return values[k]
+    before, after = time[k - 1] - time[k], time[k + 1] - time[k]
+    rise_before, rise_after = values[k - 1] - values[k], values[k + 1] - values[k]
+    determinant = before * after * (after - before)
+    if determinant == 0:
+        return values[k]
+    slope = (rise_before * after ** 2 - rise_after * before ** 2) / determinant
+    curvature = (rise_after * before - rise_before * after) / determinant
+    if curvature == 0 or not before <= -slope / (2 * curvature) <= after:
+        return values[k]
+    return values[k] - slope ** 2 / (4 * curvature)
+
+
 def cycles(time, values):
-    """Cycles between rising zero crossings, each with its (max - min)/2."""
+    """Cycles between rising zero crossings, each with half its crest-to-trough swing."""
     # Each crossing is armed only HYSTERESIS below zero, so that solver noise
     # about zero in a dead oscillator gives no cycles.
     crossings = rising_crossings(time, values, 0.0, HYSTERESIS)
@@ -53,7 +72,13 @@ def cycles(time, values):
         first = np.searchsorted(time, start, side="left")
         last = np.searchsorted(time, end, side="right")
         segment = values[first:last]
-        result.append(Cycle(start, end, (segment.max() - segment.min()) / 2))
+
+        # Read crest and trough at the vertex of the parabola through the
+        # extreme sample and its neighbours. The extreme sample alone misses
+        # by up to 0.45 % at 12.5 ps and 2.4 GHz, in a slow beat with the period.
+        peak = vertex(time, values, first + int(np.argmax(segment)))
+        trough = vertex(time, values, first + int(np.argmin(segment)))
+        result.append(Cycle(start, end, (peak - trough) / 2))
     return result
 
 
@@ -139,6 +164,27 @@ def settling_time(cycle_list, t_en, t_end, steady_window):
     before, after = envelope[below[-1]], envelope[below[-1] + 1]
     fraction = (threshold - before.amplitude) / (after.amplitude - before.amplitude)
     return before.mid + fraction * (after.mid - before.mid) - t_en
+
+
+def creep_pct(cycle_list, t_end, what):
+    """Spread of the envelope over the last SETTLE_SPAN, in % of its mean.
+
+    Each point of the envelope is a running mean over SETTLE_AVERAGE cycles,
+    so that a tail and a ringing both count and single cycles do not.
+    """
+    last = window(cycle_list, t_end - SETTLE_SPAN, t_end, what)
+    amplitudes = np.array([cycle.amplitude for cycle in last])
+    envelope = np.convolve(amplitudes, np.ones(SETTLE_AVERAGE) / SETTLE_AVERAGE, mode="valid")
+    return float(100 * (envelope.max() - envelope.min()) / amplitudes.mean())
+
+
+def settled(cycle_list, t_end, what):
+    """creep_pct, failing beyond SETTLE_LIMIT so that no figure is read."""
+    creep = creep_pct(cycle_list, t_end, what)
+    if creep > SETTLE_LIMIT:
+        raise MeasurementError(f"{what} creeps by {creep:.3f} % over the last "
+                               f"{SETTLE_SPAN * 1e9:.0f} ns, more than {SETTLE_LIMIT} %")
+    return creep
 
 
 def overshoot_pct(before, last, after):

@@ -5,7 +5,8 @@
 * Vctrl is left unloaded, since Rb draws no current from it at DC. Vctrl
 * falls through the model's operating level where the replica current
 * balances the copy, so the model reads the balance current from the sweep
-* at that level. Only the block's pins are used.
+* at that level. Only the block's pins are driven. The level of sum at the
+* model's Vctrl is read as well, as the start of the steady-state run.
 
 .param i_ref   = 375u
 .param v_gate  = 0.8
@@ -37,5 +38,5 @@ Xbias   vdd 0 en iref vctrl rep g_p g_n ibias   veslo_bias
 
 .control
 dc Irep 0 1.2m 0.5u
-wrdata copy.txt v(vctrl) v(rep)
+wrdata copy.txt v(vctrl) v(rep) v(xbias.sum)
 .endc

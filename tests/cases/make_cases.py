@@ -21,7 +21,7 @@ SINE_FREQUENCY = 2.4e9     # Hz
 SINE_STOP      = 6e-9      # s
 SINE_POINTS    = 36        # per cycle
 
-OSC_STOP       = 40e-9     # s
+OSC_STOP       = 100e-9    # s, beyond the settle check's 50 ns
 OSC_POINTS     = 20        # per cycle
 OSC_EN_START   = 1.0e-9    # en edge from 0 V to OSC_VDD
 OSC_EN_STOP    = 1.1e-9
@@ -246,12 +246,6 @@ def write_cases(folder):
     (folder / "netlist" / "deck.sp").write_text(NETLIST_DECK)
     (folder / "netlist" / "lib" / "cells.spice").write_text(NETLIST_CELLS)
     (folder / "rc.sp").write_text(RC_DECK)
-
-
-CASE_FILES = [
-    "sine.raw", "sine_ascii.raw", "osc/osc.raw", "osc/run.sp", "osc/cells.spice",
-    "netlist/deck.sp", "netlist/lib/cells.spice", "rc.sp",
-]
 
 
 if __name__ == "__main__":
