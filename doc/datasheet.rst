@@ -370,8 +370,9 @@ and point. It gives the following.
   that Vctrl, from the same unit sweep, with the drains swinging about vdd
   and the shared source node solved through Rs at each instant. The pair
   draws about 8.2 times the replica's current, because its drains swing
-  while the replica's sit at the fold's level. A 150 ns steady-state
-  transient of the whole IP is read only for the comparison and the power.
+  while the replica's sit at the fold's level. A 200 ns steady-state
+  transient of the whole IP, started with Vctrl at the model's level, is
+  read only for the comparison and the power.
 - The phase noise from Leeson's equation,
   L(Δf) = 10·log10((2·F·k·T/Psig)·(1 + (f0/(2·Q·Δf))²)), with
   Psig = V0²/(2·Rp) and Q = 2π·f0·C·Rp. F is the tank's whole noise

@@ -174,7 +174,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. A run ends in
 
 ## 6 CI
 
-.ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. `make test` netlists the leaves, draws the core in Magic, extracts the bias block and the bank, runs the pytest cases and then `signoff run` on signoff/veslo.toml and on the three configurations of the drawn leaves. The whole-IP run holds 34 transistor runs of up to 400 ns at a 12.5 ps maximum step under the trapezoidal rule (25 of osc, including 10 mismatch samples, and 3 each of band, step and push), 13 runs of the model bench (each a 150 ns steady-state transient with its block runs), and 6 short runs of the idle bench. At that step the trapezoidal rule reads f 0.3 % low and does not damp the tank (design note on the integration step of the whole-IP transients). Two planted circuit faults are checked, each in one more osc run. tests/faults/code_bus_reversed.patch reverses the bank code bus at the top level, so that f_mid_typ fails (2.709 GHz in the CI run below). tests/faults/replica_drains_on_vdd.patch ties the replica drains to vdd in veslo_core instead of the fold, so that the bias loop loses its feedback, the core runs at 1.71 V, and power fails (17.6 mW). The same slip fails model_agreement at all 12 model points (39 % to 65 %, design note on the circuit fault for the model rows), which would take 12 more model runs. The layout fault, tests/faults/replica_gate_open.patch, leaves one replica unit's gate off the shared gate line in the layout script, and signoff/veslo_pair.toml checks that LVS catches it.
+.ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. `make test` netlists the leaves, draws the core in Magic, extracts the bias block and the bank, runs the pytest cases and then `signoff run` on signoff/veslo.toml and on the three configurations of the drawn leaves. The whole-IP run holds 34 transistor runs of up to 400 ns at a 12.5 ps maximum step under the trapezoidal rule (25 of osc, including 10 mismatch samples, and 3 each of band, step and push), 13 runs of the model bench (each a 200 ns steady-state transient with its block runs), and 6 short runs of the idle bench. At that step the trapezoidal rule reads f 0.3 % low and does not damp the tank (design note on the integration step of the whole-IP transients). Two planted circuit faults are checked, each in one more osc run. tests/faults/code_bus_reversed.patch reverses the bank code bus at the top level, so that f_mid_typ fails (2.709 GHz in the CI run below). tests/faults/replica_drains_on_vdd.patch ties the replica drains to vdd in veslo_core instead of the fold, so that the bias loop loses its feedback, the core runs at 1.71 V, and power fails (17.6 mW). The same slip fails model_agreement at all 12 model points (39 % to 65 %, design note on the circuit fault for the model rows), which would take 12 more model runs. The layout fault, tests/faults/replica_gate_open.patch, leaves one replica unit's gate off the shared gate line in the layout script, and signoff/veslo_pair.toml checks that LVS catches it.
 
 On a clean clone of 2026-12-23 with an empty HOME, on this 8-core machine with nothing else running, .ci/run took 1617 s (27 minutes) on this design's sources, and every configuration ended in SIGNOFF PASS (runs/2026-12-23-ci/verdict.txt). signoff printed 1294 s for the whole-IP spec check and 286 s for its check of the two circuit faults. The processes used 9,684 core-seconds in all (9,654 s user and 30 s system), so a 2-core machine would need at least about 4,850 s, inside CI's limit of 7200 s.
 
