@@ -31,6 +31,14 @@ The table below gives scratch runs with ngspice at ss_cold, 85 °C, 1.08 V on th
 
 With the kick of 500 µA the tank took 20 ns to swing, and the quiet pair's shortfall in that time left 11 mV across RZ at 60 ns. The sized kick leaves 5 mV, near the model's own error in Vctrl at this point (0.9749 V against 0.9704 V at 200 ns). The bench itself (`signoff sim -j 1 --out build/signoff/settle.4 signoff/veslo.toml model --corner ss_cold --samples 0 --at vdd=1.08 --at temp=85`, commit 23998f3, 105 s) read v0_tran_creep_pct 0.074, v0_tran 0.6675 V and amp_err_pct 4.32, where the CI run's 150 ns transient had read 0.6961 V and 8.26 %. The bench at tt, 27 °C, 1.20 V (`signoff sim -j 1 --out build/signoff/settle.3 signoff/veslo.toml model --corner tt --samples 0 --at vdd=1.2 --at temp=27`, commit 23998f3, 107 s) read v0_tran_creep_pct 0.037, v0_tran 0.7698 V and amp_err_pct 2.85, where the CI run's 150 ns transient had read 0.7848 V and 4.70 %.
 
-The start does not settle the ringing points. At ff_hot, -40 °C, 1.32 V the bench (`signoff sim -j 1 --out build/signoff/settle.2 signoff/veslo.toml model --corner ff_hot --samples 0 --at vdd=1.32 --at temp=-40`, commit 23998f3) failed with a creep of 40.0 % over 150 ns to 200 ns, against 67.8 % from the quiet loop at 150 ns. At the model's Vctrl of 0.698 V the tank grew from 0.90 V after the kick to 1.94 V within 5 ns, collapsed to 0.036 V at 24 ns and grew again, and its means over 10 ns still moved between 0.80 V and 0.86 V from 170 ns to 200 ns. Neither start settles this mode within the bench's cost, since it is the loop's own (design note on the envelope ringing).
+At ff_hot, 85 °C, 1.08 V the bench (`signoff sim -j 1 --out build/signoff/settle.7 signoff/veslo.toml model --corner ff_hot --samples 0 --at vdd=1.08 --at temp=85`, commit 23998f3, 144 s) read v0_tran_creep_pct 0.036, v0_tran 0.8131 V and amp_err_pct 2.60, where the CI run had read 0.8223 V and 3.68 %.
+
+The start does not settle the ringing points within 200 ns. At tt, -40 °C, 1.32 V the bench (`signoff sim -j 1 --out build/signoff/settle.8 signoff/veslo.toml model --corner tt --samples 0 --at vdd=1.32 --at temp=-40`, commit 23998f3, 169 s) failed with a creep of 0.196 %. Its ringing decays by about a factor of 5 in each 50 ns, as the table below gives, so a run of 250 ns would likely pass there, at about 24 s more per run.
+
+| End of window | 100 ns | 150 ns | 200 ns |
+|---|---|---|---|
+| Creep | 5.486 % | 1.078 % | 0.196 % |
+
+At ff_hot, -40 °C, 1.32 V the bench (`signoff sim -j 1 --out build/signoff/settle.2 signoff/veslo.toml model --corner ff_hot --samples 0 --at vdd=1.32 --at temp=-40`, commit 23998f3, 125 s) failed with a creep of 40.0 % over 150 ns to 200 ns, against 67.8 % from the quiet loop at 150 ns. At the model's Vctrl of 0.698 V the tank grew from 0.90 V after the kick to 1.94 V within 5 ns, collapsed to 0.036 V at 24 ns and grew again, and its means over 10 ns still moved between 0.80 V and 0.86 V from 170 ns to 200 ns. Neither start settles this mode within the bench's cost, since it is the loop's own (design note on the envelope ringing).
 
 Alone on one core the transient took 73 s for 200 ns at tt and 72.8 s at ss_cold, and 121 s for 300 ns at ss_cold, so each 50 ns costs about 24 s. The 13 model runs of CI therefore take about 310 core-seconds more alone, and perhaps half as much again beside other runs, since the 150 ns transient took 75 s in the CI run against an estimated 49 s alone. That is about 40 s to 60 s more of CI on 8 cores, if the runs pack.
