@@ -23,6 +23,21 @@ Both cases are the loop recovering with its control node far from its operating 
 
 At ss_cold and 1.08 V the regulator is in dropout. gate_supply sits at 1.077 V, below its regulated 1.100 V, and control rests at 0.213 V. When vdd rises, gate_supply follows it until control has climbed to about 0.63 V, and at -40 °C it peaks at 1.169 V, 440 ns into the 1 µs edge.
 
-## 3 Fix
+## 3 Attempts
 
-None yet. The row stands missed and needs an entry in signoff/pending until the regulator is changed. The cause points at keeping control near its operating level while the pass device is saturated, or at slewing it faster, and neither has been tried. The tank swing, which the bench leaves out, adds about 3.6 mV to the overshoot after the code's rise at tt and 1.20 V (design note on the bank loss against supply, section 4).
+Five changes to the regulator were tried in scratch runs of the gate_supply bench on copies of the bank's schematic and extracted netlists, each edited alike, on commit d6965f6 (`signoff sim -j 1 signoff/veslo.toml gate_supply` with the copies set in a scratch configuration, one point each). None of them is in the design. The table below gives the row's figure at two points: at ff_hot, -40 °C, 1.32 V, where the code's rise sets it, and at ss_cold, -40 °C, 1.08 V, where the supply step out of dropout sets it (the greatest of the point's three figures at code 31).
+
+| Attempt | Change | ff_hot, -40 °C, 1.32 V | ss_cold, -40 °C, 1.08 V | Other |
+|---|---|---|---|---|
+| Design | hold MIM 0.6 pF, Miller MIM 150 fF | 77.1 mV | 67.9 mV | |
+| 1 | hold MIM 20 µm to 45 µm square, about 3 pF | 81.7 mV | not run | |
+| 2 | the five gate drivers' PMOS 1 µm long, then 3 µm | 81.2 mV, then 27.9 mV | not run | 65.8 mV, then 183.3 mV after the code's fall |
+| 3 | Miller MIM 10 µm to 14 µm square, then 20 µm | 41.2 mV, then 31.9 mV | 93.6 mV, then 133.0 mV | start 1046 ns with 20 µm |
+| 4 | error amplifier at twice its current (chain of 25 µm units, sense 1 µm wide), then also the 14 µm Miller MIM | 110.2 mV, then 59.6 mV | 35.6 mV, then 50.7 mV | level 21 mV lower at ff_hot |
+| 5 | as 4 with 2 kohm or 5 kohm of rppd in series with the Miller MIM | 109.2 mV, 108.0 mV | 35.6 mV, 35.6 mV | |
+
+The series resistor changes nothing, so the overshoot is not a lack of phase margin in the small-signal loop. Both cases are the recovery of control from far off its level, at the rate that the error amplifier's current charges the Miller MIM. After the code's rise a larger Miller MIM holds control nearer its level, and a larger current drags it further, so the overshoot falls as the ratio of the MIM to the current grows. In dropout control must climb from 0.21 V, and the overshoot rises with the same ratio. At a fixed ratio, twice the current took both cases down by about a quarter (attempt 4 with the 14 µm MIM), which extrapolates to about four times the current, some 20 µA more of idle current, for both below 40 mV.
+
+## 4 Fix
+
+None yet. The row stands missed in signoff/pending with its best figure. What the attempts point at is a clamp that holds control near its level while the pass device is saturated or in dropout, so that the loop recovers without slewing, rather than more current. The tank swing, which the bench leaves out, adds about 3.6 mV to the overshoot after the code's rise at tt and 1.20 V (design note on the bank loss against supply, section 4).
