@@ -322,7 +322,7 @@ proc veslo_bias {} {
         MR   lv_pmos  640    1     64  2  iref   nref   vdd
         MB   lv_pmos  170.6  1     18  2  ibias  nref   vdd
         MCF  lv_pmos  100    1     10  2  ncopy  nref   vdd
-        MAL  lv_pmos  160    1     16  2  vctrl  nref   vdd
+        MAL  lv_pmos  480    1     48  2  vctrl  nref   vdd
         MQF  lv_pmos  80     1     8   2  qa     nref   vdd
         MQD  lv_pmos  20     1     2   2  ntat   ntat   vdd
         MCT  lv_pmos  20     1     2   2  ncopy  ntat   vdd
@@ -341,7 +341,7 @@ proc veslo_bias {} {
         MND  lv_nmos  20     4     2   1  ncopy  ncopy  vss
         MCS  lv_nmos  44.9   4     5   2  sum    ncopy  vss
         MD2  lv_nmos  1      4     1   1  det    ncopy  vss
-        MA   lv_nmos  10     2     1   1  vctrl  sum    vss
+        MA   lv_nmos  18     1     2   1  vctrl  sum    vss
         MQ1  lv_nmos  10     0.5   1   1  qa     qa     vss
         MQ2  lv_nmos  160    0.5   16  2  ntat   qa     qs
         MEN  lv_nmos  1      0.13  1   1  enb    en     vss
@@ -573,7 +573,7 @@ proc veslo_bias {} {
 
     # Passives south of the rows: CREP, RQ, RZ, then CB
     set crep [magic::gencell_makecell sg13g2::cap_cmim w 26 l 26 doports 0]    ;# CREP of 1 pF
-    set cb   [magic::gencell_makecell sg13g2::cap_cmim w 100 l 50 doports 0]   ;# half of Cb, MIM.g allows 5625 um2
+    set cb   [magic::gencell_makecell sg13g2::cap_cmim w 100 l 25 doports 0]   ;# Cb of 3.75 pF, a 28 ns zero with RZ
     set rq   [magic::gencell_makecell sg13g2::rppd w 1 l 30 bar 0 guard 0 vias 0 doports 0] ;# RQ of 8 kohm
     set rz   [magic::gencell_makecell sg13g2::rppd w 1 l 28 bar 0 guard 0 vias 0 doports 0] ;# RZ of 7.5 kohm
 
@@ -585,8 +585,7 @@ proc veslo_bias {} {
     set y_crep [expr {$yc + 30.0}]
     set y_rq   [expr {$yc + 3.0}]
     place $crep CREP $x_crep $y_crep
-    place $cb   CB_0 $x_cb   [expr {$yc + 25.6}]
-    place $cb   CB_1 $x_cb   [expr {$yc - 25.6}]
+    place $cb   CB   $x_cb   $yc
     place $rq   RQ   $x_rq   $y_rq
     place $rz   RZ   $x_rz   $yc
     set extblock {}
@@ -598,7 +597,7 @@ proc veslo_bias {} {
     # Metal5 straps from the spine onto the plates, TopMetal1 for a top plate
     foreach {net layer y x2} [list rep m5 [expr {$y_crep - 6.0}] [expr {$x_crep - 5.0}] \
                                    vdd m6 [expr {$y_crep + 6.0}] [expr {$x_crep + 5.0}] \
-                                   sum m5 [expr {$yc - 35.0}]    [expr {$x_cb - 40.0}]] {
+                                   vctrl m5 [expr {$yc - 10.0}]  [expr {$x_cb - 40.0}]] {
         set xs [dict get $column $net]
         set end [expr {$layer eq "m5" ? $x2 : $xs + 4.0}]
         rect m5 [expr {$xs - 0.4}] [expr {$y - 1.0}] $end [expr {$y + 1.0}]
@@ -610,7 +609,7 @@ proc veslo_bias {} {
     }
 
     # Resistor heads: metal3 straps to the spine, RZ's low end to Cb's top plate
-    foreach {x y sign half length net} [list $x_rq $y_rq 1 0.5 15.0 qs  $x_rq $y_rq -1 0.5 15.0 vss  $x_rz $yc 1 0.5 14.0 vctrl] {
+    foreach {x y sign half length net} [list $x_rq $y_rq 1 0.5 15.0 qs  $x_rq $y_rq -1 0.5 15.0 vss  $x_rz $yc 1 0.5 14.0 sum] {
         set y1 [expr {$y + $sign * ($length + 0.2)}]
         set y2 [expr {$y + $sign * ($length + 1.6)}]
         rect m1 [expr {$x - $half + 0.02}] $y1 [expr {$x + $half - 0.02}] $y2
@@ -628,10 +627,8 @@ proc veslo_bias {} {
     stack via5 [expr {$x_rz - 1.0}] [expr {$y2 + 2.0}] [expr {$x_rz + 1.0}] $y2
     rect m6 [expr {$x_rz - 1.5}] [expr {$y2 + 2.5}] [expr {$x_cb - 35.0}] [expr {$y2 - 0.5}]
 
-    # Both halves of Cb joined, top plates to RZ and bottom plates to sum
-    rect m6 [expr {$x_cb - 45.0}] [expr {$yc - 40.0}] [expr {$x_cb - 35.0}] [expr {$yc + 40.0}]
-    rect m6 [expr {$x_cb - 49.8}] [expr {$yc - 1.0}] [expr {$x_cb + 49.8}] [expr {$yc + 1.0}]
-    rect m5 [expr {$x_cb - 45.0}] [expr {$yc - 2.0}] [expr {$x_cb - 35.0}] [expr {$yc + 2.0}]
+    # TopMetal1 from RZ's strap onto Cb's top plate
+    rect m6 [expr {$x_cb - 45.0}] [expr {$yc - 17.5}] [expr {$x_cb - 35.0}] [expr {$yc + 10.0}]
 
     # Spine and start logic columns with a via3 onto each bus and strap
     foreach net [dict keys $column] {

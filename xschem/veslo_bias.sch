@@ -301,8 +301,8 @@ T {1 pF, filters the 2f0 replica pulses} 2370 -270 0 0 0.25 0.25 {}
 T {Gain stage} -500 20 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 140 0 0 {name=MAL
 l=1u
-w=160u
-ng=16
+w=480u
+ng=48
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -314,11 +314,11 @@ N -440 110 -440 90 {lab=vdd}
 C {devices/lab_pin.sym} -440 90 1 0 {name=l71 sig_type=std_logic lab=vdd}
 N -440 140 -420 140 {lab=vdd}
 C {devices/lab_pin.sym} -420 140 2 0 {name=l72 sig_type=std_logic lab=vdd}
-T {MR / 4, a 94 uA load that lets Vctrl reach vdd - 0.15 V} -400 120 0 0 0.25 0.25 {}
+T {3 MR / 4, a 281 uA load, so MA holds Vctrl stiff against the gate node} -400 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -460 280 0 0 {name=MA
-l=2u
-w=10u
-ng=1
+l=1u
+w=18u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -330,7 +330,7 @@ N -440 310 -440 330 {lab=vss}
 C {devices/lab_pin.sym} -440 330 3 0 {name=l75 sig_type=std_logic lab=vss}
 N -440 280 -420 280 {lab=vss}
 C {devices/lab_pin.sym} -420 280 2 0 {name=l76 sig_type=std_logic lab=vss}
-T {current density of MND, so sum sits at ncopy} -400 260 0 0 0.25 0.25 {}
+T {1 um long to load sum lightly, 18 um wide to keep the level of sum} -400 260 0 0 0.25 0.25 {}
 T {Cb with its zero} -100 20 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} -60 140 0 0 {name=RZ
 w=1u
@@ -340,22 +340,22 @@ body=vss
 b=0
 m=1
 spiceprefix=X}
-N -60 110 -60 90 {lab=vctrl}
-C {devices/lab_pin.sym} -60 90 1 0 {name=l77 sig_type=std_logic lab=vctrl}
+N -60 110 -60 90 {lab=sum}
+C {devices/lab_pin.sym} -60 90 1 0 {name=l77 sig_type=std_logic lab=sum}
 N -60 170 -60 190 {lab=cbt}
 C {devices/lab_pin.sym} -60 190 3 0 {name=l78 sig_type=std_logic lab=cbt}
-T {7.5 kohm, the loop's zero} -30 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 240 140 0 0 {name=CB[1:0]
+T {7.5 kohm, sets the proportional gain k RZ} -30 130 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 240 140 0 0 {name=CB
 model=cap_cmim
 w=100u
-l=50u
+l=25u
 m=1
 spiceprefix=X}
 N 240 110 240 90 {lab=cbt}
 C {devices/lab_pin.sym} 240 90 1 0 {name=l79 sig_type=std_logic lab=cbt}
-N 240 170 240 190 {lab=sum}
-C {devices/lab_pin.sym} 240 190 3 0 {name=l80 sig_type=std_logic lab=sum}
-T {two halves of 7.5 pF, the MIM area limit} 270 130 0 0 0.25 0.25 {}
+N 240 170 240 190 {lab=vctrl}
+C {devices/lab_pin.sym} 240 190 3 0 {name=l80 sig_type=std_logic lab=vctrl}
+T {3.75 pF, a 28 ns zero with RZ, bottom plate on vctrl} 270 130 0 0 0.25 0.25 {}
 T {Clamps} 660 20 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 140 0 0 {name=MCP
 l=0.45u
@@ -403,7 +403,7 @@ N 1440 170 1440 190 {lab=vss}
 C {devices/lab_pin.sym} 1440 190 3 0 {name=l91 sig_type=std_logic lab=vss}
 N 1440 140 1460 140 {lab=vss}
 C {devices/lab_pin.sym} 1460 140 2 0 {name=l92 sig_type=std_logic lab=vss}
-T {empties Cb through RZ} 1480 120 0 0 0.25 0.25 {}
+T {empties Cb} 1480 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 140 0 0 {name=MCM
 l=0.13u
 w=2u
@@ -419,7 +419,7 @@ N 1800 170 1800 190 {lab=vss}
 C {devices/lab_pin.sym} 1800 190 3 0 {name=l95 sig_type=std_logic lab=vss}
 N 1800 140 1820 140 {lab=vss}
 C {devices/lab_pin.sym} 1820 140 2 0 {name=l96 sig_type=std_logic lab=vss}
-T {holds Cb's other plate at vss} 1840 120 0 0 0.25 0.25 {}
+T {holds sum, and Cb's top plate through RZ, at vss} 1840 120 0 0 0.25 0.25 {}
 T {Start-up charge} -500 380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 500 0 0 {name=MD1
 l=0.3u
