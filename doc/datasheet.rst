@@ -78,7 +78,7 @@ The table below names the source and the contents of each block.
      - xschem/veslo_bias.sch, drawn
      - Iref diode and its NMOS copy of 1.37 (a quarter of it rising with
        temperature), replica fold into a summing node, gain stage driving
-       Vctrl with Cb of 15 pF and RZ of 7.5 kΩ as its Miller capacitor,
+       Vctrl with Cb of 3.75 pF and RZ of 7.5 kΩ as its Miller capacitor,
        start-up charge, clamps, buffer bias
    * - veslo_bank
      - xschem/veslo_bank.sch, drawn

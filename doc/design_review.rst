@@ -209,10 +209,15 @@ still to be built or a row is still missed, signoff/pending says so.
        transient approaches from above and was still falling by 0.35 % to
        0.7 % per 20 ns.
      - Biases amp_mid, t_start, loop_step and model_agreement
-     - Open. A loop that settles well inside each run at every corner, and
-       a settle check in the osc, step and model benches that fails on a
-       creep of more than 0.1 % over the last 50 ns.
-     - None yet. signoff/pending, item osc-settle.
+     - Cb of 3.75 pF, so that RZ Cb is 28 ns, and a gain stage at 281 uA
+       that keeps the step damped. The osc and step runs at the corner ends
+       shown creep by at most 0.04 % over their last 50 ns, and the model
+       bench's steady transient by 0.6 % at ss_cold, 85 °C, 1.08 V (design
+       note on the bias loop's settling). Open for the model bench, and
+       for a settle check in the osc, step and model benches that fails on
+       a creep of more than 0.1 % over the last 50 ns.
+     - osc and step runs in the design note. signoff/pending, item
+       osc-settle, for the settle check.
    * - R19
      - Any corner. The bank's gate-supply regulator is a feedback loop with
        a start-up of its own (it rang from 0.84 V to 1.30 V without its
@@ -246,7 +251,10 @@ still to be built or a row is still missed, signoff/pending says so.
        with t_start 159.7 ns (signoff run of 2026-12-23). Gear at 5 ps shows the same, and the
        schematics of the bias block and the bank read 0.826 V to 0.827 V.
      - Biases amp_mid and t_start at the corner of highest m
-     - Open, with R18. A loop whose fast mode is damped on the extracted
-       netlists, and the settle check of R18.
+     - Cb's bottom plate on Vctrl, RZ on the sum side and MA of 18 um by
+       1 um, which leave 91 fF of wiring on sum in place of about 190 fF.
+       The osc run at that point reads 0.827 V to 0.831 V over its last
+       30 ns, with t_start 49.2 ns (design note on the envelope ringing).
+       The settle check of R18 is open.
      - osc over the grid. signoff/pending, item osc-settle, and the design
        note on the envelope ringing.

@@ -35,7 +35,7 @@ The blocks are connected as shown below.
 | Block | Source | Contents |
 |---|---|---|
 | veslo_pair | xschem/veslo_pair.sch, drawn | 24 sg13_hv unit devices of 24 µm per side over Rs of 30 Ω (unbypassed), a replica of 3 units per side on the same gates over 8 Rs, Cc of 2 pF, Rb of 5 kΩ |
-| veslo_bias | xschem/veslo_bias.sch, drawn | Iref diode and its NMOS copy of 1.37 (a quarter of it rising with temperature), replica fold that holds the replica drains and sources a third of their current into a summing node, an NMOS gain stage driving Vctrl with Cb of 15 pF and RZ of 7.5 kΩ as its Miller capacitor, start-up charge, clamps, buffer bias |
+| veslo_bias | xschem/veslo_bias.sch, drawn | Iref diode and its NMOS copy of 1.37 (a quarter of it rising with temperature), replica fold that holds the replica drains and sources a third of their current into a summing node, an NMOS gain stage driving Vctrl with Cb of 3.75 pF and RZ of 7.5 kΩ as its Miller capacitor, start-up charge, clamps, buffer bias |
 | veslo_bank | xschem/veslo_bank.sch, drawn | 0.52 pF fixed MIM and five binary bits of 82 fF unit MIMs with 78 µm sg13_hv unit switches in six fingers, whose gates are driven from a regulated gate supply near 1.05 V |
 | veslo_buf | xschem/veslo_buf.sch | 170 fF MIM coupling, fixed gate bias from ibias, sg13_lv followers in isolated p-wells tied to their sources, with 0.58 mA sinks |
 | veslo_ind | spice/veslo_ind.spice | centre-tapped 2 nH model, two coupled halves with series and parallel loss, Q of 10 within 0.1 from 2.2 GHz to 2.7 GHz |

@@ -24,3 +24,7 @@ k is 1/3 (MF1 of 33 fingers, MF2 of 11), Cb stays at two MIMs of 7.5 pF, and RZ 
 | 1/3 | 15 pF | 7.5 kohm | 2.6 % | 8.2 % | 0.698 V to 0.700 V, 144 ns | 0.934 V, 83 ns |
 
 The osc figures are the least and greatest cycle amplitude over the last 30 ns and t_start. The rows with k of 1/2 had the copy diode at 2 um, which holds a current about 3 % lower than the final block. Every run but the first had a start-up charge latched off once the replica reached two thirds to four fifths of the held current, and the first released at four fifths without a latch. With the final release at 0.44 of it (design note on the start-up release) the last row's osc runs gave 0.699 V to 0.701 V in 131 ns and 0.934 V in 83 ns.
+
+## 4 Later change
+
+On the extracted core the slow doublet at RZ Cb still moved the envelope at the end of every run, and sum's capacitance made the loop ring at ff_hot and -40 °C. Cb is now 3.75 pF, so that RZ Cb is 28 ns and Cb / k is 11.25 pF, and the gain stage runs at 281 uA, which restores the damping that the smaller Cb takes away (design note on the bias loop's settling).

@@ -11,3 +11,7 @@ The schematic's Cb is one cap_cmim of 100 um by 100 um, which is 10000 um². The
 ## 3 Fix
 
 Cb is drawn as two cap_cmim of 100 um by 50 um in parallel, which LVS merges into the schematic's one device. A TopMetal1 bar across the gap joins the two top plates and removes the narrow space.
+
+## 4 Later change
+
+Cb is now one cap_cmim of 100 um by 25 um, 3.75 pF, which lies inside MIM.g, so the split and the TopMetal1 bar across the gap are gone (design note on the bias loop's settling).
