@@ -40,7 +40,9 @@ The table below gives the runs of the final design at commit 9b54f67, from `sign
 | step, ss_cold | | | | -0.02 % | 6.4 % |
 | step, ff_hot | | | | -0.03 % | 6.4 % |
 
-The model bench's steady transient starts with Vctrl at its quiet level near vdd, so Cb has far to move. Scratch runs of the model bench's steady deck on the final netlists, made in the same way as those of section 4, read 0.6644 V at 150 ns at ss_cold, 85 °C, 1.08 V, 0.1 % above the osc bench, where the netlists of commit 24fecdb read 0.6949 V. Its creep over the last 50 ns is -0.60 % there, against -2.2 % before, and -0.17 % at ff_hot, -40 °C, 1.32 V, where the netlists of commit 24fecdb still rang, with cycles from 0.63 V to 1.09 V in the last 10 ns. That bench's run does not yet settle to 0.1 % at ss_cold.
+The model bench's steady transient starts with Vctrl at its quiet level near vdd, so Cb has far to move. Scratch runs of the model bench's steady deck on the final netlists, made in the same way as those of section 4, read 0.6644 V at 150 ns at ss_cold, 85 °C, 1.08 V, 0.1 % above the osc bench, where the netlists of commit 24fecdb read 0.6949 V. Its creep over the last 50 ns is -0.60 % there, against -2.2 % before, and -0.17 % at ff_hot, -40 °C, 1.32 V, where the netlists of commit 24fecdb still rang, with cycles from 0.63 V to 1.09 V in the last 10 ns. That bench's run does not yet settle to 0.1 % over its last 50 ns at ss_cold. The model bench itself (`signoff sim -j 1 signoff/veslo.toml model --corner ss_cold --samples 0 --at vdd=1.08 --at temp=85`, commit 9b54f67) reads v0_tran of 0.6646 V, v0_tran_drift_pct of -0.07 % against -0.60 % in the CI run of 2026-12-23, and model_agreement of 4.2 % against 8.3 %.
+
+The pair is unchanged, and m with Vctrl held does not rise. The hold bench at ff_hot, -40 °C, 1.32 V (`signoff sim -j 1 signoff/veslo.toml hold --corner ff_hot --samples 0 --at vdd=1.32 --at temp=-40 --at f0=2.51321g --at amp=0.8287`, commit 9b54f67) gives m of 0.89 with Rs in place, against 0.93 before.
 
 The faster loop also lets the first amplitude peak after the kick grow. At ff_hot, -40 °C, 1.32 V the largest cycle amplitude of the start rose from 1.209 V to 1.376 V and the peak of tank_p from 1.910 V to 1.994 V. stress_hv holds 1.006 V of margin there, and the stretch row stress_hv_card reads -0.394 V against -0.311 V before.
 
