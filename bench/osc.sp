@@ -27,9 +27,12 @@ Ikick   0       xdut.tank_p     pulse(0 {i_kick} {t_kick} 20p 20p 1n 1)
 
 * The 12.5 ps step suits the trapezoidal rule that the configuration sets,
 * which reads f 0.3 % low there and does not damp the tank. Under gear the
-* same step would read f about 1.2 % low and damp the tank.
+* same step would read f about 1.2 % low and damp the tank. At its slowest
+* point, ss_cold at 85 C and 1.08 V, the envelope creeps by 0.03 % from
+* 250 ns to 300 ns, so the run ends at 350 ns and the settle check reads
+* its last 50 ns.
 .control
-tran 12.5p 400n 0 12.5p
+tran 12.5p 350n 0 12.5p
 write osc.raw
 .endc
 .end

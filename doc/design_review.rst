@@ -209,24 +209,40 @@ still to be built or a row is still missed, signoff/pending says so.
        transient approaches from above and was still falling by 0.35 % to
        0.7 % per 20 ns.
      - Biases amp_mid, t_start, loop_step and model_agreement
-     - Cb of 3.75 pF, so that RZ Cb is 28 ns, and a gain stage at 281 uA
-       that keeps the step damped. The osc and step runs at the corner ends
-       shown creep by at most 0.04 % over their last 50 ns, and the model
-       bench's steady transient by 0.6 % at ss_cold, 85 °C, 1.08 V (design
-       note on the bias loop's settling). Open for the model bench, and
-       for a settle check in the osc, step and model benches that fails on
-       a creep of more than 0.1 % over the last 50 ns.
-     - osc and step runs in the design note. signoff/pending, item
-       osc-settle, for the settle check.
+     - RZ joins sum to cbt and Cb, one MIM of 3.75 pF, joins cbt to Vctrl,
+       so that RZ Cb is 28 ns, and the gain stage runs at 281 uA (MA 18 um
+       by 1 um, MAL 480 um by 1 um) to keep the step damped (design note on
+       the bias loop's settling). The osc bench ends at 350 ns. The osc,
+       step and model benches read each cycle's crest and trough at the
+       vertex of a parabola, print the envelope's creep over their last
+       50 ns as creep_pct, and fail when it exceeds 0.1 % (design note on
+       the settle check). The model's steady run starts at the model's
+       operating point and lasts 200 ns (design note on the steady run's
+       start).
+     - creep_pct of every osc, step and model run over the grid, CI_CREEP.
+       The pytest cases of the check: tails of 0.05 % and 0.1 % per 10 ns
+       and ringing of ±1 % at periods of 10 ns, 17.8 ns and 50 ns fail, and
+       a settled envelope with sampling noise passes.
    * - R19
      - Any corner. The bank's gate-supply regulator is a feedback loop with
        a start-up of its own (it rang from 0.84 V to 1.30 V without its
        Miller MIM), and only a design deck outside CI runs it.
      - The specification's showing of stability and start-up
-     - Open. A short bench with a supply ramp from 0 V, supply steps
-       between 1.08 V and 1.32 V and code steps, printing start, overshoot
-       and settling as rows of the IP's own at every corner.
-     - None yet. signoff/pending, item gate-supply-loop.
+     - The gate_supply bench runs the extracted bank alone from a 10 µs
+       vdd ramp from 0 V, through supply steps between 1.08 V and 1.32 V
+       with 1 µs edges and code steps from 0 to 31 and back, and prints the
+       regulator's start, overshoot and settling, each a row of the IP's
+       own at every corner and grid point with its limit's reason beside
+       it (design note on the bank loss against supply, section 4).
+       gate_supply_start and gate_supply_settle are met.
+       gate_supply_overshoot is missed, with 77.1 mV against 40 mV after
+       the code's rise at 1.32 V and 67.9 mV after the supply step out of
+       dropout at ss_cold. Five attempts at the regulator each moved one
+       case at the cost of the other (design note on the gate-supply
+       overshoot).
+     - gate_supply rows over the grid, and the pytest cases of their
+       measurement. signoff/pending, row gate_supply_overshoot, and item
+       gate-supply-loop for the missing enable.
    * - R20
      - A clean clone with an empty HOME. make sim exited 1 within a second,
        because the osc bench reads the pair's GDS from build/layout/ and the
@@ -241,20 +257,25 @@ still to be built or a row is still missed, signoff/pending says so.
        corners' spread, a ratio of 1.29 against the window's 1.35, leaves
        about 3 % for mismatch.
      - Erodes amp_mid's margin for mismatch
-     - Open. Three attempts at centring are recorded in the design note
-       on the amplitude window.
+     - Open. On the settled envelope of the extracted core the spread
+       between those two points is a ratio of 1.274 to 1.276, where 3 % at
+       both ends allows 1.274. Three more attempts are recorded in the
+       design note on the amplitude window. The design takes the copy
+       sink MCS at 44.5 um, which gives AMP_LOW (MARGIN_LOW) and AMP_HIGH
+       (MARGIN_HIGH).
      - amp_mid over the grid. signoff/pending, item amp-margin.
    * - R22
      - ff_hot, -40 °C, 1.32 V on the extracted core. The amplitude rings
        with a period of 17.8 ns and a decay of about 130 ns, with Vctrl and
        sum, and read 0.815 V to 0.842 V over the last 30 ns of the osc run,
-       with t_start 159.7 ns (signoff run of 2026-12-23). Gear at 5 ps shows the same, and the
-       schematics of the bias block and the bank read 0.826 V to 0.827 V.
+       with t_start 159.7 ns (signoff run of 2026-12-23). Gear at 5 ps
+       shows the same, and the schematics of the bias block and the bank
+       read 0.826 V to 0.827 V.
      - Biases amp_mid and t_start at the corner of highest m
-     - Cb's bottom plate on Vctrl, RZ on the sum side and MA of 18 um by
-       1 um, which leave 91 fF of wiring on sum in place of about 190 fF.
-       The osc run at that point reads 0.827 V to 0.831 V over its last
-       30 ns, with t_start 49.2 ns (design note on the envelope ringing).
-       The settle check of R18 is open.
-     - osc over the grid. signoff/pending, item osc-settle, and the design
-       note on the envelope ringing.
+     - The extraction put about 190 fF on sum, 108 fF of it Cb's bottom
+       plate, and at 56 MHz, where Cb is nearly a short, that capacitance
+       with RZ put a pole in the loop's proportional path. Cb's bottom plate
+       is now on Vctrl, RZ on the sum side and MA 18 um by 1 um, which leave
+       91 fF of wiring on sum (design note on the envelope ringing).
+     - osc over the grid with the settle check of R18: FF_RING at this
+       point.

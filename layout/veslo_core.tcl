@@ -339,7 +339,7 @@ proc veslo_bias {} {
         MST  lv_pmos  10     0.13  1   1  vctrl  stg    vdd
         MHP  lv_pmos  10     0.13  1   1  sum    stg    ncopy
         MND  lv_nmos  20     4     2   1  ncopy  ncopy  vss
-        MCS  lv_nmos  44.9   4     5   2  sum    ncopy  vss
+        MCS  lv_nmos  44.5   4     5   2  sum    ncopy  vss
         MD2  lv_nmos  1      4     1   1  det    ncopy  vss
         MA   lv_nmos  18     1     2   1  vctrl  sum    vss
         MQ1  lv_nmos  10     0.5   1   1  qa     qa     vss

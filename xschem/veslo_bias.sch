@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} -420 -120 2 0 {name=l36 sig_type=std_logic lab=vss}
 T {copy diode, 4 um long for matching} -400 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 -120 0 0 {name=MCS
 l=4u
-w=44.9u
+w=44.5u
 ng=5
 m=1
 model=sg13_lv_nmos
@@ -175,7 +175,7 @@ N -40 -90 -40 -70 {lab=vss}
 C {devices/lab_pin.sym} -40 -70 3 0 {name=l39 sig_type=std_logic lab=vss}
 N -40 -120 -20 -120 {lab=vss}
 C {devices/lab_pin.sym} -20 -120 2 0 {name=l40 sig_type=std_logic lab=vss}
-T {sets n: sinks n Iref / 3 from sum, n = 1.37 at 27 C} 0 -140 0 0 0.25 0.25 {}
+T {sets n: sinks n Iref / 3 from sum, n = 1.35 at 27 C, set for the amplitude window} 0 -140 0 0 0.25 0.25 {}
 T {Proportional-to-temperature part} 300 -380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -260 0 0 {name=MQF
 l=1u

@@ -42,3 +42,7 @@ The start does not settle the ringing points within 200 ns. At tt, -40 °C, 1.32
 At ff_hot, -40 °C, 1.32 V the bench (`signoff sim -j 1 --out build/signoff/settle.2 signoff/veslo.toml model --corner ff_hot --samples 0 --at vdd=1.32 --at temp=-40`, commit 23998f3, 125 s) failed with a creep of 40.0 % over 150 ns to 200 ns, against 67.8 % from the quiet loop at 150 ns. At the model's Vctrl of 0.698 V the tank grew from 0.90 V after the kick to 1.94 V within 5 ns, collapsed to 0.036 V at 24 ns and grew again, and its means over 10 ns still moved between 0.80 V and 0.86 V from 170 ns to 200 ns. Neither start settles this mode within the bench's cost, since it is the loop's own (design note on the envelope ringing).
 
 Alone on one core the transient took 73 s for 200 ns at tt and 72.8 s at ss_cold, and 121 s for 300 ns at ss_cold, so each 50 ns costs about 24 s. The 13 model runs of CI therefore take about 310 core-seconds more alone, and perhaps half as much again beside other runs, since the 150 ns transient took 75 s in the CI run against an estimated 49 s alone. That is about 40 s to 60 s more of CI on 8 cores, if the runs pack.
+
+## 4 Start on the settled loop
+
+The settled loop (design note on the bias loop's settling) joins RZ from sum to cbt and Cb from cbt to Vctrl, so that in steady oscillation cbt sits at the level of sum, not of Vctrl. With cbt still started at the model's Vctrl, Cb started with no charge, and at tt, -40 °C, 1.32 V the envelope rose from 0.678 V at 20 ns to 0.7686 V with a time constant near 30 ns (`signoff sim -j 1 signoff/veslo.toml model --corner tt --samples 0 --at vdd=1.32 --at temp=-40`, after the merge of the settled loop, v0_tran_creep_pct 0.062). cbt now starts at sum's level, and the same run reads v0_tran_creep_pct 0.0039 and amp_err_pct 1.10. At ss_cold, 85 °C, 1.08 V it reads 0.0099 and 4.13, and at ff_hot, -40 °C, 1.32 V, where the quiet start had rung, the run before the change read 0.019 and 0.28.

@@ -66,3 +66,17 @@ Three further attempts were made at centring the window with at least 3 % of mar
 The amplitude moved by about 1.35 times the change of n at both ends, so n scales the window and leaves its spread, a ratio of 1.28 to 1.29, greater than the 1.274 that 3 % of margin at both ends allows and less than the window's own 1.353. Attempt 6 is the design. The CI run of 2026-12-22 on it (runs/2026-12-22-ci) gives 0.654 V at ss_cold, 85 °C, 1.08 V and 0.843 V at ff_hot, -40 °C, 1.08 V, 2.5 % and 2.3 % of margin, with 0.742 V to 0.778 V over the ten tt seeds. The spread is now process and temperature. Rp alone runs from 236 Ω at ss_cold and 85 °C to 283 Ω at ff_hot and -40 °C (model bench), a ratio of 1.20, because Rp is Q·ωL with Q flat, the MIM corner moves f0, and the bank's and pair's loss grow when hot. A larger proportional-to-temperature part of the copy was tried in scratch DC runs of the bias copy bench on the schematic, with MCT raised from 20 µm to 30 µm and 40 µm and MCF lowered to keep the total at tt. Relative to tt at 27 °C, the half-again larger part moved the copy at ss_cold and -40 °C by -3.3 % and at ff_hot and -40 °C by only -0.5 %, and left ss_cold at 85 °C unchanged, because the resistor corner takes back what the temperature gives at the slow end. It lowers a point near the bottom of the window more than the top, so it was not taken.
 
 At ss_cold and 85 °C the amplitude still rises slowly at the end of the 400 ns osc run, by about 0.4 % per 25 ns, with the bias loop's slow mode near RZ·Cb (112 ns). Its least and greatest cycle amplitude over the last 30 ns agree within 0.4 %. Run to 1.2 µs at that point on the same netlists, the envelope rose from 0.6563 V at 400 ns to a settled 0.6647 V, towards the centre of the window (design review, R18). At ff_hot and -40 °C the run has settled. A loop that settles inside the run, and a settle check in the benches, stand in signoff/pending.
+
+## 5 The settled amplitude on the extracted core
+
+With the bias loop settled inside each run (design note on the bias loop's settling) and each cycle's crest read at the vertex of a parabola (design note on the settle check), the two ends of the window are again ss_cold at 85 °C and 1.08 V and ff_hot at -40 °C and 1.08 V. Three more attempts at 3 % of margin at both ends were made, each a scratch osc run at those points and their 1.32 V neighbours (`signoff sim -j 1 signoff/veslo.toml osc --corner C --samples 0 --at vdd=V --at temp=T`, with copies of the bias block's and the bank's netlists edited alike in a scratch configuration), on the sources of the settled loop. The amplitudes are the least and greatest cycle over the last 30 ns.
+
+| Attempt | Design | ss_cold, 85 °C, 1.08 V | ff_hot, -40 °C, 1.08 V | Ratio | Margins |
+|---|---|---|---|---|---|
+| 7 | settled loop, MCS 44.9 µm | 0.6646 V | 0.8469 V | 1.274 | 4.2 %, 1.8 % |
+| 8 | as 7 with MCS 44.5 µm | 0.6561 V | 0.8371 V | 1.276 | 2.9 %, 2.9 % |
+| 9 | as 8 with the bank's reference chain of 60 µm units, gate_supply 40 mV lower | 0.6310 V | 0.8257 V | 1.309 | -1.0 %, 4.3 % |
+
+3 % at both ends needs the two ends within a ratio of 1.274 (0.6566 V to 0.8366 V). Attempt 7 sits at that ratio and attempt 8, which centres it, only 0.15 % above it, so centring alone leaves each margin 0.05 % to 0.1 % short. The lower gate supply of attempt 9 raises the switches' loss most at ss_cold, where the bank's loss at code 31 follows the gate drive by 3.99 µS/mV against 1.81 µS/mV at ff_hot (design note on the bank loss against supply, section 4), so it widens the spread. The half-again larger part of the copy that rises with temperature (section 4) would narrow it by about 0.5 % to 0.7 %, but it would also take copy_ratio at ss_cold, now 1.304, about 3.3 % lower and below its 1.29, so it was not built.
+
+Attempt 8 is the design. The CI run of 2026-12-23 on it (RECORD_RUN) gives AMP_LOW at ss_cold, 85 °C, 1.08 V and AMP_HIGH at ff_hot, -40 °C, 1.08 V, margins of MARGIN_LOW and MARGIN_HIGH, with SEEDS over the ten tt seeds.
