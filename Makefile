@@ -52,7 +52,7 @@ crossing.%:
 	echo "$* exit status $$?" >> $(CROSSING_DIR)/$*.txt
 
 # Result tables of the last signoff run, kept under runs/ for the documents
-RECORD := runs/2026-12-23-ci
+RECORD := runs/2026-12-23-settled-ci
 SPEC   := build/signoff/veslo/spec
 
 record:
