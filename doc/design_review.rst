@@ -219,7 +219,10 @@ still to be built or a row is still missed, signoff/pending says so.
        the settle check). The model's steady run starts at the model's
        operating point and lasts 200 ns (design note on the steady run's
        start).
-     - creep_pct of every osc, step and model run over the grid, CI_CREEP.
+     - creep_pct of every osc, step and model run over the grid. The CI
+       run of 2026-12-23 on the settled loop (runs/2026-12-23-settled-ci)
+       gives at most 0.018 % for osc (ff_hot, 85 °C, 1.08 V), 0.032 % for
+       step (tt) and 0.016 % for the model's steady run.
        The pytest cases of the check: tails of 0.05 % and 0.1 % per 10 ns
        and ringing of ±1 % at periods of 10 ns, 17.8 ns and 50 ns fail, and
        a settled envelope with sampling noise passes.
@@ -261,8 +264,9 @@ still to be built or a row is still missed, signoff/pending says so.
        between those two points is a ratio of 1.274 to 1.276, where 3 % at
        both ends allows 1.274. Three more attempts are recorded in the
        design note on the amplitude window. The design takes the copy
-       sink MCS at 44.5 um, which gives AMP_LOW (MARGIN_LOW) and AMP_HIGH
-       (MARGIN_HIGH).
+       sink MCS at 44.5 um, which gives 0.6561 V (2.9 % of margin) and
+       0.8371 V (2.95 %) in the CI run of 2026-12-23 on the settled loop
+       (runs/2026-12-23-settled-ci).
      - amp_mid over the grid. signoff/pending, item amp-margin.
    * - R22
      - ff_hot, -40 °C, 1.32 V on the extracted core. The amplitude rings
@@ -277,5 +281,6 @@ still to be built or a row is still missed, signoff/pending says so.
        with RZ put a pole in the loop's proportional path. Cb's bottom plate
        is now on Vctrl, RZ on the sum side and MA 18 um by 1 um, which leave
        91 fF of wiring on sum (design note on the envelope ringing).
-     - osc over the grid with the settle check of R18: FF_RING at this
-       point.
+     - osc over the grid with the settle check of R18. At this point the
+       CI run of 2026-12-23 on the settled loop (runs/2026-12-23-settled-ci)
+       reads 0.8209 V with a creep of 0.002 % and t_start 49.2 ns.

@@ -54,3 +54,7 @@ Reading the crest at the vertex moves the figures. The table below gives the cha
 amp_mid's ends would read 0.6545 V at ss_cold, 85 °C, 1.08 V (from 0.6519 V) and 0.8466 V at ff_hot, -40 °C, 1.08 V (from 0.8465 V). The overshoot falls because the greatest cycle after the step no longer gains the sampling's miss over the mean of the final window.
 
 The pytest cases of tests/test_waveform.py sample a tank at 12.5 ps with a third harmonic of 1 %, a fifth of 0.2 % and 20 µV of noise. A settled envelope whose greatest samples spread by more than 0.2 % passes with a creep below 0.02 %. A tail of 0.05 % and of 0.1 % per 10 ns, and a ringing of ±1 % with a period of 10 ns, 17.8 ns or 50 ns, fail.
+
+## 4 On the settled loop
+
+The waveforms above are of the design before the bias loop was settled (design note on the bias loop's settling). On the settled loop every whole-IP run passes the check in the CI run of 2026-12-23 (runs/2026-12-23-settled-ci): the osc runs creep by 0.0012 % to 0.018 %, the step runs by 0.020 % to 0.032 % and the model's steady runs by 0.0015 % to 0.016 %. The osc runs of the two planted faults creep by 0.0018 % (code bus reversed) and 0.0060 % (replica drains on vdd), so each still reaches the row that it fails.

@@ -68,3 +68,15 @@ The runs below were scratch runs of the osc and step decks that the commands of 
 The step at tt and ss_cold with RZ at 3.75 kohm gave 30.8 % and 21.7 %. MA of 20 um by 2 um doubled the gate load on sum and squegged at ff_hot and -40 °C, so MA is 1 um long. At 1 um the level of sum moves with MA's width, and with it the fold's output current through MF2's drain voltage. At ss_cold, 85 °C, 1.08 V, MA of 10 um with MAL of 320 um raised the amplitude by 1.0 % and MA of 24 um with MAL of 480 um lowered it by 2.5 %. MA of 18 um with MAL of 480 um keeps it within 0.2 % (section 3).
 
 A Cb of 1.875 pF, RZ Cb of 14 ns, was tried on the final netlists. It brought the model bench's creep at ss_cold, 85 °C, 1.08 V to -0.045 %, with step overshoots of 5.4 % at ff_hot and 10.6 % at tt. The start at ff_hot, -40 °C, 1.32 V then rang, with 5 ns window means from 0.56 V to 1.30 V until about 100 ns, a largest cycle of 1.460 V, tank_p at 2.031 V and t_start 86.6 ns, so Cb stays at 3.75 pF.
+
+## 5 In the CI run
+
+The figures of sections 3 and 4 were read with each cycle's crest at its greatest sample. With the settle check of the benches (design note on the settle check), which reads the crest at the vertex of a parabola, the copy sink MCS at 44.5 µm (design note on the amplitude window, section 5) and the osc run ended at 350 ns, the CI run of 2026-12-23 (runs/2026-12-23-settled-ci) gives the figures below. Each creep is the bench's creep_pct over its last 50 ns, and the step's overshoot is loop_step.
+
+| Bench | Greatest creep | Where | Other |
+|---|---|---|---|
+| osc, 15 points and 10 tt seeds | 0.018 % | ff_hot, 85 °C, 1.08 V | t_start 36.5 ns to 62.0 ns |
+| step, three corners | 0.032 % | tt | overshoot 7.86 % at tt, 6.12 % at ss_cold, 4.66 % at ff_hot |
+| model steady run, 12 points | 0.016 % | ff_hot, 85 °C, 1.08 V | model_agreement 0.28 % to 4.41 % |
+
+The model's steady run now starts with cbt at the level of sum, where RZ leaves it in steady oscillation (design note on the steady run's start, section 4). The hold bench at the six corner ends on the same sources (runs/2026-12-23-settled-hold) gives m with Rs in place from 0.63 at ss_cold, 85 °C, 1.08 V to 0.89 at ff_hot, -40 °C, 1.32 V, each below the figure before the change.

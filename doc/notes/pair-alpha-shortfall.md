@@ -79,4 +79,4 @@ With the bias loop settled inside each run (design note on the bias loop's settl
 
 3 % at both ends needs the two ends within a ratio of 1.274 (0.6566 V to 0.8366 V). Attempt 7 sits at that ratio and attempt 8, which centres it, only 0.15 % above it, so centring alone leaves each margin 0.05 % to 0.1 % short. The lower gate supply of attempt 9 raises the switches' loss most at ss_cold, where the bank's loss at code 31 follows the gate drive by 3.99 µS/mV against 1.81 µS/mV at ff_hot (design note on the bank loss against supply, section 4), so it widens the spread. The half-again larger part of the copy that rises with temperature (section 4) would narrow it by about 0.5 % to 0.7 %, but it would also take copy_ratio at ss_cold, now 1.304, about 3.3 % lower and below its 1.29, so it was not built.
 
-Attempt 8 is the design. The CI run of 2026-12-23 on it (RECORD_RUN) gives AMP_LOW at ss_cold, 85 °C, 1.08 V and AMP_HIGH at ff_hot, -40 °C, 1.08 V, margins of MARGIN_LOW and MARGIN_HIGH, with SEEDS over the ten tt seeds.
+Attempt 8 is the design. The CI run of 2026-12-23 on it (runs/2026-12-23-settled-ci) gives 0.6561 V at ss_cold, 85 °C, 1.08 V and 0.8371 V at ff_hot, -40 °C, 1.08 V, margins of 2.9 % and 2.95 %, with 0.7446 V to 0.7708 V over the ten tt seeds.
