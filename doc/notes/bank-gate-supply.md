@@ -72,4 +72,4 @@ The table below gives the figures of `signoff sim -j 2 --out build/signoff/reg.1
 
 The regulator starts at every point and settles within 680 ns of every edge, so gate_supply_start (2000 ns) and gate_supply_settle (1000 ns) are met. The longest settling follows the code's rise at every point but ss_cold, 85 °C, 1.08 V. At 1.08 V the start is mostly the ramp itself, since gate_supply follows vdd up to its level. gate_supply_overshoot is missed at 10 of its 36 figures, after the code rises at 1.32 V and after the step from 1.08 V to 1.32 V at ss_cold (design note on the gate-supply overshoot). At tt, 27 °C and 1.20 V (`signoff sim -j 1 --out build/signoff/reg.14 signoff/veslo.toml gate_supply --corner tt --samples 0 --at vdd=1.2 --at temp=27`, 11 s) the start is 531 ns, the overshoot at code 31 at most 54.6 mV and the settling at most 325 ns.
 
-A ramp of 1 µs (the same command with `--at t_ramp=1u` at ss_cold and ff_hot, into build/signoff/reg.15, 44 s) gives starts of 88 ns to 594 ns and the same step figures.
+A ramp of 1 µs (the same command with `--at t_ramp=1u` at ss_cold and ff_hot, into build/signoff/reg.15, 44 s) gives starts of 88 ns to 594 ns and the same step figures. A ramp of 100 µs, run in a scratch copy of the deck at ss_cold, -40 °C, 1.08 V, gave a start of 9.05 µs, because gate_supply follows vdd in dropout there and so reaches its level only with the ramp's last tenth. The start row's 2 µs therefore holds for ramps of up to about 10 µs to 20 µs, and a slower power-on edge lengthens the start by the time the ramp takes over its last tenth.
