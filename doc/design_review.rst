@@ -236,13 +236,14 @@ still to be built or a row is still missed, signoff/pending says so.
        with 1 µs edges and code steps from 0 to 31 and back, and prints the
        regulator's start, overshoot and settling, each a row of the IP's
        own at every corner and grid point with its limit's reason beside
-       it (design note on the bank loss against supply, section 4).
-       gate_supply_start and gate_supply_settle are met.
-       gate_supply_overshoot is missed, with 77.1 mV against 40 mV after
+       it (design note on the bank loss against supply, section 4). In the
+       CI run of 2026-12-23 on the settled loop (runs/2026-12-23-settled-ci)
+       gate_supply_start and gate_supply_settle are met, at most 1633 ns
+       and 680 ns, and gate_supply_overshoot is missed, with 77.1 mV against 40 mV after
        the code's rise at 1.32 V and 67.9 mV after the supply step out of
-       dropout at ss_cold. Five attempts at the regulator each moved one
-       case at the cost of the other (design note on the gate-supply
-       overshoot).
+       dropout at ss_cold. Six attempts at the regulator each moved one
+       case at the cost of the other or left the step out of dropout as it
+       was (design note on the gate-supply overshoot).
      - gate_supply rows over the grid, and the pytest cases of their
        measurement. signoff/pending, row gate_supply_overshoot, and item
        gate-supply-loop for the missing enable.

@@ -25,7 +25,7 @@ At ss_cold and 1.08 V the regulator is in dropout. gate_supply sits at 1.077 V, 
 
 ## 3 Attempts
 
-Five changes to the regulator were tried in scratch runs of the gate_supply bench on copies of the bank's schematic and extracted netlists, each edited alike, on commit d6965f6 (`signoff sim -j 1 signoff/veslo.toml gate_supply` with the copies set in a scratch configuration, one point each). None of them is in the design. The table below gives the row's figure at two points: at ff_hot, -40 °C, 1.32 V, where the code's rise sets it, and at ss_cold, -40 °C, 1.08 V, where the supply step out of dropout sets it (the greatest of the point's three figures at code 31).
+Six changes to the regulator were tried in scratch runs of the gate_supply bench on copies of the bank's schematic and extracted netlists, each edited alike, on commit d6965f6 (`signoff sim -j 1 signoff/veslo.toml gate_supply` with the copies set in a scratch configuration, one point each). None of them is in the design. The table below gives the row's figure at two points: at ff_hot, -40 °C, 1.32 V, where the code's rise sets it, and at ss_cold, -40 °C, 1.08 V, where the supply step out of dropout sets it (the greatest of the point's three figures at code 31).
 
 | Attempt | Change | ff_hot, -40 °C, 1.32 V | ss_cold, -40 °C, 1.08 V | Other |
 |---|---|---|---|---|
@@ -35,9 +35,10 @@ Five changes to the regulator were tried in scratch runs of the gate_supply benc
 | 3 | Miller MIM 10 µm to 14 µm square, then 20 µm | 41.2 mV, then 31.9 mV | 93.6 mV, then 133.0 mV | start 1046 ns with 20 µm |
 | 4 | error amplifier at twice its current (chain of 25 µm units, sense 1 µm wide), then also the 14 µm Miller MIM | 110.2 mV, then 59.6 mV | 35.6 mV, then 50.7 mV | level 21 mV lower at ff_hot |
 | 5 | as 4 with 2 kohm or 5 kohm of rppd in series with the Miller MIM | 109.2 mV, 108.0 mV | 35.6 mV, 35.6 mV | |
+| 6 | the five gate drivers' PMOS 0.5 µm by 0.5 µm, from 2 µm by 0.13 µm | 46.7 mV | not run | 61.0 mV at ss_cold, 85 °C, 1.32 V after the step back from 1.08 V; 1 µm by 0.5 µm gave 80.4 mV at ff_hot |
 
-The series resistor changes nothing, so the overshoot is not a lack of phase margin in the small-signal loop. Both cases are the recovery of control from far off its level, at the rate that the error amplifier's current charges the Miller MIM. After the code's rise a larger Miller MIM holds control nearer its level, and a larger current drags it further, so the overshoot falls as the ratio of the MIM to the current grows. In dropout control must climb from 0.21 V, and the overshoot rises with the same ratio. At a fixed ratio, twice the current took both cases down by about a quarter (attempt 4 with the 14 µm MIM), which extrapolates to about four times the current, some 20 µA more of idle current, for both below 40 mV.
+The series resistor changes nothing, so the overshoot is not a lack of phase margin in the small-signal loop. Both cases are the recovery of control from far off its level, at the rate that the error amplifier's current charges the Miller MIM. After the code's rise a larger Miller MIM holds control nearer its level, and a larger current drags it further, so the overshoot falls as the ratio of the MIM to the current grows. In dropout control must climb from 0.21 V, and the overshoot rises with the same ratio. At a fixed ratio, twice the current took both cases down by about a quarter (attempt 4 with the 14 µm MIM), which extrapolates to about four times the current, some 20 µA more of idle current, for both below 40 mV. A weaker gate driver (attempt 6) spreads the switch gates' charge over a longer time, so that the loop winds up less after the code's rise, but it leaves the step out of dropout as it was. A longer driver (attempt 2) does the same at the rise and couples the bias node's fall into gate_supply through its larger gate capacitance, which raises the overshoot after the code's fall.
 
 ## 4 Fix
 
-None yet. The row stands missed in signoff/pending with its best figure. What the attempts point at is a clamp that holds control near its level while the pass device is saturated or in dropout, so that the loop recovers without slewing, rather than more current. The tank swing, which the bench leaves out, adds about 3.6 mV to the overshoot after the code's rise at tt and 1.20 V (design note on the bank loss against supply, section 4).
+None yet. The row stands missed in signoff/pending with its best figure. What the attempts point at is a clamp that holds control near its level while the pass device is saturated or in dropout, so that the loop recovers without slewing, rather than more current. A clamp of control a PMOS threshold below vdd would also raise the dropout at ss_cold and 1.08 V, where the amplitude window's low end lies (design note on the amplitude window, section 5), so it needs care there. The tank swing, which the bench leaves out, adds about 3.6 mV to the overshoot after the code's rise at tt and 1.20 V (design note on the bank loss against supply, section 4).
