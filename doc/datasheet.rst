@@ -25,12 +25,12 @@ The main features are listed below.
 
 - 2.15 GHz to 2.79 GHz over code and corners, with 2.31 GHz to 2.67 GHz
   covered at every corner.
-- Tank amplitude of 0.652 V to 0.847 V peak differential over corners,
-  supply and temperature, 0.765 V at typical.
-- Phase noise of -123.2 dBc/Hz at 1 MHz at typical, an estimate from the
-  model, and -121.3 dBc/Hz or better over corners, supply and temperature.
-- 8.04 mW at typical from one supply of 1.08 V to 1.32 V.
-- Start-up within 160 ns of en at every corner, supply and temperature.
+- Tank amplitude of 0.656 V to 0.837 V peak differential over corners,
+  supply and temperature, 0.759 V at typical.
+- Phase noise of -123.1 dBc/Hz at 1 MHz at typical, an estimate from the
+  model, and -121.2 dBc/Hz or better over corners, supply and temperature.
+- 8.21 mW at typical from one supply of 1.08 V to 1.32 V.
+- Start-up within 63 ns of en at every corner, supply and temperature.
 
 2 Block diagram
 ===============
@@ -76,10 +76,11 @@ The table below names the source and the contents of each block.
        units per side on the same gates over 8 Rs, Cc of 2 pF, Rb of 5 kΩ
    * - veslo_bias
      - xschem/veslo_bias.sch, drawn
-     - Iref diode and its NMOS copy of 1.37 (a quarter of it rising with
-       temperature), replica fold into a summing node, gain stage driving
-       Vctrl with Cb of 3.75 pF and RZ of 7.5 kΩ as its Miller capacitor,
-       start-up charge, clamps, buffer bias
+     - Iref diode and its NMOS copy of 1.35 (a quarter of it rising with
+       temperature), replica fold into a summing node sum, gain stage MA
+       of 18 µm by 1 µm at 281 µA driving Vctrl, with RZ of 7.5 kΩ from
+       sum to cbt and Cb of 3.75 pF from cbt to Vctrl as its Miller
+       network (RZ·Cb of 28 ns), start-up charge, clamps, buffer bias
    * - veslo_bank
      - xschem/veslo_bank.sch, drawn
      - 0.52 pF fixed MIM and five binary bits of 82 fF unit MIMs with 78 µm
@@ -133,7 +134,7 @@ at which the IP was simulated.
        off (highest frequency), 16 is mid code
    * - iref
      - input
-     - 0.56 V
+     - 0.54 V
      - 0.94 V
      - 375 µA drawn out of the pin by the reference; the range is the pin's
        level while enabled, over corners and grid
@@ -186,10 +187,11 @@ Minimum and maximum are taken over the three corners and over the supply and
 temperature points that the row names, and for amp_mid_mismatch over the ten
 mismatch samples. Typical is tt at 1.20 V and 27 °C. Every figure comes from
 `signoff run signoff/veslo.toml` as run by .ci/run on a clean clone on
-2026-12-23, recorded in runs/2026-12-23-ci. The source column says whether a
-figure comes from the transistors of the extracted core, the pair, the bias
-block and the bank from their extracted layouts and the buffer from its
-schematic (extracted, run of 2026-12-23), or from the model.
+2026-12-23, recorded in runs/2026-12-23-settled-ci. The source column says
+whether a figure comes from the transistors of the extracted core, the pair,
+the bias block and the bank from their extracted layouts and the buffer from
+its schematic (extracted, run of 2026-12-23), from the extracted bank alone
+(extracted bank, run of 2026-12-23), or from the model.
 Section 9 lists the rows that are missed and the items that are open.
 
 .. list-table::
@@ -205,21 +207,21 @@ Section 9 lists the rows that are missed and the items that are open.
      - Source
    * - Frequency, mid code (f_mid_typ)
      - tt
-     - 2.430 GHz
-     - 2.430 GHz
-     - 2.430 GHz
+     - 2.429 GHz
+     - 2.429 GHz
+     - 2.429 GHz
      - 2.38 GHz to 2.50 GHz
      - extracted, run of 2026-12-23
    * - Frequency, mid code (f_mid)
      - 3 corners
      - 2.359 GHz
-     - 2.430 GHz
-     - 2.507 GHz
+     - 2.429 GHz
+     - 2.506 GHz
      - 2.28 GHz to 2.60 GHz
      - extracted, run of 2026-12-23
    * - Frequency, code 0 (band_high)
      - 3 corners
-     - 2.670 GHz
+     - 2.673 GHz
      - 2.731 GHz
      - 2.793 GHz
      - 2.52 GHz or more
@@ -233,113 +235,153 @@ Section 9 lists the rows that are missed and the items that are open.
      - extracted, run of 2026-12-23
    * - Phase noise at 1 MHz, mid code (pn_1m)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
-     - -125.3 dBc/Hz
-     - -123.2 dBc/Hz
-     - -121.3 dBc/Hz
+     - -125.2 dBc/Hz
+     - -123.1 dBc/Hz
+     - -121.2 dBc/Hz
      - -112 dBc/Hz or less
      - model on the extracted core, estimate
    * - Phase noise at 1 MHz, stretch (pn_1m_stretch)
      - tt
-     - -123.2 dBc/Hz
-     - -123.2 dBc/Hz
-     - -123.2 dBc/Hz
+     - -123.1 dBc/Hz
+     - -123.1 dBc/Hz
+     - -123.1 dBc/Hz
      - -118 dBc/Hz or less
      - model on the extracted core, estimate
    * - Model amplitude error (model_agreement)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
-     - 1.6 %
-     - 4.7 %
-     - 8.3 %
+     - 0.3 %
+     - 2.8 %
+     - 4.4 %
      - 10 % or less
      - model against the extracted core
    * - Tank amplitude, peak differential, mid code (amp_mid)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
-     - 0.652 V
-     - 0.765 V
-     - 0.847 V
+     - 0.656 V
+     - 0.759 V
+     - 0.837 V
      - 0.6375 V to 0.8625 V
      - extracted, run of 2026-12-23
    * - Tank amplitude with mismatch (amp_mid_mismatch)
      - tt, 10 fixed seeds
-     - 0.741 V
-     - 0.760 V (mean)
-     - 0.779 V
+     - 0.745 V
+     - 0.758 V (mean)
+     - 0.771 V
      - 0.6375 V to 0.8625 V
      - extracted, run of 2026-12-23
    * - Overshoot after a +10 % Iref step (loop_step)
      - 3 corners
-     - 2.00 %
-     - 8.04 %
-     - 14.42 %
+     - 4.66 %
+     - 7.86 %
+     - 7.86 %
      - 20 % or less
      - extracted, run of 2026-12-23
    * - Start-up time from en (t_start)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
-     - 67.4 ns
-     - 92.8 ns
-     - 159.7 ns
+     - 36.5 ns
+     - 34.9 ns
+     - 62.0 ns
      - 200 ns or less
      - extracted, run of 2026-12-23
    * - Least sg13_lv margin to 1.6 V (stress_lv)
      - 3 corners, 1.32 V, -40 °C and 85 °C, start-up included
      - 0.206 V
      -
-     - 0.229 V
+     - 0.228 V
      - 0 V or more
      - extracted, run of 2026-12-23
    * - Least sg13_hv margin to 3.0 V (stress_hv)
      - 3 corners, 1.32 V, -40 °C and 85 °C, start-up included
-     - 1.089 V
+     - 1.016 V
      -
-     - 1.354 V
+     - 1.280 V
      - 0 V or more
      - extracted, run of 2026-12-23
    * - Least sg13_hv drain and source to bulk margin to 1.6 V (stress_hv_card, own stretch)
      - 3 corners, 1.32 V, -40 °C and 85 °C, start-up included
-     - -0.311 V
+     - -0.384 V
      -
-     - -0.046 V
+     - -0.120 V
      - 0 V or more
      - extracted, run of 2026-12-23, missed
    * - Buffer output, peak differential, 30 fF per side (buf_out)
      - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
-     - 455.6 mV
-     - 516.8 mV
-     - 530.1 mV
+     - 458.3 mV
+     - 514.2 mV
+     - 533.5 mV
      - 400 mV or more
      - extracted, run of 2026-12-23
    * - Supply power, steady oscillation (power)
      - tt
-     - 8.04 mW
-     - 8.04 mW
-     - 8.04 mW
+     - 8.21 mW
+     - 8.21 mW
+     - 8.21 mW
      - 11 mW or less
      - extracted, run of 2026-12-23
    * - Supply pushing, mid code, vdd ± 50 mV (pushing, stretch)
      - 3 corners
-     - 27.5 MHz/V
-     - 27.5 MHz/V
-     - 35.8 MHz/V
+     - 27.3 MHz/V
+     - 27.3 MHz/V
+     - 34.9 MHz/V
      - 15 MHz/V or less
      - extracted, run of 2026-12-23, missed
    * - Supply current with en low (idle_current, own)
      - 3 corners, 1.32 V, -40 °C and 85 °C
-     - 5.9 µA
+     - 5.93 µA
      -
-     - 12.3 µA
+     - 12.35 µA
      - 50 µA or less
      - extracted, run of 2026-12-23
+   * - Gate supply start from a 10 µs vdd ramp (gate_supply_start, own)
+     - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
+     - 0 ns
+     -
+     - 1633 ns
+     - 2000 ns or less
+     - extracted bank, run of 2026-12-23
+   * - Gate supply overshoot at code 31 (gate_supply_overshoot, own)
+     - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
+     - 0.5 mV
+     -
+     - 77.1 mV
+     - 40 mV or less
+     - extracted bank, run of 2026-12-23, missed
+   * - Gate supply settling after supply and code edges (gate_supply_settle, own)
+     - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
+     - 0 ns
+     -
+     - 680 ns
+     - 1000 ns or less
+     - extracted bank, run of 2026-12-23
 
 The typical figures of amp_mid, t_start and buf_out come from the osc run at
 tt, 1.20 V and 27 °C, which the rows themselves do not name. The amplitude
-keeps 2.3 % of margin to the window at its low end and 1.9 % at its high end.
-The osc runs at the other rows' points give more figures for the
+keeps 2.9 % of margin to the window at its low end and 2.95 % at its high
+end. The osc runs at the other rows' points give more figures for the
 integrator. Over every corner, supply and temperature point the mid-code
 frequency runs from 2.350 GHz (ss_cold, 85 °C, 1.08 V) to 2.513 GHz (ff_hot,
--40 °C, 1.32 V), and the supply power from 6.90 mW (ss_cold, -40 °C,
-1.08 V) to 9.24 mW (ff_hot, 85 °C, 1.32 V). Over the same points the
+-40 °C, 1.32 V), and the supply power from 7.10 mW (ss_cold, -40 °C,
+1.08 V) to 9.41 mW (ff_hot, 85 °C, 1.32 V). Over the same points the
 buffer's common output level is 0.29 V to 0.39 V, and the iref pin sits at
-0.56 V to 0.94 V (model bench, steady-state transient).
+0.54 V to 0.94 V (model bench, steady-state transient).
+
+The osc run is a 350 ns transient with en raised at 5 ns, and the step run
+one of 390 ns with the Iref step at 250 ns. Each cycle's crest and trough are read at the
+vertex of a parabola through the extreme sample and its two neighbours. A
+run gives no figure unless the envelope's creep over its last 50 ns, the
+spread of its 8-cycle running mean over the mean amplitude, is 0.1 % or
+less. Over the osc runs of the grid and at typical, the tank creeps by
+0.0013 % to 0.018 % and the buffer output by 0.0014 % to 0.017 %. The
+least and greatest cycle amplitude over the last 30 ns then agree to
+0.15 mV or better at every point.
+
+The gate_supply rows come from a bench of the bank alone, from its
+extracted layout, with its tank pins held at vdd. vdd ramps from 0 V in
+10 µs at code 0 and then steps to the other end of the supply range and back
+with edges of 1 µs. The code rises from 0 to 31, the supply steps again at
+code 31, and the code falls back to 0, with each state held for 5 µs. The
+start is counted from vdd at 90 % of its level, the settling from the end of
+each edge, both until gate_supply stays within 10 mV of its final level. The
+overshoot is the peak of gate_supply above its final level at code 31.
 
 6 Model, phase noise and figure of merit
 ========================================
@@ -371,8 +413,11 @@ and point. It gives the following.
   and the shared source node solved through Rs at each instant. The pair
   draws about 8.2 times the replica's current, because its drains swing
   while the replica's sit at the fold's level. A 200 ns steady-state
-  transient of the whole IP, started with Vctrl at the model's level, is
-  read only for the comparison and the power.
+  transient of the whole IP is read only for the comparison and the power.
+  It starts at the model's operating point, with Vctrl at the model's level
+  and sum and cbt at the level that the bias block alone gives at that
+  Vctrl, and a kick of 0.2 ns sized by the model's amplitude sets the tank
+  going at once.
 - The phase noise from Leeson's equation,
   L(Δf) = 10·log10((2·F·k·T/Psig)·(1 + (f0/(2·Q·Δf))²)), with
   Psig = V0²/(2·Rp) and Q = 2π·f0·C·Rp. F is the tank's whole noise
@@ -390,13 +435,12 @@ a model.
 The table below gives the parameters at each point, from the model bench of
 the same run, with k the gate coupling and Vctrl the model's own level.
 model_agreement holds the amplitude error to 10 %. The transistors' amplitude
-here is that of the model bench's 150 ns steady-state transient, which still
-moves by -1.2 % to +2.4 % over its last 20 ns, the most at ff_hot, -40 °C,
-1.32 V where the core rings, and so reads 1.5 % to 6.4 % above the osc
-bench's 400 ns run at the same point (section 9). Against the osc bench's
-amplitude, which no row compares, the model's V0 lies within 0.4 % to 3.2 %.
-f0 comes out about 2 % above the transistors' frequency (2.485 GHz against
-2.430 GHz at tt), because the pair's capacitance is taken with the pair off.
+here is that of the model bench's 200 ns steady-state transient, which
+creeps by 0.0015 % to 0.016 % over its last 50 ns and reads within 0.01 % of
+the osc bench's amplitude at the same point. The model's V0 lies below the
+transistors' at every point but ff_hot at -40 °C. f0 comes out about 2 %
+above the transistors' frequency (2.485 GHz against 2.429 GHz at tt),
+because the pair's capacitance is taken with the pair off.
 
 .. list-table::
    :header-rows: 1
@@ -420,72 +464,72 @@ f0 comes out about 2 % above the transistors' frequency (2.485 GHz against
      - 261
      - 8.34
      - 0.316
-     - 0.832
-     - 4.21
-     - 0.681
-     - 0.748
-     - 0.785
-     - 4.7
+     - 0.831
+     - 4.16
+     - 0.680
+     - 0.738
+     - 0.759
+     - 2.8
    * - tt, -40 °C, 1.08 V
      - 2.484
      - 2.047
      - 268
      - 8.56
      - 0.318
-     - 0.802
-     - 4.10
+     - 0.801
+     - 4.06
      - 0.716
+     - 0.778
      - 0.786
-     - 0.814
-     - 3.5
+     - 1.0
    * - tt, -40 °C, 1.32 V
      - 2.490
      - 2.037
      - 269
      - 8.56
      - 0.319
-     - 0.793
-     - 3.99
-     - 0.717
-     - 0.768
-     - 0.799
-     - 3.9
+     - 0.792
+     - 3.95
+     - 0.716
+     - 0.760
+     - 0.769
+     - 1.1
    * - tt, 85 °C, 1.08 V
      - 2.479
      - 2.057
      - 254
      - 8.13
      - 0.312
-     - 0.871
-     - 4.39
-     - 0.646
-     - 0.719
-     - 0.759
-     - 5.3
+     - 0.868
+     - 4.33
+     - 0.644
+     - 0.707
+     - 0.732
+     - 3.4
    * - tt, 85 °C, 1.32 V
      - 2.485
      - 2.046
      - 254
      - 8.13
      - 0.314
-     - 0.860
-     - 4.32
-     - 0.647
-     - 0.710
-     - 0.751
-     - 5.4
+     - 0.857
+     - 4.26
+     - 0.645
+     - 0.699
+     - 0.726
+     - 3.8
    * - ss_cold, -40 °C, 1.08 V
      - 2.412
      - 2.171
      - 249
      - 8.21
-     - 0.331
+     - 0.330
      - 0.900
-     - 4.09
-     - 0.700
-     - 0.714
-     - 0.751
-     - 5.0
+     - 4.06
+     - 0.699
+     - 0.708
+     - 0.723
+     - 2.1
    * - ss_cold, -40 °C, 1.32 V
      - 2.417
      - 2.162
@@ -493,47 +537,47 @@ f0 comes out about 2 % above the transistors' frequency (2.485 GHz against
      - 8.30
      - 0.332
      - 0.888
-     - 3.97
-     - 0.702
-     - 0.704
-     - 0.740
-     - 4.8
+     - 3.94
+     - 0.701
+     - 0.698
+     - 0.714
+     - 2.2
    * - ss_cold, 85 °C, 1.08 V
      - 2.407
      - 2.181
      - 236
      - 7.78
      - 0.325
-     - 0.975
-     - 4.32
-     - 0.626
-     - 0.639
-     - 0.696
-     - 8.3
+     - 0.972
+     - 4.27
+     - 0.624
+     - 0.629
+     - 0.656
+     - 4.1
    * - ss_cold, 85 °C, 1.32 V
      - 2.412
      - 2.171
      - 238
      - 7.82
-     - 0.327
-     - 0.963
-     - 4.27
-     - 0.629
-     - 0.638
-     - 0.681
-     - 6.3
+     - 0.326
+     - 0.961
+     - 4.21
+     - 0.627
+     - 0.628
+     - 0.657
+     - 4.4
    * - ff_hot, -40 °C, 1.08 V
      - 2.566
      - 1.920
      - 283
      - 8.77
-     - 0.303
-     - 0.707
-     - 4.11
-     - 0.730
-     - 0.850
-     - 0.863
-     - 1.6
+     - 0.302
+     - 0.706
+     - 4.07
+     - 0.729
+     - 0.840
+     - 0.837
+     - 0.4
    * - ff_hot, -40 °C, 1.32 V
      - 2.573
      - 1.909
@@ -541,35 +585,35 @@ f0 comes out about 2 % above the transistors' frequency (2.485 GHz against
      - 8.77
      - 0.304
      - 0.698
-     - 4.01
-     - 0.731
-     - 0.833
-     - 0.878
-     - 5.1
+     - 3.97
+     - 0.730
+     - 0.823
+     - 0.821
+     - 0.3
    * - ff_hot, 85 °C, 1.08 V
      - 2.560
      - 1.929
      - 271
      - 8.40
      - 0.297
-     - 0.767
-     - 4.43
-     - 0.660
-     - 0.792
-     - 0.822
-     - 3.7
+     - 0.765
+     - 4.37
+     - 0.658
+     - 0.778
+     - 0.798
+     - 2.6
    * - ff_hot, 85 °C, 1.32 V
      - 2.567
      - 1.918
      - 271
      - 8.39
-     - 0.299
-     - 0.756
-     - 4.37
-     - 0.662
-     - 0.785
-     - 0.818
-     - 4.0
+     - 0.298
+     - 0.754
+     - 4.31
+     - 0.660
+     - 0.772
+     - 0.794
+     - 2.8
 
 6.2 Phase noise and figure of merit
 -----------------------------------
@@ -591,83 +635,83 @@ every point, and pn_1m_stretch, -118 dBc/Hz at tt, is met.
      - P (mW)
      - FoM (dB)
    * - tt, 27 °C, 1.20 V
-     - 2.81
-     - 1.07
-     - -123.2
-     - 8.16
-     - 182.0
+     - 2.80
+     - 1.04
+     - -123.1
+     - 8.21
+     - 181.8
    * - tt, -40 °C, 1.08 V
      - 2.77
-     - 1.15
-     - -124.9
-     - 7.13
-     - 184.2
+     - 1.13
+     - -124.8
+     - 7.16
+     - 184.1
    * - tt, -40 °C, 1.32 V
-     - 2.75
-     - 1.10
-     - -124.7
-     - 8.67
-     - 183.2
+     - 2.74
+     - 1.08
+     - -124.6
+     - 8.70
+     - 183.1
    * - tt, 85 °C, 1.08 V
-     - 2.78
-     - 1.02
-     - -122.0
-     - 7.58
-     - 181.1
-   * - tt, 85 °C, 1.32 V
-     - 2.76
-     - 0.99
+     - 2.77
+     - 0.98
      - -121.9
-     - 9.22
-     - 180.2
+     - 7.61
+     - 181.0
+   * - tt, 85 °C, 1.32 V
+     - 2.75
+     - 0.96
+     - -121.8
+     - 9.29
+     - 180.0
    * - ss_cold, -40 °C, 1.08 V
      - 2.77
-     - 1.02
+     - 1.00
      - -124.2
-     - 7.09
-     - 183.4
+     - 7.10
+     - 183.3
    * - ss_cold, -40 °C, 1.32 V
-     - 2.75
-     - 0.98
-     - -124.2
-     - 8.60
-     - 182.5
+     - 2.74
+     - 0.96
+     - -124.1
+     - 8.64
+     - 182.4
    * - ss_cold, 85 °C, 1.08 V
-     - 2.68
-     - 0.86
-     - -121.3
-     - 7.54
-     - 180.2
-   * - ss_cold, 85 °C, 1.32 V
      - 2.67
-     - 0.86
-     - -121.3
-     - 9.12
-     - 179.4
+     - 0.84
+     - -121.2
+     - 7.46
+     - 180.1
+   * - ss_cold, 85 °C, 1.32 V
+     - 2.66
+     - 0.83
+     - -121.2
+     - 9.18
+     - 179.2
    * - ff_hot, -40 °C, 1.08 V
      - 2.75
-     - 1.27
-     - -125.3
-     - 7.16
-     - 184.9
+     - 1.25
+     - -125.2
+     - 7.21
+     - 184.8
    * - ff_hot, -40 °C, 1.32 V
      - 2.72
-     - 1.22
-     - -125.1
-     - 8.93
+     - 1.19
+     - -125.0
+     - 8.77
      - 183.8
    * - ff_hot, 85 °C, 1.08 V
-     - 2.86
-     - 1.16
-     - -122.5
-     - 7.64
-     - 181.8
+     - 2.85
+     - 1.12
+     - -122.3
+     - 7.70
+     - 181.6
    * - ff_hot, 85 °C, 1.32 V
-     - 2.84
-     - 1.14
-     - -122.4
-     - 9.32
-     - 180.9
+     - 2.83
+     - 1.10
+     - -122.2
+     - 9.41
+     - 180.7
 
 7 Current with en low and area
 ==============================
@@ -691,20 +735,21 @@ bench refuses a run whose current still moves by more than 2 % over its last
      - 85 °C
    * - tt
      - 6.46 µA
-     - 8.21 µA
+     - 8.23 µA
    * - ss_cold
      - 5.93 µA
-     - 6.21 µA
+     - 6.22 µA
    * - ff_hot
      - 7.11 µA
-     - 12.3 µA
+     - 12.35 µA
 
-The drawn core is three leaves, each judged on its own layout with zero DRC
-errors and an LVS match in its own configuration. The table below gives
-their areas from the layout (`signoff run` on each configuration in the same
-CI run, recorded in runs/2026-12-23-ci/drawn.txt). The leaves are not yet
-placed together, so the core's area is given as their sum, 86,278 µm²,
-without the wiring between them. The buffer is not drawn.
+The drawn core is three leaves, each judged on its own layout, where it
+passes the kit's DRC, matches its schematic in LVS and meets the rows of its
+own in its own configuration. The table below gives their areas from the
+layout and those rows with their limits (`signoff run` on each configuration
+in the same CI run, recorded in runs/2026-12-23-settled-ci/drawn.txt). The
+leaves are not yet placed together, so the core's area is given as their
+sum, 87,340 µm², without the wiring between them. The buffer is not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -715,15 +760,14 @@ without the wiring between them. The buffer is not drawn.
      - Rows of its own, over tt, ss_cold and ff_hot
    * - veslo_pair
      - 16,963
-     - replica_ratio 8.04 to 8.12 (limit 7.8 to 8.2), 67 devices match
+     - replica_ratio, 7.8 to 8.2, met
    * - veslo_bias
-     - 42,472
-     - copy_ratio 1.314 to 1.435 (limit 1.29 to 1.50), copy_headroom
-       0.057 V at ss_cold and 85 °C (limit 0.15 V or less), 42 devices
-       match
+     - 43,534
+     - copy_ratio, 1.29 to 1.50, and copy_headroom at ss_cold and 85 °C,
+       0.15 V or less, both met
    * - veslo_bank
      - 26,843
-     - bank_msb_ratio 3.18 to 3.51 (limit 3.1 or more), 92 devices match
+     - bank_msb_ratio, 3.1 or more, met
 
 8 Curves
 ========
@@ -758,50 +802,39 @@ The drawn cells are shown below, from their GDS (`make layout-plots`).
 9 Exceptions
 ============
 
-The IP does not yet meet its specification in full. The items below are
-missed, open, not built or estimated. Each stands in signoff/pending, or is
-printed as a missed stretch row by every signoff run.
+The IP does not yet meet every row that it is held to. The items below are
+missed, open, not built, not yet run on this design or estimated. The missed
+row of the IP's own and the open items stand in signoff/pending, and the
+stretch rows are printed as missed by every signoff run.
 
-- The amplitude is read before it has fully settled at two ends of the
-  grid. At ff_hot and -40 °C the extracted core rings with a period of
-  17.8 ns and a decay of about 130 ns, so the last 30 ns of the osc run at
-  1.32 V hold cycles from 0.815 V to 0.842 V and t_start reaches 159.7 ns
-  (design note on the envelope ringing). At the slow and hot end the loop's
-  slow mode, near RZ·Cb, still lifts the envelope at 400 ns: run to 1.2 µs
-  at ss_cold, 85 °C, 1.08 V on the schematics of the bias block and the
-  bank, it rose from 0.6563 V at 400 ns to 0.6647 V. The model bench's
-  150 ns transient reads up to 6.4 % above the osc bench, which is most of
-  model_agreement's 8.3 % at ss_cold, 85 °C, 1.08 V.
-- amp_mid keeps 2.3 % of margin at its low end and 1.9 % at its high end,
-  where 3 % was aimed at. Three recorded attempts at centring are in the
-  design note on the amplitude window.
-- The bank's gate-supply regulator is a feedback loop with its own
-  start-up, and it runs only in a design deck outside CI. Its start from a
-  supply ramp and its settling after supply and code steps have no bench or
-  row yet. It has no enable input (section 7).
-- Supply pushing (pushing, stretch) is 27.5 MHz/V to 35.8 MHz/V against
+- gate_supply_overshoot, a row of the IP's own, is missed at 10 of its 36
+  figures, with 77.1 mV at ff_hot, -40 °C, 1.32 V against 40 mV. The
+  overshoot exceeds the limit after the code's rise to 31 at 1.32 V at every
+  corner (60.8 mV to 77.1 mV) and after the supply step out of dropout at
+  ss_cold (62.0 mV to 67.9 mV). The bank's capacitance and loss follow
+  gate_supply until it settles, within 680 ns of every edge
+  (gate_supply_settle). Five recorded attempts at the
+  regulator are in the design note on the gate-supply overshoot.
+- The bank's gate-supply regulator has no enable input, so it keeps running
+  with en low (section 7).
+- amp_mid keeps 2.9 % of margin at its low end and 2.95 % at its high end,
+  where 3 % was aimed at. The recorded attempts at centring are in the
+  design note on the amplitude window, section 5.
+- Supply pushing (pushing, stretch) is 27.3 MHz/V to 34.9 MHz/V against
   15 MHz/V.
 - The tank peaks above the model card's 1.6 V rating of hv drain and source
   to bulk. The least margin (stress_hv_card, the IP's own stretch row) is
-  -0.311 V at ff_hot, -40 °C, 1.32 V, and the margin is negative at every
+  -0.384 V at ff_hot, -40 °C, 1.32 V, and the margin is negative at every
   corner at 1.32 V. The locked stress_hv row holds these junctions to 3.0 V,
   which rests on the kit's own 3.3 V I/O cells, whose sg13_hv drains sit on
   the pad over grounded substrate, and on the process's junction breakdown
   of 12 V (Veslo architecture, section 4.4). At 1.08 V the margin is still
-  negative at ff_hot and tt, -40 °C (-0.066 V and -0.007 V, osc bench).
+  negative at ff_hot and tt, -40 °C (-0.139 V and -0.095 V, osc bench).
 - The leaves are not placed together, the buffer is not drawn, and the IP has
   no top-level layout.
 - The phase noise is an estimate from the model (section 6). The model's f0
   is about 2 % above the transistors' frequency, because the pair's
   capacitance is taken with the pair off.
-
-The crossed corners (ss with cap bcs, ff with cap wcs, ff at 85 °C and
-1.08 V), the kick halved and doubled, and codes 0 and 31 from en were run
-once outside CI with `make crossings` on the same sources and extracted
-netlists as the CI run (runs/2026-12-23-crossings-extracted). Every run
-started, and every figure of a row that gates lies inside its limit. The hv
-junction margin against 1.6 V, the stretch row's, is -0.113 V at ff with cap
-wcs. The amplitude there runs from 0.729 V (ff, cap wcs) to 0.812 V (ff,
-85 °C, 1.08 V), code 31 reaches 2.313 GHz at ss with cap bcs against the
-2.36 GHz of band_low, and the kick halved and doubled moves t_start by less
-than 1 ns.
+- The crossed corners (ss with cap bcs, ff with cap wcs, ff at 85 °C and
+  1.08 V), the kick halved and doubled, and codes 0 and 31 from en, which
+  `make crossings` runs outside CI, have not yet been run on this design.
