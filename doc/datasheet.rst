@@ -836,5 +836,7 @@ stretch rows are printed as missed by every signoff run.
   is about 2 % above the transistors' frequency, because the pair's
   capacitance is taken with the pair off.
 - The crossed corners (ss with cap bcs, ff with cap wcs, ff at 85 °C and
-  1.08 V), the kick halved and doubled, and codes 0 and 31 from en, which
-  `make crossings` runs outside CI, have not yet been run on this design.
+  1.08 V), the kick halved and doubled, and codes 0 and 31 from en run only
+  outside CI (`make crossings`). Their one run on this design is recorded
+  in runs/2026-12-23-crossings-settled, where every figure of a row that
+  gates lies inside its limit.

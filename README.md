@@ -93,7 +93,7 @@ The table below gives the steady amplitude of every osc run of amp_mid. The leas
 
 The spread is process and temperature, with supply moving the amplitude by 2.2 % or less at every corner and temperature. The bias loop compares the copy of Iref with the folded replica current at a summing node held well inside the rails, and drives Vctrl from a gain stage with RZ and Cb as its Miller network, so the copy does not lose current at 1.08 V. The bank's on switches take a regulated gate supply, so Rp moves by at most 1.3 % between 1.08 V and 1.32 V. The pair works in class AB, with a conduction angle of 225° to 295° (model bench), because Vctrl must sit above the hv threshold for m to stay below 1.0 (design note on the amplitude window).
 
-Every amplitude is read from a settled envelope. The osc run lasts 350 ns, and the osc, step and model benches read each cycle's crest and trough at the vertex of a parabola and fail a run whose envelope creeps by more than 0.1 % over its last 50 ns (design note on the settle check). Over the osc runs of the grid and at tt, 27 °C, 1.20 V, the tank creeps by 0.0013 % to 0.018 % and the buffer output by 0.0014 % to 0.017 %, the most at ff_hot, 85 °C, 1.08 V. The step runs and the mismatch samples passed the same check, since a run that fails it gives no figure. With RZ·Cb at 28 ns and the stronger gain stage, the loop has no slow tail left, and the envelope at ff_hot and -40 °C no longer rings (design notes on the bias loop's settling and on the envelope ringing). The osc run at ff_hot, -40 °C and 1.32 V creeps by 0.0019 %, with t_start of 49.2 ns.
+Every amplitude is read from a settled envelope. The osc run lasts 350 ns, and the osc, step and model benches read each cycle's crest and trough at the vertex of a parabola and fail a run whose envelope creeps by more than 0.1 % over its last 50 ns (design note on the settle check). Over the osc runs of the grid and at tt, 27 °C, 1.20 V, the tank creeps by 0.0013 % to 0.018 % and the buffer output by 0.0014 % to 0.017 %, the most at ff_hot, 85 °C, 1.08 V. The mismatch samples creep by 0.0012 % to 0.0020 %, and the step runs by 0.020 % to 0.032 % (runs/2026-12-23-settled-ci/samples.txt and step.txt). With RZ·Cb at 28 ns and the stronger gain stage, the loop has no slow tail left, and the envelope at ff_hot and -40 °C no longer rings (design notes on the bias loop's settling and on the envelope ringing). The osc run at ff_hot, -40 °C and 1.32 V creeps by 0.0019 %, with t_start of 49.2 ns.
 
 The model predicts the amplitude as the bias loop's fixed point from block runs, and reads the whole-IP transient only for the comparison. That transient lasts 200 ns and starts at the model's operating point, with Vctrl at the model's level and sum and cbt at the level that the bias block alone gives there (design note on the start of the model bench's steady-state transient). It creeps by 0.0015 % to 0.016 % over its last 50 ns and reads within 0.01 % of the osc bench's amplitude at every point, so the error below is the model's own. The table below gives model_agreement at every point. At tt, 27 °C and 1.20 V the error is 2.8 %.
 
@@ -107,14 +107,14 @@ The model lies below the transistors at every point but ff_hot at -40 °C. It gi
 
 ![Start-up at tt](doc/plots/startup_tt.png)
 
-The crossed corners have not been run on this design. `make crossings CROSSING_DIR=runs/2026-12-23-crossings-extracted` ran once on 2026-12-23, outside CI, on the sources and extracted netlists of runs/2026-12-23-ci, the design before the bias loop was made to settle inside each run and the copy sink was set to 44.5 µm. The table below gives that design's figures, kept in that folder. Every run started, and every figure of a row that gates lay inside its limit. The hv junction margin against the model card's 1.6 V, a stretch row, was -0.113 V in the ff case with cap wcs.
+`make crossings CROSSING_DIR=runs/2026-12-23-crossings-settled CROSSING_JOBS=8` ran once on 2026-12-23, outside CI, on the sources and extracted netlists of runs/2026-12-23-settled-ci, and the table below gives its figures. Every run started and settled, with creeps of at most 0.018 %, and every figure of a row that gates lay inside its limit. The hv junction margin against the model card's 1.6 V, a stretch row, was -0.187 V in the ff case with cap wcs.
 
-| Case | Bench | Figures of the earlier design |
+| Case | Bench | Figures |
 |---|---|---|
-| ss, cap bcs, -40 °C, 1.08 V | osc | 2.510 GHz, 0.792 V to 0.796 V, t_start 104.7 ns, buffer 516 mV |
-| ff, cap wcs, 85 °C, 1.32 V | osc | 2.355 GHz, 0.729 V to 0.733 V, t_start 79.2 ns, buffer 507 mV |
-| ff, 85 °C, 1.08 V | osc | 2.499 GHz, 0.808 V to 0.812 V, t_start 73.2 ns, buffer 509 mV |
-| tt, kick of 25 µA, 50 µA and 100 µA | osc | t_start 93.2 ns, 92.8 ns and 92.7 ns, so the kick moved it by less than 1 ns |
+| ss, cap bcs, -40 °C, 1.08 V | osc | 2.510 GHz, 0.7936 V, t_start 38.7 ns, buffer 517 mV |
+| ff, cap wcs, 85 °C, 1.32 V | osc | 2.355 GHz, 0.7220 V, t_start 37.6 ns, buffer 503 mV |
+| ff, 85 °C, 1.08 V | osc | 2.499 GHz, 0.7983 V to 0.7985 V, t_start 37.7 ns, buffer 505 mV |
+| tt, kick of 25 µA, 50 µA and 100 µA | osc | t_start 35.9 ns, 34.9 ns and 33.8 ns, with the amplitude at 0.7589 V in each |
 | ss, cap bcs, -40 °C, 1.08 V | band from en | code 0 2.791 GHz, code 31 2.313 GHz |
 | ff, cap wcs, 85 °C, 1.32 V | band from en | code 0 2.674 GHz, code 31 2.144 GHz |
 | tt, 85 °C, 1.08 V | band from en | code 0 2.718 GHz, code 31 2.218 GHz |
@@ -184,7 +184,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. A run ends in
 
 ## 6 CI
 
-.ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. `make test` netlists the leaves, draws the core in Magic, extracts the bias block and the bank, runs the pytest cases and then `signoff run` on signoff/veslo.toml and on the three configurations of the drawn leaves. The whole-IP run holds 34 transistor runs at a 12.5 ps maximum step under the trapezoidal rule. They are 25 osc runs of 350 ns, including 10 mismatch samples, 3 step runs of 390 ns, and 3 runs each of band and push of 300 ns. It also holds 13 runs of the model bench, each a 200 ns steady-state transient with its block runs, 12 runs of the gate_supply bench, each a 45 µs transient of the extracted bank alone, and 6 short runs of the idle bench. At that step the trapezoidal rule reads f 0.3 % low and does not damp the tank (design note on the integration step of the whole-IP transients). Two planted circuit faults are checked, each in one more osc run. tests/faults/code_bus_reversed.patch reverses the bank code bus at the top level, so that f_mid_typ fails. tests/faults/replica_drains_on_vdd.patch ties the replica drains to vdd in veslo_core instead of the fold, so that the bias loop loses its feedback, the core runs at more than twice its amplitude and power, and power fails. The design note on the circuit fault for the model rows shows the same slip failing model_agreement, which would take 12 more model runs. The layout fault, tests/faults/replica_gate_open.patch, leaves one replica unit's gate off the shared gate line in the layout script, and signoff/veslo_pair.toml checks that LVS catches it.
+.ci/run installs what it uses and runs `make test` with an empty HOME. It fails on SIGNOFF FAIL and passes on SIGNOFF OPEN or PASS. `make test` netlists the leaves, draws the core in Magic, extracts the bias block and the bank, runs the pytest cases and then `signoff run` on signoff/veslo.toml and on the three configurations of the drawn leaves. The whole-IP run holds 34 transistor runs at a 12.5 ps maximum step under the trapezoidal rule. They are 25 osc runs of 350 ns, including 10 mismatch samples, 3 step runs of 390 ns, and 3 runs each of band and push of 300 ns. It also holds 13 runs of the model bench, each a 200 ns steady-state transient with its block runs, 12 runs of the gate_supply bench, each a 45 µs transient of the extracted bank alone, and 6 short runs of the idle bench. At that step the trapezoidal rule reads f 0.3 % low and does not damp the tank (design note on the integration step of the whole-IP transients). Two planted circuit faults are checked, each in one more osc run. tests/faults/code_bus_reversed.patch reverses the bank code bus at the top level, so that f_mid_typ fails (2.709 GHz in the CI run below, runs/2026-12-23-settled-ci/faults.txt). tests/faults/replica_drains_on_vdd.patch ties the replica drains to vdd in veslo_core instead of the fold, so that the bias loop loses its feedback, the core runs at 1.71 V, and power fails (17.6 mW). Both fault runs settle, with creeps of 0.0018 % and 0.0060 %. The design note on the circuit fault for the model rows shows the same slip failing model_agreement, which would take 12 more model runs. The layout fault, tests/faults/replica_gate_open.patch, leaves one replica unit's gate off the shared gate line in the layout script, and signoff/veslo_pair.toml checks that LVS catches it.
 
 On a clean clone of 2026-12-23 with an empty HOME, .ci/run took 1424 s (24 minutes) on this design's sources (runs/2026-12-23-settled-ci/verdict.txt). The whole-IP configuration ended in SIGNOFF OPEN, since its spec check passed 17 of its 18 items and left gate_supply_overshoot open, as signoff/pending lists it. Each of the three configurations of the drawn leaves ended in SIGNOFF PASS (drawn.txt in the same folder). signoff printed 1078 s for the whole-IP spec check and 310 s for its check of the two circuit faults, both of which failed their rows as intended. The processes used 7,775 core-seconds in all (7,751 s user and 24 s system), so a 2-core machine would need at least about 3,890 s, inside CI's limit of 7200 s.
 
