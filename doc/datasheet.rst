@@ -813,8 +813,8 @@ stretch rows are printed as missed by every signoff run.
   corner (60.8 mV to 77.1 mV) and after the supply step out of dropout at
   ss_cold (62.0 mV to 67.9 mV). The bank's capacitance and loss follow
   gate_supply until it settles, within 680 ns of every edge
-  (gate_supply_settle). Five recorded attempts at the
-  regulator are in the design note on the gate-supply overshoot.
+  (gate_supply_settle). Six recorded attempts at the regulator are in the
+  design note on the gate-supply overshoot.
 - The bank's gate-supply regulator has no enable input, so it keeps running
   with en low (section 7).
 - amp_mid keeps 2.9 % of margin at its low end and 2.95 % at its high end,
