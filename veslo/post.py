@@ -25,6 +25,13 @@ PUSH_WINDOW = 20e-9
 IDLE_WINDOW = 50e-9
 IDLE_DRIFT  = 0.02     # of the idle current, between the two halves of its window
 
+GATE_BAND   = 10e-3    # V about each final level, for the start and settling times
+GATE_WINDOW = 1e-6     # s of each state that gives its final level
+GATE_GUARD  = 100e-9   # s kept clear of the next edge
+GATE_DRIFT  = 0.5e-3   # V, greatest change between the halves of that window
+GATE_STEP   = 0.05     # V, least supply step that counts as one
+GATE_EDGE   = 0.01     # of a step, the distance from a level that counts as on it
+
 RATING          = {"lv": 1.6, "hv": 3.0}    # V, every terminal pair
 JUNCTION_RATING = 1.6                       # V, hv drain and source to bulk, model card
 PAIRS           = ("gs", "gd", "gb", "ds", "db", "sb")
@@ -174,14 +181,6 @@ def measure_idle(folder):
     return [("idle_ua", waveform.time_mean(time, current, end - IDLE_WINDOW, end) * 1e6)], []
 
 
-GATE_BAND   = 10e-3    # V about each final level, for the start and settling times
-GATE_WINDOW = 1e-6     # s of each state that gives its final level
-GATE_GUARD  = 100e-9   # s kept clear of the next edge
-GATE_DRIFT  = 0.5e-3   # V, greatest change between the halves of that window
-GATE_STEP   = 0.05     # V, least supply step that counts as one
-GATE_EDGE   = 0.01     # of a step, the distance from a level that counts as on it
-
-
 def measure_gate_supply(folder):
     plot = read_raw(folder / "gate_supply.raw")
     time = plot.time
@@ -278,11 +277,11 @@ def measure_gate_supply(folder):
 
 
 BENCHES = {
-    "osc":  measure_osc,
-    "band": measure_band,
-    "step": measure_step,
-    "push": measure_push,
-    "idle": measure_idle,
+    "osc":         measure_osc,
+    "band":        measure_band,
+    "step":        measure_step,
+    "push":        measure_push,
+    "idle":        measure_idle,
     "gate_supply": measure_gate_supply,
 }
 

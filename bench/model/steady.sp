@@ -5,9 +5,9 @@
 * model's Vctrl, and sum and cbt at the level where the bias block alone
 * gives that Vctrl, so that Cb, from cbt to Vctrl, starts near its
 * oscillating charge. From the quiet loop's operating point Cb started
-* 0.13 V away, and its slow mode near RZ Cb was still moving at 150 ns. A 0.2 ns kick sized by the model's
-* amplitude sets the tank going at once, and the loop then moves only by
-* the model's error. The model bench gives vctrl_start, sum_start and
+* 0.13 V away, and its slow mode near RZ Cb was still moving at 150 ns.
+* A 0.2 ns kick sized by the model's amplitude sets the tank going at once,
+* and the loop then moves only by the model's error. The model bench gives vctrl_start, sum_start and
 * i_kick. The last whole cycles are measured.
 .include ../../spice/veslo.spice
 .include ../../spice/veslo_core.spice
