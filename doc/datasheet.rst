@@ -27,10 +27,14 @@ The main features are listed below.
   covered at every corner.
 - Tank amplitude of 0.656 V to 0.837 V peak differential over corners,
   supply and temperature, 0.759 V at typical.
-- Phase noise of -123.1 dBc/Hz at 1 MHz at typical, an estimate from the
-  model, and -121.2 dBc/Hz or better over corners, supply and temperature.
+- Phase noise of -123.1 dBc/Hz at 1 MHz at typical and -121.2 dBc/Hz or
+  better over corners, supply and temperature, the model's estimate of the
+  white noise of the tank and core only. The frequency modulation from the
+  low-frequency noise of the bias loop, the reference current and the gate
+  supply is not computed (section 6.1).
 - 8.21 mW at typical from one supply of 1.08 V to 1.32 V.
-- Start-up within 63 ns of en at every corner, supply and temperature.
+- Start-up within 63 ns of en at every corner, supply and temperature, with
+  en raised after vdd (section 4).
 
 2 Block diagram
 ===============
@@ -124,8 +128,8 @@ at which the IP was simulated.
      - input
      - 0 V
      - vdd
-     - high enables the IP; low stops the core, the bias block and the
-       buffer (section 7)
+     - high enables the IP, raised once vdd is up (section 4); low stops
+       the core, the bias block and the buffer (section 7)
    * - code0 to code4
      - input
      - 0 V
@@ -166,7 +170,8 @@ its figures over them.
      - typical 27 °C
    * - Reference current
      - 375 µA
-     - sink with 0.1 V of compliance and 1 MΩ of output resistance
+     - sink with 0.1 V of compliance and 1 MΩ of output resistance. Its
+       noise at low frequency reaches the output as phase noise.
    * - Tank coil
      - 2 nH, Q of 10
      - differential, centre-tapped to vdd, outside the IP
@@ -178,6 +183,14 @@ its figures over them.
      - tt at 1.20 V and 27 °C; ss_cold is MOS ss with the resistor, MIM and
        HBT corners wcs at 1.08 V and -40 °C; ff_hot is MOS ff with bcs at
        1.32 V and 85 °C
+   * - Power-up order
+     - en 2 µs or more after vdd
+     - en is raised once vdd has been inside its range for the gate
+       supply's start time, 2 µs for supply ramps of up to 10 µs
+       (gate_supply_start). t_start and the other figures hold from en in
+       this order. With en raised while vdd ramps, the start takes longer
+       than 200 ns (331.9 ns at ss_cold, 85 °C, 1.08 V for a 20 ns ramp,
+       runs/2026-12-23-conditions).
 
 5 Electrical characteristics
 ============================
@@ -304,7 +317,7 @@ Section 9 lists the rows that are missed and the items that are open.
      - 0 V or more
      - extracted, run of 2026-12-23, missed
    * - Buffer output, peak differential, 30 fF per side (buf_out)
-     - 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
+     - mid code, 3 corners, 1.08 V and 1.32 V, -40 °C and 85 °C
      - 458.3 mV
      - 514.2 mV
      - 533.5 mV
@@ -352,6 +365,10 @@ Section 9 lists the rows that are missed and the items that are open.
      - 680 ns
      - 1000 ns or less
      - extracted bank, run of 2026-12-23
+
+At code 31, at 85 °C and 1.08 V, the buffer output fails 400 mV at ss_cold
+(337.3 mV at 2.141 GHz) and at tt (395.9 mV at 2.218 GHz), at frequencies
+below the band (osc runs at code 31 outside CI, runs/2026-12-23-conditions).
 
 The typical figures of amp_mid, t_start and buf_out come from the osc run at
 tt, 1.20 V and 27 °C, which the rows themselves do not name. The amplitude
@@ -427,10 +444,16 @@ and point. It gives the following.
   bench checks in each run that the kit's rppd and rsil resistors and the
   coil's loss resistors give their thermal noise.
 
-The phase noise is an estimate. Leeson's equation with F from a single
-operating point leaves out the cyclostationary noise of the class-C pair and
-the flicker noise that is up-converted close to the carrier, and the coil is
-a model.
+The phase noise is an estimate of the white noise of the tank and the core
+only, and is not the IP's whole phase noise. It leaves out the frequency
+modulation from the low-frequency noise of the bias loop, of the reference
+current and of the gate supply, which is not computed. Within the bias
+loop's bandwidth the noise at its summing node and that of Iref move the
+pair's current and with it the amplitude, which moves the frequency as
+supply pushing does, and the gate supply's noise moves the bank's
+capacitance. Leeson's equation with F from a single operating point also
+leaves out the cyclostationary noise of the class-C pair and the flicker
+noise that is up-converted close to the carrier, and the coil is a model.
 
 The table below gives the parameters at each point, from the model bench of
 the same run, with k the gate coupling and Vctrl the model's own level.
@@ -621,8 +644,9 @@ because the pair's capacitance is taken with the pair off.
 The table below gives the noise factor, the phase noise at 1 MHz and the
 figure of merit FoM = -L(1 MHz) + 20·log10(f0/1 MHz) - 10·log10(P/1 mW) at
 each point, with P the whole IP's supply power in the same transient. Both L
-and FoM are estimates from the model. pn_1m is -112 dBc/Hz or better at
-every point, and pn_1m_stretch, -118 dBc/Hz at tt, is met.
+and FoM are estimates from the model, with what they leave out given in
+section 6.1. pn_1m is -112 dBc/Hz or better at every point, and
+pn_1m_stretch, -118 dBc/Hz at tt, is met.
 
 .. list-table::
    :header-rows: 1
@@ -832,7 +856,9 @@ stretch rows are printed as missed by every signoff run.
   negative at ff_hot and tt, -40 °C (-0.139 V and -0.095 V, osc bench).
 - The leaves are not placed together, the buffer is not drawn, and the IP has
   no top-level layout.
-- The phase noise is an estimate from the model (section 6). The model's f0
+- The phase noise is an estimate from the model of the white noise of the
+  tank and core only, without the frequency modulation from the bias loop,
+  the reference current and the gate supply (section 6.1). The model's f0
   is about 2 % above the transistors' frequency, because the pair's
   capacitance is taken with the pair off.
 - The crossed corners (ss with cap bcs, ff with cap wcs, ff at 85 °C and

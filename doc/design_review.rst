@@ -285,3 +285,9 @@ still to be built or a row is still missed, signoff/pending says so.
      - osc over the grid with the settle check of R18. At this point the
        CI run of 2026-12-23 on the settled loop (runs/2026-12-23-settled-ci)
        reads 0.8209 V with a creep of 0.002 % and t_start 49.2 ns.
+   * - R23
+     - The datasheet gave pn_1m, buf_out and t_start without conditions.
+     - Misleads integrators
+     - It names the noise left out, buf_out's mid code, code 31's shortfall
+       and raising en after vdd.
+     - runs/2026-12-23-conditions

@@ -2,7 +2,7 @@
 
 Veslo is a 2.4 GHz LC oscillator hard block for the radio of a wearable patch, in IHP SG13G2. It is a high-swing class-C core with RC-coupled gates whose average current is regulated by a 1:8 replica pair and an integrating bias loop on Cb, so that its swing and device stress hold while the coin cell sags from 1.32 V to 1.08 V. A 5-bit switched MIM bank tunes the tank and an AC-coupled sg13_lv source follower drives the divider. The leaves are xschem schematics, the levels above them are SPICE, and everything runs in ngspice.
 
-The core (pair, bias block and bank) is drawn in Magic, and each drawn leaf passes the kit's DRC and an LVS match in a configuration of its own. The whole IP starts at every corner and grid point, and every row of the specification is met in the whole-IP runs, with the pair, the bias block and the bank from their extracted layouts. One row of the IP's own, gate_supply_overshoot, is missed. The bias loop settles inside each run, and the osc, step and model benches read no figure until the envelope has settled. The tank amplitude spans 0.656 V to 0.837 V against its window of 0.6375 V to 0.8625 V. A Python model predicts the amplitude as the bias loop's fixed point from block runs and gives the phase noise, an estimate. The datasheet, doc/datasheet.rst, presents the IP to an integrator. Section 3 gives the figures and section 5 what is pending.
+The core (pair, bias block and bank) is drawn in Magic, and each drawn leaf passes the kit's DRC and an LVS match in a configuration of its own. The whole IP starts at every corner and grid point, and every row of the specification is met in the whole-IP runs, with the pair, the bias block and the bank from their extracted layouts. One row of the IP's own, gate_supply_overshoot, is missed. The bias loop settles inside each run, and the osc, step and model benches read no figure until the envelope has settled. The tank amplitude spans 0.656 V to 0.837 V against its window of 0.6375 V to 0.8625 V. A Python model predicts the amplitude as the bias loop's fixed point from block runs and estimates the phase noise from the white noise of the tank and core. The datasheet, doc/datasheet.rst, presents the IP to an integrator. Section 3 gives the figures and section 5 what is pending.
 
 ## 1 Block diagram
 
@@ -50,7 +50,7 @@ The top-level subcircuit `veslo` has the ports below. Control inputs are static 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 V to 1.32 V |
-| en | input | high enables, low leaves only leakage |
+| en | input | high enables, raised once vdd has been inside its range for 2 µs (datasheet, section 4), low leaves leakage and the bank's gate supply |
 | code0 to code4 | input | bank code[4:0], 0 is every bit off (highest frequency), 16 is mid code |
 | iref | input | 375 µA drawn out of the pin by the reference |
 | out_p, out_n | output | buffer outputs, each loaded by 30 fF |
@@ -74,7 +74,7 @@ The figures below come from `signoff run signoff/veslo.toml` as run by .ci/run o
 | t_start | 200 ns or less | 62.0 ns | ss_cold, 85 °C, 1.08 V | extracted core | met |
 | stress_lv, 1.32 V | 0 V margin or more | 0.206 V | ss_cold, -40 °C | extracted core | met |
 | stress_hv, 1.32 V | 0 V margin or more | 1.016 V | ff_hot, -40 °C | extracted core | met |
-| buf_out | 400 mV or more | 458.3 mV | ss_cold, 85 °C, 1.08 V | extracted core | met |
+| buf_out, mid code | 400 mV or more | 458.3 mV | ss_cold, 85 °C, 1.08 V | extracted core | met |
 | power | 11 mW or less | 8.21 mW | tt | extracted core | met |
 | pushing, stretch | 15 MHz/V or less | 34.9 MHz/V | ss_cold (tt 27.3 MHz/V) | extracted core | missed, stretch |
 | stress_hv_card, own stretch, 1.6 V | 0 V margin or more | -0.384 V | ff_hot, -40 °C, 1.32 V | extracted core | missed, stretch |
@@ -82,6 +82,8 @@ The figures below come from `signoff run signoff/veslo.toml` as run by .ci/run o
 | gate_supply_start, own | 2000 ns or less | 1633 ns | tt, 85 °C, 1.08 V | extracted bank | met |
 | gate_supply_overshoot, own | 40 mV or less | 77.1 mV | ff_hot, -40 °C, 1.32 V | extracted bank | missed |
 | gate_supply_settle, own | 1000 ns or less | 680 ns | tt, 85 °C, 1.08 V | extracted bank | met |
+
+At code 31, at 85 °C and 1.08 V, the buffer output fails 400 mV at ss_cold and tt, at frequencies below the band (datasheet, section 5).
 
 The table below gives the steady amplitude of every osc run of amp_mid. The least and greatest cycle amplitude over the last 30 ns agree to 0.1 mV at every point but ff_hot, 85 °C, 1.08 V, so one value is given for each of the others. The window keeps 2.9 % of margin at its low end and 2.95 % at its high end, where 3 % was aimed at (signoff/pending, item amp-margin). At tt, 27 °C and 1.20 V the amplitude is 0.7589 V.
 
@@ -103,7 +105,7 @@ The model predicts the amplitude as the bias loop's fixed point from block runs,
 | ss_cold | 2.1 % | 2.2 % | 4.1 % | 4.4 % |
 | ff_hot | 0.4 % | 0.3 % | 2.6 % | 2.8 % |
 
-The model lies below the transistors at every point but ff_hot at -40 °C. It gives -123.1 dBc/Hz at 1 MHz and a figure of merit of 181.8 dB at tt. The phase noise is an estimate from Leeson's equation with the noise factor from .noise at the model's steady gate bias (datasheet, section 6).
+The model lies below the transistors at every point but ff_hot at -40 °C. It gives -123.1 dBc/Hz at 1 MHz and a figure of merit of 181.8 dB at tt. The phase noise is an estimate from Leeson's equation with the noise factor from .noise at the model's steady gate bias, and covers the white noise of the tank and core only. It leaves out the frequency modulation from the low-frequency noise of the bias loop, of the reference current and of the gate supply, which is not computed, so it is not the IP's whole phase noise (datasheet, section 6.1).
 
 ![Start-up at tt](doc/plots/startup_tt.png)
 
