@@ -4,7 +4,7 @@ Each folder holds the result tables of one recorded run, so that every figure in
 
 | Folder | Run | Contents |
 |---|---|---|
-| 2026-12-23-conditions | `signoff sim -j 1 signoff/veslo.toml osc --corner C --samples 0 --at vdd=1.08 --at temp=85`, outside CI, on a clean clone of the sources of 2026-12-23-settled-ci with its netlists, in two cases of one edited copy of the osc bench each, neither of them a bench of the project: code31.txt with the harness line at code=31 in place of 16, at ss_cold and tt, and order.txt at ss_cold with Vsup ramped from 0 V at 5 ns to vdd at 25 ns, en and the code inputs following vdd through voltage-controlled sources in the harness, and the run at 1200 ns | the printed lines of each run |
+| 2026-12-23-conditions | `signoff sim -j 1 signoff/veslo.toml osc --corner C --samples 0 --at vdd=1.08 --at temp=85`, outside CI, on a clean clone of commit cdf891f, whose circuits, benches and extracted netlists are those of 2026-12-23-settled-ci, with the osc bench edited in the clone and not in the project. For code31.txt the harness line is at code=31 in place of 16, at ss_cold and tt. For order.txt, at ss_cold, Vsup ramps from 0 V at 5 ns to vdd at 25 ns, en and the code inputs follow vdd through voltage-controlled sources in the harness, and the run lasts 1200 ns, so t_start is counted from en's half level, mid-ramp | the printed lines of each run |
 | 2026-12-23-crossings-settled | `make crossings CROSSING_DIR=runs/2026-12-23-crossings-settled CROSSING_JOBS=8`, outside CI, on the same sources and netlists as 2026-12-23-settled-ci: osc at the crossed corners (ss with cap bcs, ff with cap wcs, ff at 85 °C and 1.08 V), osc at tt with the kick halved and doubled, and band from en at the crossed corners and at 85 °C and 1.08 V for tt and ss | one file per run as printed by `signoff sim`, and summary.txt |
 | 2026-12-23-settled-ci | .ci/run on a clean clone with an empty HOME, started on 2026-12-23, on the sources of the commit that settled the bias loop inside each run, added the settle check to the osc, step and model benches, added the gate_supply bench and its rows, and centred the amplitude window with the copy sink MCS at 44.5 um: `signoff run` on signoff/veslo.toml, with the pair, the bias block and the bank from their extracted layouts, every corner and point of the locked rows and the project's own rows, the model bench and both circuit faults, then the three configurations of the drawn leaves | table.md and values.csv as written by signoff, osc_points.csv and model_points.csv as written by tools/osc_points.py and tools/model_points.py from the same run (`make record`), verdict.txt with the printed lines of the whole-IP run and the run's time, drawn.txt with the printed lines of the drawn leaves' runs, and faults.txt, step.txt and samples.txt with the figures that the osc runs of the two planted faults, the three step runs and the ten tt seeds printed, copied from their post.log files |
 | 2026-12-23-settled-hold | the hold bench at the six corner ends, `signoff sim -j 1 signoff/veslo.toml hold --corner C --samples 0 --at vdd=V --at temp=T --at f0=F --at amp=A`, with the drive at the frequency and amplitude of the osc run at each point from a run of the osc bench over its grid on the same sources as 2026-12-23-settled-ci | hold.txt with the printed line of each hold run |
